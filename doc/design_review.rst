@@ -1,0 +1,198 @@
+Design review
+=============
+
+The design review of the architecture worked concrete cases through the plan
+of the sensor before any design work, with few-device ngspice runs on the
+kit's models at the locked corners. It found six serious and eight minor
+faults. Every fix is now part of the plan, and no requirement was eased.
+
+The first cells of release 0.1 are the device generators, the resistor and the
+guard ring, with DRC, LVS and extraction through the ``signoff`` command. Of
+the fixes, only the length limits of the generator library belong to them.
+The library refuses a pfet_01v8_lvt with L under 0.35 um and an nfet_03v3_nvt
+with L outside its model bins (0.5 to 0.9 um), and the library's unit tests
+in ``tests/cases/`` check both refusals. Every other test or run in the table
+comes with a later release and is not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 7 24 24 24
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - Offset budget about 2.5 times too small
+     - serious
+     - With the first-draft pair (pfet_01v8_lvt W 4 L 0.5) and followers
+       (nfet_03v3_nvt W 4 L 0.9), a 90-sample tt_mm run of the front end gave
+       4.9 percent trip sigma and a worst of 30 past 15 percent, so
+       ``trip_mid_mc`` fails.
+     - Comparator pair of at least 26 um2 a device (about W 16 L 2),
+       followers W 16 to 24 um at 4 uA, and sinks and load of at least
+       20 um2. The fallback stores all three offsets with the sense
+       follower's gate on VREP in PHI1. The generator library of release 0.1
+       already refuses an nfet_03v3_nvt with L outside 0.5 to 0.9 um.
+     - ``trip_mid_mc`` in the sensor trip bench, and a Monte Carlo run of the
+       comparator and followers before layout (release 0.3), not yet built.
+       The L limit is tested by the unit tests in ``tests/cases/``
+       (release 0.1).
+   * - R2
+     - First window compares against an unsettled VREF
+     - serious
+     - A window opened with TE, or with CLK already high, sees VREF near 0 V
+       because VREP needs up to 1.5 us to settle (slow_hot), and the 0.9 uA
+       leakage of the fault-free array at fast_hot raises FLAG.
+     - At least 2 us from TE rising to the first window, windows only on a
+       CLK rising edge after TE is high, FLAG driven to X in the behavioural
+       model on a violation, and exactly 2 us in the bridge and leak benches.
+     - A TE-to-window bench at the four corners, which no release of the
+       plan lists yet, and a test of the X on FLAG in the behavioural Verilog
+       (release 0.4), neither built yet.
+   * - R3
+     - Trip bench could not catch the planted sense-width fault
+     - serious
+     - With the sense width doubled the trip moves to 31 to 32 uA
+       (200 percent), past the end of the 120 percent ramp, so FLAG never
+       rose and the void run counted as no catch.
+     - A piecewise ramp (fast from 50 to 80 percent, slow to 120 percent,
+       fast to 300 percent), and the all-codes sweep in its own bench with
+       code 0 in ``may_fail``.
+     - The planted fault (sense NMOS width doubled) against ``trip_mid``, and
+       a trip run at 3 times the setting, in the sensor trip bench with the
+       300 percent ramp (release 0.3), not yet built.
+   * - R4
+     - Bridge bench never put the bridged node high
+     - serious
+     - A cell with a 100 kohm bridge from its storage node to ground settles
+       with that node at 0 within 10 ns, so the bridge carries no current and
+       FLAG stays low.
+     - Write the node to 1 with PHI1 high before the window, add a window
+       after writing the inverse, write the whole array before the leak
+       window, and state the margin as 1.4 to 2.2 times the setting.
+     - ``bridge_flag`` in the tile bridge bench, ``no_false_flag`` in the
+       leak bench, and a bridge case with the node holding 0 (release 0.4),
+       not yet built.
+   * - R5
+     - Noise bench operating point saturates the comparator
+     - serious
+     - The fixed input current sits 3.5 percent (0.56 uA) or more off the
+       trip, far outside the linear range of about 35 nA, so the
+       input-referred figure means nothing.
+     - A .dc sweep in the same run finds the first stage's balance input,
+       the source is moved there, and .noise is taken at the first-stage
+       output with its DC value printed. The trnoise static case uses the
+       same point.
+     - ``input_noise`` in the sensor noise bench and ``tran_noise_check`` in
+       the trnoise bench, with the printed DC value (release 0.3), not yet
+       built.
+   * - R6
+     - Supply budget left out lvt PMOS leakage at fast_hot
+     - serious
+     - An off pfet_01v8_lvt at ff, 125 C and 1.32 V leaks 0.72 uA a um at
+       L 0.35 um, which adds 25 to 45 uA to 21 to 27 uA of bias against the
+       60 uA of ``supply_current``.
+     - PMOS L of at least 1 um in static logic and 0.5 um in drivers, a
+       leakage line in the budget, and the supply measured at fast_hot in
+       both clock phases. The generator library of release 0.1 already
+       refuses a pfet_01v8_lvt with L under 0.35 um. The longer lengths are
+       not yet drawn.
+     - The unit tests of that refusal in ``tests/cases/`` (release 0.1).
+       ``supply_current`` in the sensor supply bench at fast_hot in both
+       clock phases (release 0.3), not yet built.
+   * - R7
+     - Clamp holds 0.76 to 0.83 V at 1 mA, not 0.7 V
+     - minor
+     - A clamp wide enough for 0.7 V would add about 0.3 pF to VGND and break
+       the flag time.
+     - The bound is 0.9 V, because the cells keep their data with 0.72 V
+       across them, and the tile's pattern check repeats after a 1 mA defect
+       window at slow_cold.
+     - ``clamp_voltage`` in the sensor clamp bench (release 0.3) and
+       ``pattern`` in the tile pattern bench (release 0.4), not yet built.
+   * - R8
+     - Half-size dummy over-compensates the bypass charge injection
+     - minor
+     - The residual on VGND is +12 to +19 mV with aligned edges and +40 or
+       -47 mV with 0.3 ns of skew, against a claim of under 10 mV.
+     - The dummy is sized by simulation and driven from a matched stage, and
+       the detect bench prints the residual.
+     - The stretch row ``injection`` (``injection_mv``) in the sensor detect
+       bench (release 0.3), not yet built.
+   * - R9
+     - Follower sinks leave saturation at slow_cold
+     - minor
+     - Below about 0.15 V on VGND the follower gain falls to 0.55 at code 16,
+       which doubles the referred offset there.
+     - Sinks sized to saturate at 50 mV, and the low-code accuracy stated in
+       the datasheet.
+     - The trip-versus-code bench (release 0.3, outside the CI short form)
+       and the datasheet (release 0.4), not yet built.
+   * - R10
+     - Passive crossings could not differ from the plain corners
+     - minor
+     - The sensor holds no kit passive, so the crossings with low and high
+       passives repeat the plain corners and find nothing.
+     - The detect bench also runs with the VGND capacitance 20 percent above
+       and below its extracted value, and the ff, 125 C, 1.08 V crossing sets
+       VDDA to 1.62 V.
+     - The crossing runs of the detect bench outside CI, before the sensor
+       corners count as closed (release 0.3), not yet built.
+   * - R11
+     - VGND rows never saw wiring resistance
+     - minor
+     - The ``signoff`` command extracts capacitance only by default, so the
+       VGND rows miss the wiring between the cells and the bypass.
+     - ``parasitics = "rc"`` on the sensor and the tile, with VGND probed at
+       the cell farthest from the bypass.
+     - ``vgnd_rise`` in the sensor burst bench (release 0.3) and
+       ``write_vgnd_rise`` in the tile pattern bench (release 0.4), not yet
+       built.
+   * - R12
+     - Sense device leaves its linear region near 20 uA at slow_hot
+     - minor
+     - VGND is 0.35 V at 16 uA and 0.50 V at 32 uA with the clamp taking
+       14 uA, so above about code 40 the clamp sets the trip and the plan's
+       flag-time model was wrong.
+     - The flag budget uses the real curve (crossing at 7.7 to 9.6 ns),
+       comparator current is the lever, and the datasheet gives the usable
+       code range at each corner.
+     - ``flag_time`` in the sensor detect bench at slow_hot (release 0.3)
+       and the trip-versus-code bench for the datasheet (release 0.3), not yet
+       built.
+   * - R13
+     - Noise table was low
+     - minor
+     - The comparator input sees 170 to 330 uV of gate-referred noise and the
+       DAC's reference mirror raises its term to 18 nA, both above the plan's
+       table.
+     - The table is corrected to 35 nA typical and 45 nA hot, still under
+       the 100 nA of ``input_noise``.
+     - ``input_noise`` in the sensor noise bench (release 0.3) and
+       ``output_na`` in the dac noise bench (release 0.2), not yet built.
+   * - R14
+     - CI time was not budgeted
+     - minor
+     - The estimate of 65 to 75 CPU minutes fits the 60-minute limit on two
+       cores only with both busy.
+     - Every transient bench sets its length and maximum step, and a full
+       two-core run is timed before the tile lands.
+     - A timed full CI run on two cores before the tile (release 0.4), not
+       yet run.
+
+The design review of the architecture also recomputed the bypass drop (76 to
+77 mV at 2 mA at slow_hot, and 30 mV for a real 8-cell read at fast_hot), the
+bypass off-leakage (25 nA), the noise of the sense, replica and DAC, the DAC
+unit sigma (3.1 to 3.2 percent, with a median worst-of-30 DNL of 0.34 LSB) and
+the area (about 8,000 um2), and found each close to the plan. These need no
+fix and stay under their ordinary rows (``vgnd_rise``, ``trip_mid``,
+``input_noise``, the dac linearity bench and the area stretch row), none of
+which is built yet.
+
+Second review
+-------------
+
+The cases of the second review of the plan are listed below as they are studied.

@@ -1,0 +1,87 @@
+import re
+from pathlib import Path
+
+import gdstk
+
+from .errors import DesignError
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+class Cell:
+    """A flat layout, its pins and its SPICE subcircuit, made by one generator call."""
+
+    def __init__(self, name, rules):
+        if not NAME.fullmatch(name or ""):
+            raise DesignError(f"cell name {name!r} must be a letter followed by letters, digits or underscores")
+        self.name = name
+        self.rules = rules
+        self.layout = gdstk.Cell(name)
+        self.pins = {}  # port: (layer, box)
+        self.ports = []
+        self.devices = []  # SPICE instance lines without their names
+
+    # SHAPES
+    def rect(self, layer, x0, y0, x1, y1):
+        snap = self.rules.snap
+        x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+        if x1 <= x0 or y1 <= y0:
+            raise DesignError(f"{self.name}: empty {layer} rectangle ({x0}, {y0}, {x1}, {y1})")
+        number, datatype = self.rules.layer(layer)
+        self.layout.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        return x0, y0, x1, y1
+
+    def box(self, layer, box):
+        return self.rect(layer, *box)
+
+    def shapes(self, *layers):
+        """[(x0, y0, x1, y1)] of the rectangles on the named layers."""
+        wanted = {self.rules.layer(name) for name in layers}
+        return [tuple(round(v, 6) for v in (*polygon.bounding_box()[0], *polygon.bounding_box()[1]))
+                for polygon in self.layout.polygons if (polygon.layer, polygon.datatype) in wanted]
+
+    def extent(self, *layers):
+        boxes = self.shapes(*layers)
+        if not boxes:
+            raise DesignError(f"{self.name} has nothing on {', '.join(layers)}")
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    # PINS AND DEVICES
+    def pin(self, port, box, layer="met1"):
+        """Label a port on metal, with a pin shape over the same box."""
+        if port in self.pins:
+            raise DesignError(f"{self.name}: port {port} is pinned twice")
+        box = self.box(layer, box)
+        self.box(f"{layer}_pin", box)
+        number, texttype = self.rules.layer(f"{layer}_label")
+        self.layout.add(gdstk.Label(port, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2), layer=number, texttype=texttype))
+        self.pins[port] = (layer, box)
+        if port not in self.ports:
+            self.ports.append(port)
+
+    def device(self, line):
+        self.devices.append(line)
+
+    def take(self, other, prefix=""):
+        """Copy another cell's shapes and devices in, leaving its pins and labels behind."""
+        for polygon in other.layout.polygons:
+            self.layout.add(polygon.copy())
+        self.devices += [f"{prefix}{line}" for line in other.devices]
+
+    # VIEWS
+    def spice(self):
+        missing = [port for port in self.ports if port not in self.pins]
+        if missing:
+            raise DesignError(f"{self.name}: ports without a pin: {', '.join(missing)}")
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [f"X{index} {line}" for index, line in enumerate(self.devices)]
+        return "\n".join(lines + [f".ends {self.name}", ""])
+
+    def write(self, gds_folder, spice_folder):
+        text = self.spice()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.layout)
+        Path(gds_folder).mkdir(parents=True, exist_ok=True)
+        Path(spice_folder).mkdir(parents=True, exist_ok=True)
+        library.write_gds(Path(gds_folder) / f"{self.name}.gds")
+        (Path(spice_folder) / f"{self.name}.spice").write_text(text)

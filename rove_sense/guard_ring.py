@@ -1,0 +1,62 @@
+from .cell import Cell
+from .errors import DesignError
+from .geometry import fit, grow, union
+from .taps import contact_row
+
+WELLS = ("p", "n")
+
+
+def guard_ring(inner, well, net="B", name=None, clearance=0.4):
+    """A closed tap ring around a cell: p+ in the substrate (well "p") or n+ in an n-well that covers the
+    whole cell (well "n"). The ring is contacted all round in local interconnect and carries its pin, net,
+    on metal 1 along the bottom side. The ring stays clearance um outside the cell's drawn layers."""
+    if well not in WELLS:
+        raise DesignError(f"guard ring: well must be p or n, not {well!r}")
+    rules = inner.rules
+    cell = Cell(name or f"{inner.name}_ring", rules)
+    cell.take(inner)
+    cell.ports = list(inner.ports)
+    for port, (layer, box) in inner.pins.items():
+        cell.pin(port, box, layer)
+    if net in cell.pins:
+        raise DesignError(f"{cell.name}: the ring's net {net} is already pinned inside it")
+    if net not in cell.ports:
+        cell.ports.append(net)
+
+    drawn = union(*inner.shapes("diff", "tap", "poly", "li", "met1", "licon", "mcon"))
+    wells = inner.shapes("nwell")
+    if well == "p" and wells:
+        raise DesignError(f"{cell.name}: a p+ ring can't surround a cell that holds an n-well")
+    size = rules.licon_size
+    side = size + 2 * rules.diff_over_licon_end
+    x0, y0, x1, y1 = grow(drawn, clearance + side)
+    x0, y0, x1, y1 = rules.snap(x0 - rules.grid / 2), rules.snap(y0 - rules.grid / 2), rules.snap(x1), rules.snap(y1)
+
+    # TAP RING
+    for box in ((x0, y0, x1, y0 + side), (x0, y1 - side, x1, y1), (x0, y0, x0 + side, y1), (x1 - side, y0, x1, y1)):
+        cell.box("tap", box)
+    implant = "psdm" if well == "p" else "nsdm"
+    outer, inside = grow((x0, y0, x1, y1), rules.implant_over_diff), grow((x0 + side, y0 + side, x1 - side, y1 - side), -rules.implant_over_diff)
+    for box in ((outer[0], outer[1], outer[2], inside[1]), (outer[0], inside[3], outer[2], outer[3]),
+                (outer[0], outer[1], inside[0], outer[3]), (inside[2], outer[1], outer[2], outer[3])):
+        cell.box(implant, box)
+
+    # CONTACTS
+    start = rules.diff_over_licon_end + rules.li_over_licon_end  # li reaches 80 nm past the end cut
+    y = y0 + rules.diff_over_licon_end
+    metal = contact_row(cell, x0 + start, x1 - start, y)
+    contact_row(cell, x0 + start, x1 - start, y1 - side + rules.diff_over_licon_end, licon=True)
+    low, high = y0 + side + rules.licon_space - rules.diff_over_licon_end, y1 - side - rules.licon_space + rules.diff_over_licon_end
+    for x in (x0 + rules.diff_over_licon_end, x1 - side + rules.diff_over_licon_end):
+        for offset in fit(high - low, size, rules.licon_space, rules):
+            cell.rect("licon", x, low + offset, x + size, low + offset + size)
+        cell.rect("li", x, y0 + rules.diff_over_licon_end, x + size, y1 - rules.diff_over_licon_end)
+    cell.pin(net, metal)
+
+    # WELL AND OXIDE
+    if well == "n":
+        cell.box("nwell", grow((x0, y0, x1, y1), rules.nwell_over_ntap))
+    if inner.shapes("hvi"):
+        cell.box("hvi", grow((x0, y0, x1, y1), rules.hvi_over_diff))
+    cell.devices = list(inner.devices)
+    return cell

@@ -1,0 +1,13 @@
+import pytest
+
+from rove_sense import catalogue, load_rules
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return load_rules("sky130")
+
+
+@pytest.fixture(scope="session")
+def primitives():
+    return catalogue.primitives()

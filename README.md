@@ -1,0 +1,41 @@
+# rove-sense
+
+rove-sense is a built-in current sensor (BICS) for quiescent-current (IDDQ) screening of embedded SRAM on SKY130, and the Python library of gdstk layout generators that draws it. The sensor sits in the ground return of the array, opens a bypass switch in a quiescent window and raises FLAG when the array draws more than the trip current set by a 6-bit DAC. The plan and its budgets are in the project's architecture notes; the design review table is doc/design_review.rst.
+
+This release holds the first cells: the device generators (mosfet, resistor, guard ring), each of which returns its layout, its pins and its SPICE subcircuit from one call, and eleven cells at the sizes of the plan.
+
+## Commands
+
+```
+make          # builds every layout (build/gds/) and SPICE netlist (build/spice/)
+make check    # unit tests, signoff run on each configuration, then the open items
+```
+
+Both commands need the tools of the machine image: Python 3.11 with gdstk and numpy (`pip install -e ".[test]"` adds pytest), Magic, Netgen, KLayout, ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` checks for them, installs the Python packages and runs both commands.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command, which the project needs and does not contain. It runs the kit's DRC in KLayout and in Magic's full rules, LVS with Magic and Netgen, and extraction, and holds every figure against the locked specification in signoff/*.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of unmet figures, which `make check` prints.
+
+| configuration | cells | state |
+| --- | --- | --- |
+| signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail | drc, lvs and pex run; the mirror rows wait for the ratioed mirror |
+| dac, sensor, tile | | not built yet |
+
+## Library
+
+```python
+from rove_sense.mosfet import mosfet
+from rove_sense.guard_ring import guard_ring
+
+cell = guard_ring(mosfet("nfet_01v8_lvt", 4, 5, body="none"), "p", name="sink")
+cell.write("build/gds", "build/spice")
+```
+
+| generator | devices | ports |
+| --- | --- | --- |
+| `mosfet(kind, w, l, fingers)` | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt | D G S B |
+| `resistor(length)` | res_high_po_0p35, in its own p+ guard ring | R0 R1 B |
+| `guard_ring(cell, well)` | closed p+ ring (well "p") or n+ ring in an n-well (well "n") | the cell's ports and the ring's net |
+
+W is the total width, split evenly over the fingers. Sizes are in um on the 5 nm grid. The generators refuse a pfet_01v8_lvt shorter than 0.35 um, an nfet_03v3_nvt outside 0.5 to 0.9 um (its model bins), any size under the kit's minimum, an unknown device and an unknown kit. The layers and rules are in rove_sense/kits/sky130.toml, each with the rule of the kit's Magic technology file or KLayout deck that it comes from.
