@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := primitives
 
-.PHONY: all layouts check test signoff pending clean
+.PHONY: all layouts check test signoff pending studies clean
 
 all: layouts
 
@@ -25,3 +25,7 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# study decks at the four locked corners, outside make check
+studies:
+	$(PYTHON) -m rove_sense.studies

@@ -195,4 +195,79 @@ which is built yet.
 Second review
 -------------
 
-The cases of the second review of the plan are listed below as they are studied.
+A second review of the plan raised three cases by reading alone. We ran the
+shortest simulation that shows each, with kit transistors at the plan's first
+sizes, since the sensor is not built yet. All three hold. The decks are in
+``benches/studies/`` and run at the four locked corners with
+``python3 -m rove_sense.studies``, which printed every figure below. The rules
+that follow from them are in the sensor interface note
+(``doc/sensor_interface.rst``), and each case has a row on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 7 24 24 24
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - Level shifters leave their range at low codes when cold
+     - serious
+     - With the first sizing (follower nfet_03v3_nvt W 24 L 0.9 at 4 uA,
+       sink nfet_01v8_lvt W 4 L 5) the sink is out of saturation at every
+       corner, its Vdsat being 143 mV at slow_cold. At slow_cold the follower
+       gain is 0.57 at code 16 (VGND 67 mV) and reaches 0.8 only at code 44,
+       so comparator offset referred to VGND grows at low codes. The outputs
+       stay above 50 mV from code 18, because the starved sink drops to
+       1.9 uA rather than letting the output reach 0 V.
+     - Not built yet. The follower current density must come down and the
+       sink must saturate. The same deck with follower W 48 and a sink of
+       W 20 L 2 at 2 uA reaches a gain of 0.8 at code 20 (0.78 at code 16)
+       with the sink's Vdsat at 41 mV. The lowest supported code at
+       slow_cold is stated in the datasheet.
+     - ``follower_range.sp`` at slow_cold (run). A mismatch run of the trip
+       current at the lowest supported code at slow_cold (release 0.3), not
+       yet built, listed as pending.
+   * - S2
+     - Window and access rules are timed from PHI1, which the user cannot see
+     - serious
+     - A stand-in for the last clock gate and a two-stage lvt driver into the
+       six bypass slices delay the bypass gate by 0.91 ns to open and
+       0.94 ns to close at slow_hot (0.48 and 0.46 ns at fast_hot). With the
+       non-overlap gap, which is not built, the path from CLK is about 2 ns
+       to open and 5 ns to close at slow_hot, so a write started as CLK falls
+       meets an open bypass and a 20 ns CLK pulse gives a shorter window.
+     - Not built yet. CLK-to-bypass delays are specified over the corners,
+       accesses and windows are given from CLK, and the tile benches and the
+       behavioural model are timed by CLK.
+     - ``clk_to_bypass.sp`` at the four corners (run). CLK-to-bypass delays
+       of the built clock generator and driver (release 0.3), not yet built,
+       listed as pending.
+   * - S3
+     - No settling time is set for a CODE change
+     - serious
+     - CODE stepped from 0 to 32 as the array steps to 14 uA, at slow_hot:
+       VGND exceeds VREP by up to 36 mV, by more than 20 mV for 24 ns, and
+       VREP needs 122 ns to settle within 1 percent, so the latch keeps a
+       false flag. The other corners stay under 22 mV the wrong way, with
+       VREP settled in 53 to 59 ns.
+     - Not built yet. CODE must be stable from 200 ns before CLK rises until
+       CLK falls, and the behavioural model drives FLAG to X on a violation.
+     - ``code_settling.sp`` at the four corners (run). A CODE-step bench on
+       the built DAC and sensor and a test of the X on FLAG (releases 0.3
+       and 0.4), not yet built, listed as pending.
+
+Each kind of figure was compared once with a hand estimate. One sense unit
+in the follower study gives R_sense of 8.3 kohm at slow_cold, against the
+8.4 kohm of the case. VREP settling at slow_hot follows from the replica's
+85 kohm at 0.35 V and 0.25 pF, a time constant of 21 ns and about 98 ns to
+1 percent, against the simulated 122 ns, the difference being the replica's
+rising resistance. The bypass gate of about 0.11 pF swung by half of
+1.08 V with some 200 uA from the W 6 L 0.5 driver takes about 0.3 ns a
+stage, which with two stages matches the 0.91 ns simulated. The follower
+gain was taken twice in the same deck, from the slope of a .dc sweep of a
+third follower's gate and by .ac at each code, and the two give 0.56 and
+0.57 at code 16 at slow_cold.

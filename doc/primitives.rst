@@ -1,0 +1,156 @@
+First cells
+===========
+
+The first cells of rove-sense are single devices at the sizes of the plan, each
+drawn by the library's generators with its own body tap, so that every cell
+is clean on its own in the kit's KLayout deck and in Magic's full rules.
+
+Device layout
+-------------
+
+Every MOSFET is drawn the same way. The gate fingers are vertical poly
+stripes over one diffusion, joined by a poly bar above the diffusion that is
+contacted along its length in local interconnect. Sources and drains
+alternate between the fingers and carry a contact column each, strapped in
+metal 1. The sources join on a metal 1 bus below the diffusion and the drains
+on a bus above the gate bar, so the drain metal crosses the gate bar only in
+local interconnect. The gate pin sits on the bar above the first source
+column. The body is a contacted tap strip below the source bus (body "strip")
+or a closed guard ring around the whole device (body "none" and the
+``guard_ring`` generator). W is the total width and the subcircuit holds one
+instance line a finger, so the extracted parallel devices match it one to
+one.
+
+Threshold and oxide markers follow the kit's Magic output: LVTN 0.18 um
+around the gates of the lvt and native devices, LVID 0.1 um around the native
+gates, HVI over the whole native device and its taps, and HVNTM around its
+diffusion. The high-resistance poly resistor carries 2.0 um contacts at both
+heads, as the kit's resistor contacts are drawn, and sits in a p+ guard ring
+1 um off the poly, which keeps poly.9 and the implant spacing.
+
+Cells
+-----
+
+The areas and wiring capacitances below are the figures ``area_um2`` and
+``wiring_fF`` of ``signoff run signoff/primitives.toml`` on the commit that
+added this note. Every cell passed drc, lvs and pex in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 18 30 9 9
+
+   * - cell
+     - device
+     - W / L / fingers (um)
+     - role in the plan
+     - area (um2)
+     - wiring (fF)
+   * - sense_unit
+     - nfet_01v8_lvt
+     - 1 / 6 / 1
+     - one unit of the sense device (4 units) and the replica (1 unit)
+     - 18.3
+     - 2.2
+   * - bypass_slice
+     - nfet_01v8_lvt
+     - 10 / 0.15 / 2
+     - one sixth of the bypass switch
+     - 9.8
+     - 3.3
+   * - follower
+     - nfet_03v3_nvt
+     - 24 / 0.9 / 4
+     - level-shifting follower
+     - 42.7
+     - 7.9
+   * - comparator_input
+     - pfet_01v8_lvt
+     - 16 / 2 / 4
+     - one device of the comparator's input pair (32 um2)
+     - 57.1
+     - 16.4
+   * - dac_unit
+     - pfet_01v8_lvt
+     - 0.5 / 6 / 1
+     - one unit source of the DAC (125 nA)
+     - 15.7
+     - 4.0
+   * - bitcell_pull_down
+     - nfet_01v8
+     - 0.64 / 0.15 / 1
+     - pull-down of the 6T cell
+     - 2.3
+     - 0.7
+   * - bitcell_pass_gate
+     - nfet_01v8
+     - 0.42 / 0.15 / 1
+     - pass gate of the 6T cell
+     - 2.1
+     - 0.6
+   * - bitcell_pull_up
+     - pfet_01v8
+     - 0.42 / 0.15 / 1
+     - pull-up of the 6T cell
+     - 2.4
+     - 0.9
+   * - poly_resistor
+     - res_high_po_0p35
+     - 0.35 / 3.5
+     - the library's resistor, in its p+ ring
+     - 33.4
+     - 1.1
+   * - follower_sink
+     - nfet_01v8_lvt
+     - 4 / 5 / 1
+     - follower sink (20 um2), in a p+ guard ring
+     - 49.2
+     - 3.2
+   * - comparator_tail
+     - pfet_01v8_lvt
+     - 4 / 4 / 1
+     - comparator tail source, in an n+ guard ring in its n-well
+     - 44.2
+     - 9.3
+
+The standalone bitcell devices are for the generator's checks. The 6T cell of
+the tile will be drawn as one compact cell under logic rules.
+
+Sense unit
+----------
+
+The sense unit was sized so that four units in parallel give the plan's
+R_sense of about 10 kohm at the typical corner. The study deck
+``benches/studies/sense_unit_resistance.sp``, run with
+``python3 -m rove_sense.studies benches/studies/sense_unit_resistance.sp``,
+gives one unit (gate at VDD) at the locked corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VGND
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - 50 mV
+     - 34.4 kohm
+     - 62.4 kohm
+     - 32.7 kohm
+     - 40.8 kohm
+   * - 160 mV
+     - 37.9 kohm
+     - 69.1 kohm
+     - 37.6 kohm
+     - 43.7 kohm
+   * - 350 mV
+     - 45.8 kohm
+     - 84.8 kohm
+     - 50.4 kohm
+     - 49.9 kohm
+
+R_sense is a quarter of these, 9.5 kohm at typical and 160 mV. As a second
+figure, the plan's single-device table gives 13.5 kohm for W 1 L 2 at 200 mV,
+which scales with L to about 40 kohm for L 6, within 7 percent of the
+simulated 37.9 kohm. The slow_hot value is 1.8 times the typical one, more
+than the 1.5 of the plan's table, which was taken with 1.2 V on the gate
+where the corner puts 1.08 V.

@@ -1,0 +1,87 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path("signoff/sensor.limits.toml")
+MODELS = "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^\s*[a-z][\w ]*=\s*-?[\d.]+(e[-+]?\d+)?(\s|$)", re.I)
+TROUBLE = re.compile(r"^.*(error|failed|could not find|not found).*$", re.I | re.M)
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def corners(limits=LIMITS):
+    data = tomllib.loads(Path(limits).read_text())
+    found = {corner["name"]: corner for corner in data.get("corner", [])}
+    if not found:
+        raise StudyError(f"{limits} names no corner")
+    return found
+
+
+def corner_file(corner, pdk_root):
+    """The lines that put a study deck at one locked corner."""
+    lines = [f".lib {MODELS.format(pdk_root=pdk_root)} {corner['process']}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, corner_name, folder, limits=LIMITS, pdk_root=None, minutes=10):
+    """Run one deck at one corner in its own folder, and return its output. A deck that ngspice
+    rejects, a failed measure or a missing deck raises StudyError."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise StudyError(f"no deck {deck}")
+    table = corners(limits)
+    if corner_name not in table:
+        raise StudyError(f"unknown corner {corner_name}; the limits name {', '.join(table)}")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_file(table[corner_name], pdk_root))
+    shutil.copy(deck, folder / deck.name)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{deck.name} at {corner_name} ran past {minutes} minutes") from None
+    output = result.stdout + result.stderr
+    (folder / "output.txt").write_text(output)
+    trouble = TROUBLE.search(output)
+    if result.returncode or trouble:
+        raise StudyError(f"{deck.name} at {corner_name}: {trouble[0].strip() if trouble else f'exit {result.returncode}'}")
+    return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.studies", description="Run study decks at the locked corners.")
+    parser.add_argument("decks", nargs="*", type=Path)
+    parser.add_argument("--corner", action="append", help="one corner (repeatable); all four by default")
+    parser.add_argument("--out", type=Path, default=Path("build/studies"))
+    options = parser.parse_args(argv)
+    decks = options.decks or sorted(Path("benches/studies").glob("*.sp"))
+    failed = 0
+    for deck in decks:
+        for corner in options.corner or list(corners()):
+            try:
+                output = run(deck, corner, options.out / deck.stem / corner)
+            except StudyError as problem:
+                print(f"FAIL {problem}")
+                failed += 1
+                continue
+            print(f"{deck.stem} {corner}")
+            for line in output.splitlines():
+                if FIGURE.match(line):
+                    print(f"  {line.strip()}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+import pytest
+
+from rove_sense import studies
+
+LIMITS = "signoff/sensor.limits.toml"
+
+DIVIDER = """divider
+.include corner.spice
+v1 top 0 {vdd}
+r1 top mid 1k
+r2 mid 0 1k
+.control
+op
+let half = v(mid)
+print half
+.endc
+.end
+"""
+
+
+def test_corner_file_puts_the_deck_at_the_corner():
+    text = studies.corner_file(studies.corners(LIMITS)["slow_cold"], "/kit")
+    assert text.splitlines() == [".lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss", ".temp -40",
+                                 ".param vdd=1.08", ".param vdda=1.62"]
+
+
+def test_all_four_corners_are_read():
+    assert list(studies.corners(LIMITS)) == ["typical", "slow_hot", "slow_cold", "fast_hot"]
+
+
+def test_a_plain_deck_runs(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    output = studies.run(deck, "fast_hot", tmp_path / "run", LIMITS)
+    assert "half = 6.600000e-01" in output
+
+
+def test_unknown_corner_fails(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    with pytest.raises(studies.StudyError, match="unknown corner"):
+        studies.run(deck, "nominal", tmp_path / "run", LIMITS)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(studies.StudyError, match="no deck"):
+        studies.run(tmp_path / "absent.sp", "typical", tmp_path / "run", LIMITS)
+
+
+def test_a_failed_measure_fails(tmp_path):
+    deck = tmp_path / "never.sp"
+    deck.write_text(DIVIDER.replace("op\n", "tran 1n 10n\nmeas tran never when v(mid)=5\n"))
+    with pytest.raises(studies.StudyError, match="failed"):
+        studies.run(deck, "typical", tmp_path / "run", LIMITS)
+
+
+def test_a_garbled_deck_fails(tmp_path):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text(DIVIDER.replace("r2 mid 0 1k", "r2 mid 0 one_kilohm"))
+    with pytest.raises(studies.StudyError):
+        studies.run(deck, "typical", tmp_path / "run", LIMITS)
+
+
+def test_limits_without_corners_fail(tmp_path):
+    limits = tmp_path / "empty.limits.toml"
+    limits.write_text('kind = "analog"\n')
+    with pytest.raises(studies.StudyError, match="no corner"):
+        studies.corners(limits)

@@ -22,6 +22,10 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 | signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail | drc, lvs and pex run; the mirror rows wait for the ratioed mirror |
 | dac, sensor, tile | | not built yet |
 
+## Studies
+
+Study decks in benches/studies/ answer design questions before a block is built. `make studies` (or `python3 -m rove_sense.studies DECK --corner NAME`) runs each at the four locked corners in its own folder under build/studies/, one ngspice thread each, and prints its figures. A deck that ngspice rejects, or a measure that fails, stops the run with an error. The design review table and doc/ name the study behind each figure they give.
+
 ## Library
 
 ```python
