@@ -112,6 +112,53 @@ added this note. Every cell passed drc, lvs and pex in that run.
      - 44.2
      - 9.3
 
+The configuration also lists six cells at the edges of what the generators
+accept, so that the kit's decks judge those too. They passed drc, lvs and pex
+in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 20 36
+
+   * - cell
+     - device
+     - W / L / fingers (um)
+     - edge
+   * - limit_tall_finger
+     - nfet_01v8_lvt
+     - 14.37 / 0.15 / 1
+     - tallest finger whose top stays under 15 um from the body contacts
+       (LU.2)
+   * - limit_short_lvt_pmos
+     - pfet_01v8_lvt
+     - 1.26 / 0.35 / 3
+     - shortest lvt PMOS, odd finger count
+   * - limit_short_native
+     - nfet_03v3_nvt
+     - 1.26 / 0.5 / 3
+     - shortest native device
+   * - limit_long_native
+     - nfet_03v3_nvt
+     - 0.42 / 0.9 / 1
+     - longest native device and narrowest finger
+   * - limit_ringed_pmos
+     - pfet_01v8
+     - 1.26 / 0.15 / 3
+     - n+ guard ring around an odd finger count
+   * - limit_short_resistor
+     - res_high_po_0p35
+     - 0.35 / 0.51
+     - shortest body that keeps the resistor's width once Magic takes 80 nm
+       into each head
+
+The generators refuse a finger too tall for its body strip and a device too
+large for the contacts of its guard ring to reach its middle. Both limits
+come from the latch-up rules, which Magic measures from the centre of a tap
+contact. In a one-off ``signoff run --only drc,lvs`` of a configuration that
+was not kept, a 14.515 um finger failed LU.2 in Magic's full rules, and a
+guard ring around 60 fingers of 31 um passed, where the generator refuses 61.
+The 14.37 um finger passes in every run of the primitives configuration.
+
 The standalone bitcell devices are for the generator's checks. The 6T cell of
 the tile will be drawn as one compact cell under logic rules.
 

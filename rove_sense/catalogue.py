@@ -18,3 +18,15 @@ def primitives(kit="sky130"):
         guard_ring(mosfet("nfet_01v8_lvt", 4, 5, body="none", kit=kit), "p", name="follower_sink"),
         guard_ring(mosfet("pfet_01v8_lvt", 4, 4, body="none", kit=kit), "n", name="comparator_tail"),
     ]
+
+
+def limits(kit="sky130"):
+    """Cells at the edges of what the generators accept, so that the kit's decks see those too."""
+    return [
+        mosfet("nfet_01v8_lvt", 14.37, 0.15, name="limit_tall_finger", kit=kit),
+        mosfet("pfet_01v8_lvt", 1.26, 0.35, fingers=3, name="limit_short_lvt_pmos", kit=kit),
+        mosfet("nfet_03v3_nvt", 1.26, 0.5, fingers=3, name="limit_short_native", kit=kit),
+        mosfet("nfet_03v3_nvt", 0.42, 0.9, name="limit_long_native", kit=kit),
+        guard_ring(mosfet("pfet_01v8", 1.26, 0.15, fingers=3, body="none", kit=kit), "n", name="limit_ringed_pmos"),
+        resistor(0.51, name="limit_short_resistor", kit=kit),
+    ]

@@ -53,6 +53,16 @@ def guard_ring(inner, well, net="B", name=None, clearance=0.4):
         cell.rect("li", x, y0 + rules.diff_over_licon_end, x + size, y1 - rules.diff_over_licon_end)
     cell.pin(net, metal)
 
+    # LATCH-UP REACH
+    lines = (x0 + side / 2, y0 + side / 2, x1 - side / 2, y1 - side / 2)  # centres of the ring's contacts
+    middle = ((lines[0] + lines[2]) / 2, (lines[1] + lines[3]) / 2)
+    for box in inner.shapes("diff"):
+        x, y = min(max(middle[0], box[0]), box[2]), min(max(middle[1], box[1]), box[3])
+        reach = min(x - lines[0], lines[2] - x, y - lines[1], lines[3] - y)
+        if reach >= rules.tap_reach:
+            raise DesignError(f"{cell.name}: diffusion lies {reach:.3f} um inside the ring's contacts, past the kit's "
+                              f"{rules.tap_reach:g} um; tap it inside the ring too")
+
     # WELL AND OXIDE
     if well == "n":
         cell.box("nwell", grow((x0, y0, x1, y1), rules.nwell_over_ntap))

@@ -24,10 +24,14 @@ def mosfet(kind, w, l, fingers=1, name=None, body="strip", kit="sky130", rules=N
     check_size(kind, rules, finger, l)
     cell = Cell(name or default_name(kind.name, w, l, fingers), rules)
     cell.ports = ["D", "G", "S", "B"]
-    draw(cell, kind, rules.snap(finger), rules.snap(l), fingers)
+    tap_y = draw(cell, kind, rules.snap(finger), rules.snap(l), fingers)
     if body == "strip":
         diff = cell.extent("diff")
-        tap_strip(cell, diff[0], cell.tap_y, diff[2], "p" if kind.polarity == "n" else "n", pin="B")
+        reach = diff[3] - (tap_y + rules.diff_over_licon_end + rules.licon_size / 2)
+        if reach >= rules.tap_reach:
+            raise DesignError(f"{kind.name}: a finger of W = {finger:g} um puts diffusion {reach:.3f} um from the body "
+                              f"contacts, past the kit's {rules.tap_reach:g} um; use more fingers or a guard ring")
+        tap_strip(cell, diff[0], tap_y, diff[2], "p" if kind.polarity == "n" else "n", pin="B")
     finish(cell, kind)
     return cell
 
@@ -39,6 +43,7 @@ def default_name(kind, w, l, fingers):
 
 
 def draw(cell, kind, w, l, fingers):
+    """Draw the device and return the height at which its body tap may start."""
     rules = cell.rules
     size, gap = rules.licon_size, rules.licon_to_gate + 0.02  # keep contacts 20 nm off the gate edge
     end = rules.diff_over_licon_end
@@ -116,12 +121,13 @@ def draw(cell, kind, w, l, fingers):
     if kind.thick:
         cell.box("hvntm", grow(diff, rules.hvntm_over_diff))
 
-    # the body tap goes below the source bus, clear of its li and metal
-    cell.tap_y = rules.snap(min(bus[0] - rules.li_space - rules.diff_over_licon_end - size,
-                                bus[0] - 2 * rules.met1_over_mcon - rules.met1_space - rules.diff_over_licon_end - size,
-                                -(rules.thick_ndiff_to_ptap if kind.thick else rules.diff_space) - size - 2 * end))
     for index in range(fingers):
         cell.device(f"D G S B {kind.model} w={w:g} l={l:g}")
+
+    # the body tap goes below the source bus, clear of its li and metal
+    return rules.snap(min(bus[0] - rules.li_space - rules.diff_over_licon_end - size,
+                          bus[0] - 2 * rules.met1_over_mcon - rules.met1_space - rules.diff_over_licon_end - size,
+                          -(rules.thick_ndiff_to_ptap if kind.thick else rules.diff_space) - size - 2 * end))
 
 
 def finish(cell, kind):

@@ -24,6 +24,10 @@ def resistor(length, kind="res_high_po_0p35", name=None, body="ring", kit="sky13
     if not rules.on_grid(length):
         raise DesignError(f"{kind}: L = {length} um is off the {rules.grid} um grid")
     width = MODELS[kind]
+    # Magic grows the contact area 80 nm into the body from each head, and what is left must stay as wide as the body
+    shortest = width + 2 * rules.poly_over_licon_end
+    if length < shortest - 1e-9:
+        raise DesignError(f"{kind}: L = {length} um is under {shortest:g} um, the shortest body the kit's rules leave")
     if abs(width - rules.resistor_width) > 1e-9:
         raise DesignError(f"{kind}: the kit draws this resistor {rules.resistor_width} um wide, not {width}")
     name = name or f"{kind}_l{length:g}".replace(".", "p")

@@ -1,3 +1,5 @@
+from rove_sense import catalogue
+
 from spice_text import parse_subckt
 
 # W, L and finger count of the plan's first sizing, in um
@@ -34,6 +36,6 @@ def test_matching_areas_of_the_plan(primitives):
 
 
 def test_every_cell_taps_its_body(primitives):
-    for cell in primitives:
+    for cell in primitives + catalogue.limits():
         assert cell.shapes("tap"), cell.name
         assert "B" in cell.pins, cell.name

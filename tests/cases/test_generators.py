@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from rove_sense import DesignError, RulesError
+from rove_sense import DesignError, RulesError, catalogue
 from rove_sense.guard_ring import guard_ring
 from rove_sense.mosfet import mosfet
 from rove_sense.resistor import resistor
@@ -29,7 +29,7 @@ def inside(point, box):
 
 # GRID
 def test_every_shape_is_on_the_grid(primitives, rules):
-    for cell in primitives:
+    for cell in primitives + catalogue.limits():
         for x, y in points(cell):
             assert rules.on_grid(x) and rules.on_grid(y), (cell.name, x, y)
 
@@ -41,7 +41,7 @@ def test_off_grid_size_is_refused():
 
 # PINS
 def test_every_port_is_labelled_on_metal(primitives, rules):
-    for cell in primitives:
+    for cell in primitives + catalogue.limits():
         found = labels(cell, rules)
         assert sorted(found) == sorted(cell.ports), cell.name
         metal = cell.shapes("met1")
@@ -163,3 +163,23 @@ def test_bad_cell_name_is_refused():
 def test_body_must_be_known():
     with pytest.raises(DesignError, match="body"):
         mosfet("nfet_01v8_lvt", 1, 1, body="ring")
+
+
+# LATCH-UP REACH AND RESISTOR LENGTH
+@pytest.mark.parametrize("kind, l", [("nfet_01v8_lvt", 0.15), ("pfet_01v8_lvt", 0.35), ("nfet_03v3_nvt", 0.5)])
+def test_strip_reaches_the_tallest_finger(kind, l):
+    assert mosfet(kind, 14.37, l).devices
+    with pytest.raises(DesignError, match="past the kit's 15 um"):
+        mosfet(kind, 14.375, l)
+
+
+def test_ring_reaches_the_middle_of_a_large_device():
+    assert guard_ring(mosfet("nfet_01v8_lvt", 31 * 60, 0.15, fingers=60, body="none"), "p").devices
+    with pytest.raises(DesignError, match="inside the ring's contacts"):
+        guard_ring(mosfet("nfet_01v8_lvt", 31 * 61, 0.15, fingers=61, body="none"), "p")
+
+
+def test_shortest_resistor():
+    assert resistor(0.51).devices
+    with pytest.raises(DesignError, match="shortest body"):
+        resistor(0.505)

@@ -2,7 +2,7 @@
 
 rove-sense is a built-in current sensor (BICS) for quiescent-current (IDDQ) screening of embedded SRAM on SKY130, and the Python library of gdstk layout generators that draws it. The sensor sits in the ground return of the array, opens a bypass switch in a quiescent window and raises FLAG when the array draws more than the trip current set by a 6-bit DAC. The plan and its budgets are in the project's architecture notes; the design review table is doc/design_review.rst.
 
-This release holds the first cells: the device generators (mosfet, resistor, guard ring), each of which returns its layout, its pins and its SPICE subcircuit from one call, and eleven cells at the sizes of the plan.
+This release holds the first cells: the device generators (mosfet, resistor, guard ring), each of which returns its layout, its pins and its SPICE subcircuit from one call, eleven cells at the sizes of the plan, and six cells at the edges of what the generators accept. doc/primitives.rst describes them.
 
 ## Commands
 
@@ -19,7 +19,7 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 
 | configuration | cells | state |
 | --- | --- | --- |
-| signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail | drc, lvs and pex run; the mirror rows wait for the ratioed mirror |
+| signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, and six limit_ cells | drc, lvs and pex run; the mirror rows wait for the ratioed mirror |
 | dac, sensor, tile | | not built yet |
 
 ## Studies
@@ -42,4 +42,4 @@ cell.write("build/gds", "build/spice")
 | `resistor(length)` | res_high_po_0p35, in its own p+ guard ring | R0 R1 B |
 | `guard_ring(cell, well)` | closed p+ ring (well "p") or n+ ring in an n-well (well "n") | the cell's ports and the ring's net |
 
-W is the total width, split evenly over the fingers. Sizes are in um on the 5 nm grid. The generators refuse a pfet_01v8_lvt shorter than 0.35 um, an nfet_03v3_nvt outside 0.5 to 0.9 um (its model bins), any size under the kit's minimum, an unknown device and an unknown kit. The layers and rules are in rove_sense/kits/sky130.toml, each with the rule of the kit's Magic technology file or KLayout deck that it comes from.
+W is the total width, split evenly over the fingers. Sizes are in um on the 5 nm grid. The generators refuse a pfet_01v8_lvt shorter than 0.35 um, an nfet_03v3_nvt outside 0.5 to 0.9 um (its model bins), any size under the kit's minimum, a finger or a ringed device too large for its taps to meet the latch-up rules, a resistor body under 0.51 um, an unknown device and an unknown kit. A refused cell writes nothing. The layers and rules are in rove_sense/kits/sky130.toml, each with the rule of the kit's Magic technology file or KLayout deck that it comes from.
