@@ -31,50 +31,24 @@ def test_missing_file_fails(tmp_path):
         load_rules("sky130", tmp_path / "absent.toml")
 
 
-def test_missing_rule_fails(tmp_path):
-    path = garbled(tmp_path, "[rules.mcon_space]\nvalue = 0.19\n", "[rules.mcon_gap]\nvalue = 0.19\n")
-    with pytest.raises(RulesError, match="mcon_space is missing"):
-        load_rules("sky130", path)
+GARBLED = {
+    "missing rule": ("[rules.mcon_space]\nvalue = 0.19\n", "[rules.mcon_gap]\nvalue = 0.19\n", "mcon_space is missing"),
+    "missing layer": ("lvtn = [125, 44]\n", "", "layer lvtn"),
+    "value as text": ("[rules.mcon_space]\nvalue = 0.19\n", '[rules.mcon_space]\nvalue = "0.19"\n', "mcon_space"),
+    "negative value": ("[rules.mcon_space]\nvalue = 0.19\n", "[rules.mcon_space]\nvalue = -0.19\n", "mcon_space"),
+    "zero value": ("[rules.mcon_space]\nvalue = 0.19\n", "[rules.mcon_space]\nvalue = 0\n", "mcon_space"),
+    "value off the grid": ("[rules.mcon_space]\nvalue = 0.19\n", "[rules.mcon_space]\nvalue = 0.193\n", "off the"),
+    "value not a number": ("[rules.mcon_space]\nvalue = 0.19\n", "[rules.mcon_space]\nvalue = nan\n", "mcon_space"),
+    "empty source": ('source = "ct.2, KLayout"', 'source = ""', "mcon_space must name its source"),
+    "short layer": ("met1 = [68, 20]", "met1 = [68]", "layer met1"),
+    "broken TOML": ("[rules.mcon_space]", "[rules.mcon_space", "not valid TOML"),
+    "another kit": ('kit = "sky130"', 'kit = "nokit"', "nokit"),
+    "unknown rule": ("# LATCH-UP\n", '# LATCH-UP\n[rules.mystery]\nvalue = 1.0\nsource = "nowhere"\n\n', "mystery"),
+}
 
 
-def test_missing_layer_fails(tmp_path):
-    path = garbled(tmp_path, "lvtn = [125, 44]\n", "")
-    with pytest.raises(RulesError, match="layer lvtn"):
-        load_rules("sky130", path)
-
-
-@pytest.mark.parametrize("value", ['"0.19"', "-0.19", "0", "0.193", "nan"])
-def test_garbled_value_fails(tmp_path, value):
-    path = garbled(tmp_path, "[rules.mcon_space]\nvalue = 0.19\n", f"[rules.mcon_space]\nvalue = {value}\n")
-    with pytest.raises(RulesError, match="mcon_space"):
-        load_rules("sky130", path)
-
-
-def test_rule_without_source_fails(tmp_path):
-    path = garbled(tmp_path, 'source = "ct.2, KLayout"', 'source = ""')
-    with pytest.raises(RulesError, match="mcon_space must name its source"):
-        load_rules("sky130", path)
-
-
-def test_garbled_layer_fails(tmp_path):
-    path = garbled(tmp_path, "met1 = [68, 20]", "met1 = [68]")
-    with pytest.raises(RulesError, match="layer met1"):
-        load_rules("sky130", path)
-
-
-def test_broken_toml_fails(tmp_path):
-    path = garbled(tmp_path, "[rules.mcon_space]", "[rules.mcon_space")
-    with pytest.raises(RulesError, match="not valid TOML"):
-        load_rules("sky130", path)
-
-
-def test_file_of_another_kit_fails(tmp_path):
-    path = garbled(tmp_path, 'kit = "sky130"', 'kit = "nokit"')
-    with pytest.raises(RulesError, match="nokit"):
-        load_rules("sky130", path)
-
-
-def test_unknown_rule_fails(tmp_path):
-    path = garbled(tmp_path, "# LATCH-UP\n", '# LATCH-UP\n[rules.mystery]\nvalue = 1.0\nsource = "nowhere"\n\n')
-    with pytest.raises(RulesError, match="mystery"):
-        load_rules("sky130", path)
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_rules_file_fails(tmp_path, case):
+    old, new, words = GARBLED[case]
+    with pytest.raises(RulesError, match=words):
+        load_rules("sky130", garbled(tmp_path, old, new))
