@@ -24,13 +24,12 @@ def guard_ring(inner, well, net="B", name=None, clearance=0.4):
         cell.ports.append(net)
 
     drawn = union(*inner.shapes("diff", "tap", "poly", "li", "met1", "licon", "mcon"))
-    wells = inner.shapes("nwell")
-    if well == "p" and wells:
+    if well == "p" and inner.shapes("nwell"):
         raise DesignError(f"{cell.name}: a p+ ring can't surround a cell that holds an n-well")
     size = rules.licon_size
     side = size + 2 * rules.diff_over_licon_end
     x0, y0, x1, y1 = grow(drawn, clearance + side)
-    x0, y0, x1, y1 = rules.snap(x0 - rules.grid / 2), rules.snap(y0 - rules.grid / 2), rules.snap(x1), rules.snap(y1)
+    x0, y0, x1, y1 = rules.snap_down(x0), rules.snap_down(y0), rules.snap_up(x1), rules.snap_up(y1)
 
     # TAP RING
     for box in ((x0, y0, x1, y0 + side), (x0, y1 - side, x1, y1), (x0, y0, x0 + side, y1), (x1 - side, y0, x1, y1)):
@@ -45,7 +44,7 @@ def guard_ring(inner, well, net="B", name=None, clearance=0.4):
     start = rules.diff_over_licon_end + rules.li_over_licon_end  # li reaches 80 nm past the end cut
     y = y0 + rules.diff_over_licon_end
     metal = contact_row(cell, x0 + start, x1 - start, y)
-    contact_row(cell, x0 + start, x1 - start, y1 - side + rules.diff_over_licon_end, licon=True)
+    contact_row(cell, x0 + start, x1 - start, y1 - side + rules.diff_over_licon_end)
     low, high = y0 + side + rules.licon_space - rules.diff_over_licon_end, y1 - side - rules.licon_space + rules.diff_over_licon_end
     for x in (x0 + rules.diff_over_licon_end, x1 - side + rules.diff_over_licon_end):
         for offset in fit(high - low, size, rules.licon_space, rules):

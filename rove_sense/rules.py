@@ -50,6 +50,9 @@ class Rules:
     def snap_up(self, value):
         return round(math.ceil(round(value / self.grid, 6)) * self.grid, 6)
 
+    def snap_down(self, value):
+        return round(math.floor(round(value / self.grid, 6)) * self.grid, 6)
+
     def on_grid(self, value):
         return abs(value / self.grid - round(value / self.grid)) < 1e-6
 
