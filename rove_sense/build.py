@@ -23,7 +23,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     options = parser.parse_args(argv)
     try:
-        names = write(catalogue.primitives(options.kit) + catalogue.limits(options.kit), options.gds, options.spice)
+        names = write(catalogue.cells(options.kit), options.gds, options.spice)
     except (DesignError, RulesError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

@@ -30,3 +30,8 @@ def limits(kit="sky130"):
         guard_ring(mosfet("pfet_01v8", 1.26, 0.15, fingers=3, body="none", kit=kit), "n", name="limit_ringed_pmos"),
         resistor(0.51, name="limit_short_resistor", kit=kit),
     ]
+
+
+def cells(kit="sky130"):
+    """Every cell that the build writes and the primitives configuration lists."""
+    return primitives(kit) + limits(kit)

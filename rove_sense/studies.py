@@ -18,7 +18,10 @@ class StudyError(RuntimeError):
 
 
 def corners(limits=LIMITS):
-    data = tomllib.loads(Path(limits).read_text())
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise StudyError(f"the corners can't be read from {limits}: {problem}") from None
     found = {corner["name"]: corner for corner in data.get("corner", [])}
     if not found:
         raise StudyError(f"{limits} names no corner")
@@ -67,9 +70,17 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/studies"))
     options = parser.parse_args(argv)
     decks = options.decks or sorted(Path("benches/studies").glob("*.sp"))
+    try:
+        names = options.corner or list(corners())
+    except StudyError as problem:
+        print(f"FAIL {problem}")
+        return 1
+    if not decks:
+        print("FAIL no study deck to run")
+        return 1
     failed = 0
     for deck in decks:
-        for corner in options.corner or list(corners()):
+        for corner in names:
             try:
                 output = run(deck, corner, options.out / deck.stem / corner)
             except StudyError as problem:

@@ -11,3 +11,8 @@ def rules():
 @pytest.fixture(scope="session")
 def primitives():
     return catalogue.primitives()
+
+
+@pytest.fixture(scope="session")
+def every_cell():
+    return catalogue.cells()

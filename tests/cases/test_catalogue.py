@@ -1,5 +1,3 @@
-from rove_sense import catalogue
-
 from spice_text import parse_subckt
 
 # W, L and finger count of the plan's first sizing, in um
@@ -35,7 +33,7 @@ def test_matching_areas_of_the_plan(primitives):
     assert area("follower_sink") >= 20
 
 
-def test_every_cell_taps_its_body(primitives):
-    for cell in primitives + catalogue.limits():
+def test_every_cell_taps_its_body(every_cell):
+    for cell in every_cell:
         assert cell.shapes("tap"), cell.name
         assert "B" in cell.pins, cell.name

@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from rove_sense import DesignError, RulesError, catalogue
+from rove_sense import DesignError, RulesError
 from rove_sense.guard_ring import guard_ring
 from rove_sense.mosfet import mosfet
 from rove_sense.resistor import resistor
@@ -28,8 +28,8 @@ def inside(point, box):
 
 
 # GRID
-def test_every_shape_is_on_the_grid(primitives, rules):
-    for cell in primitives + catalogue.limits():
+def test_every_shape_is_on_the_grid(every_cell, rules):
+    for cell in every_cell:
         for x, y in points(cell):
             assert rules.on_grid(x) and rules.on_grid(y), (cell.name, x, y)
 
@@ -40,8 +40,8 @@ def test_off_grid_size_is_refused():
 
 
 # PINS
-def test_every_port_is_labelled_on_metal(primitives, rules):
-    for cell in primitives + catalogue.limits():
+def test_every_port_is_labelled_on_metal(every_cell, rules):
+    for cell in every_cell:
         found = labels(cell, rules)
         assert sorted(found) == sorted(cell.ports), cell.name
         metal = cell.shapes("met1")
@@ -50,16 +50,16 @@ def test_every_port_is_labelled_on_metal(primitives, rules):
             assert cell.pins[port][0] == "met1"
 
 
-def test_labels_are_in_the_top_cell(primitives):
-    for cell in primitives:
+def test_labels_are_in_the_top_cell(every_cell):
+    for cell in every_cell:
         assert not cell.layout.references, cell.name
         library = gdstk.Library()
         library.add(cell.layout)
         assert [top.name for top in library.top_level()] == [cell.name]
 
 
-def test_pins_of_one_cell_do_not_touch(primitives):
-    for cell in primitives:
+def test_pins_of_one_cell_do_not_touch(every_cell):
+    for cell in every_cell:
         boxes = list(cell.pins.values())
         for index, (_, a) in enumerate(boxes):
             for _, b in boxes[index + 1:]:

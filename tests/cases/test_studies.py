@@ -66,3 +66,24 @@ def test_limits_without_corners_fail(tmp_path):
     limits.write_text('kind = "analog"\n')
     with pytest.raises(studies.StudyError, match="no corner"):
         studies.corners(limits)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(studies.StudyError, match="can't be read"):
+        studies.corners(tmp_path / "absent.limits.toml")
+
+
+def test_garbled_limits_fail(tmp_path):
+    limits = tmp_path / "garbled.limits.toml"
+    limits.write_text("[[corner]\nname = typical\n")
+    with pytest.raises(studies.StudyError, match="can't be read"):
+        studies.corners(limits)
+
+
+def test_command_with_no_deck_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "sensor.limits.toml").write_text(
+        '[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    assert studies.main([]) == 1
+    assert "no study deck" in capsys.readouterr().out
