@@ -1,17 +1,20 @@
 PYTHON ?= python3
 CONFIGS := primitives
 
-.PHONY: all layouts check test signoff pending studies clean
+.PHONY: all layouts check test layout-check signoff pending studies clean
 
 all: layouts
 
 layouts:
 	$(PYTHON) -m rove_sense.build --gds build/gds --spice build/spice
 
-check: layouts test signoff pending
+check: layouts test layout-check signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests/cases
+
+layout-check: layouts
+	$(PYTHON) -m rove_sense.layout_check build/gds
 
 # every configuration runs even when one fails, so the log shows them all
 signoff: layouts

@@ -1,4 +1,6 @@
+from . import dac
 from .guard_ring import guard_ring
+from .matched import common_centroid_pair, ratioed_mirror, unit_source_array
 from .mosfet import mosfet
 from .resistor import resistor
 
@@ -20,6 +22,18 @@ def primitives(kit="sky130"):
     ]
 
 
+def matched(kit="sky130"):
+    """The matched structures that the sensor and the DAC are built from, at the sizes of the plan."""
+    return [
+        ratioed_mirror("nfet_01v8_lvt", 5, 2, 4, name="sink_mirror", kit=kit),
+        ratioed_mirror("pfet_01v8_lvt", 2, 1, 5, name="tail_mirror", kit=kit),
+        ratioed_mirror("nfet_01v8_lvt", 1, 6, 4, diode=False, name="sense_replica", kit=kit),
+        common_centroid_pair("pfet_01v8_lvt", 16, 2, name="comparator_pair", kit=kit),
+        common_centroid_pair("nfet_03v3_nvt", 24, 0.9, common="D", name="follower_pair", kit=kit),
+        unit_source_array("pfet_01v8_lvt", 0.5, 6, dac.assignment(), name="dac_array", kit=kit),
+    ]
+
+
 def limits(kit="sky130"):
     """Cells at the edges of what the generators accept, so that the kit's decks see those too."""
     return [
@@ -34,4 +48,4 @@ def limits(kit="sky130"):
 
 def cells(kit="sky130"):
     """Every cell that the build writes and the primitives configuration lists."""
-    return primitives(kit) + limits(kit)
+    return primitives(kit) + matched(kit) + limits(kit)

@@ -23,7 +23,7 @@ def guard_ring(inner, well, net="B", name=None, clearance=0.4):
     if net not in cell.ports:
         cell.ports.append(net)
 
-    drawn = union(*inner.shapes("diff", "tap", "poly", "li", "met1", "licon", "mcon"))
+    drawn = union(*inner.shapes("diff", "tap", "poly", "li", "met1", "licon", "mcon", "via", "met2"))
     if well == "p" and inner.shapes("nwell"):
         raise DesignError(f"{cell.name}: a p+ ring can't surround a cell that holds an n-well")
     size = rules.licon_size

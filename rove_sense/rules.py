@@ -9,7 +9,8 @@ KITS = Path(__file__).parent / "kits"
 
 LAYERS = (
     "nwell", "diff", "tap", "poly", "poly_resistor", "licon", "li", "li_label", "li_pin", "mcon",
-    "met1", "met1_label", "met1_pin", "nsdm", "psdm", "npc", "lvtn", "hvntm", "hvi", "lvid", "rpm", "boundary",
+    "met1", "met1_label", "met1_pin", "via", "met2", "met2_label", "met2_pin",
+    "nsdm", "psdm", "npc", "lvtn", "hvntm", "hvi", "lvid", "rpm", "boundary",
 )
 
 RULES = (
@@ -22,7 +23,9 @@ RULES = (
     "licon_to_gate", "poly_over_licon", "poly_over_licon_end", "poly_licon_to_diff", "poly_licon_to_pdiff",
     "npc_over_poly_licon", "diff_licon_to_npc", "npc_width", "li_width", "li_space", "li_over_licon_end",
     "li_area", "mcon_size", "mcon_space", "met1_over_mcon", "met1_over_mcon_end", "met1_width",
-    "met1_space", "met1_area", "resistor_width", "resistor_contact_width", "resistor_contact_length",
+    "met1_space", "met1_area", "via_size", "via_space", "met1_over_via", "met1_over_via_end",
+    "met2_width", "met2_space", "met2_over_via", "met2_over_via_end", "met2_area",
+    "resistor_width", "resistor_contact_width", "resistor_contact_length",
     "resistor_head", "rpm_over_poly", "rpm_width", "resistor_to_diff", "npc_over_resistor", "tap_reach",
 )
 

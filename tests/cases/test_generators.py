@@ -42,12 +42,12 @@ def test_off_grid_size_is_refused():
 # PINS
 def test_every_port_is_labelled_on_metal(every_cell, rules):
     for cell in every_cell:
-        found = labels(cell, rules)
-        assert sorted(found) == sorted(cell.ports), cell.name
-        metal = cell.shapes("met1")
-        for port, origin in found.items():
-            assert any(inside(origin, box) for box in metal), (cell.name, port)
-            assert cell.pins[port][0] == "met1"
+        found = {layer: labels(cell, rules, f"{layer}_label") for layer in ("met1", "met2")}
+        assert sorted(found["met1"] | found["met2"]) == sorted(cell.ports), cell.name
+        for layer, pins in found.items():
+            for port, origin in pins.items():
+                assert any(inside(origin, box) for box in cell.shapes(layer)), (cell.name, port)
+                assert cell.pins[port][0] == layer
 
 
 def test_labels_are_in_the_top_cell(every_cell):
