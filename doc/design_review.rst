@@ -6,13 +6,17 @@ of the sensor before any design work, with few-device ngspice runs on the
 kit's models at the locked corners. It found six serious and eight minor
 faults. Every fix is now part of the plan, and no requirement was eased.
 
-The first cells of release 0.1 are the device generators, the resistor and the
-guard ring, with DRC, LVS and extraction through the ``signoff`` command. Of
-the fixes, only the length limits of the generator library belong to them.
-The library refuses a pfet_01v8_lvt with L under 0.35 um and an nfet_03v3_nvt
-with L outside its model bins (0.5 to 0.9 um), and the library's unit tests
-in ``tests/cases/`` check both refusals. Every other test or run in the table
-comes with a later release and is not yet built.
+Release 0.1 holds the device generators, the resistor, the guard ring and the
+matched structures, with DRC, LVS and extraction through the ``signoff``
+command. Of the fixes, the length limits of the generator library and the
+device sizes of R1 belong to it. The library refuses a pfet_01v8_lvt with L
+under 0.35 um and an nfet_03v3_nvt with L outside its model bins (0.5 to
+0.9 um), and the library's unit tests in ``tests/cases/`` check both
+refusals. The comparator pair (pfet_01v8_lvt W 16 L 2 each, 32 um2) and the
+follower pair (nfet_03v3_nvt W 24 L 0.9 each) are drawn at the sizes of R1 as
+common-centroid pairs, clean in drc, lvs and pex, but no mismatch run uses
+them yet. Every other test or run in the table comes with a later release and
+is not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +42,9 @@ comes with a later release and is not yet built.
        already refuses an nfet_03v3_nvt with L outside 0.5 to 0.9 um.
      - ``trip_mid_mc`` in the sensor trip bench, and a Monte Carlo run of the
        comparator and followers before layout (release 0.3), not yet built.
-       The L limit is tested by the unit tests in ``tests/cases/``
-       (release 0.1).
+       The L limit is tested by the unit tests in ``tests/cases/``, and the
+       pairs at the fixed sizes are the cells ``comparator_pair`` and
+       ``follower_pair`` (release 0.1).
    * - R2
      - First window compares against an unsettled VREF
      - serious

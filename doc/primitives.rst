@@ -201,3 +201,140 @@ which scales with L to about 40 kohm for L 6, within 7 percent of the
 simulated 37.9 kohm. The slow_hot value is 1.8 times the typical one, more
 than the 1.5 of the plan's table, which was taken with 1.2 V on the gate
 where the corner puts 1.08 V.
+
+Matched structures
+------------------
+
+The matched structures are drawn by ``rove_sense.matched``. A mirror or a
+pair is one row of fingers in one diffusion. Each unit is two fingers around
+its own drain (or source) column, and neighbouring units share the common
+column between them. A dummy finger at each end has its gate, source and
+drain on the common net, tied in local interconnect to the outer contact
+column, so it is shorted and carries no current. Every column is strapped
+in metal 1 to a metal 2 bus over the row, one bus a net. Gate fingers rise
+above the diffusion to runners in local interconnect, one row of runners a
+gate net, with a metal 1 pad at the left end. A gate net that is also a
+bus, such as a mirror's diode-connected input, is joined at the left by a
+metal 2 connector. The whole row sits in a closed guard ring, p+ for NMOS
+and n+ in an n-well for PMOS.
+
+- ``ratioed_mirror(kind, w, l, ratio)`` puts the input unit in the middle
+  and half the output units on each side. An odd ratio takes two input
+  units and twice the output units, which keeps the row symmetric. With
+  ``diode=False`` the input's gate is its own port, as the sense and replica
+  devices need.
+- ``common_centroid_pair(kind, w, l, units, common)`` splits each device into
+  an even number of units in the order ABBA, repeated. ``common="S"`` gives a
+  differential pair and ``common="D"`` a pair of followers.
+- ``unit_source_array(kind, w, l, assignment)`` draws each unit in its own
+  diffusion on a regular grid, adds a full ring of dummies (drain on the
+  source net, gate on the common gate), and gives every row metal 2 buses
+  over the units for the source and for each output present in the row. The
+  buses meet one metal 1 riser a net beyond the right edge, where the outputs
+  are pinned. The gates of a row share a runner in local interconnect, joined
+  at the left edge by a metal 1 riser.
+
+The assignment of the DAC (``rove_sense.dac.assignment``) gives each unary
+source four units in one row and four in the row mirrored about the middle,
+on either the outer or the inner four columns, so that every unary source
+and the binary sources B2 and B1 have their centroid at the centre of the
+8 x 8 array. B0 sits next to the centre and one inner position is a dummy.
+The unary sources on the outer columns and in the outer rows see more of the
+array's edge than those near the middle, which a gradient of second order
+turns into a systematic step at their code transitions. The DAC's linearity
+benches will show whether that needs a finer spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 24 24 9 9
+
+   * - cell
+     - device
+     - units (um)
+     - role in the plan
+     - area (um2)
+     - wiring (fF)
+   * - sink_mirror
+     - nfet_01v8_lvt
+     - 1:4, unit W 5 L 2, B B A B B
+     - 1 uA bias to the 4 uA follower sinks
+     - 161.4
+     - 21.4
+   * - tail_mirror
+     - pfet_01v8_lvt
+     - 1:5, unit W 2 L 1, two input units
+     - 1 uA bias to a 5 uA comparator tail
+     - 151.8
+     - 49.5
+   * - sense_replica
+     - nfet_01v8_lvt
+     - 1:4, unit W 1 L 6, no diode
+     - the sense device (4 units) around its replica (1 unit)
+     - 300.5
+     - 40.1
+   * - comparator_pair
+     - pfet_01v8_lvt
+     - W 16 L 2 each, ABBA, common source
+     - comparator input pair
+     - 192.1
+     - 48.4
+   * - follower_pair
+     - nfet_03v3_nvt
+     - W 24 L 0.9 each, ABBA, common drain
+     - level-shifting followers
+     - 139.5
+     - 16.9
+   * - dac_array
+     - pfet_01v8_lvt
+     - 63 units of W 0.5 L 6 in 8 x 8, dummy ring to 10 x 10
+     - unit sources of the DAC (125 nA a unit)
+     - 1608.8
+     - 523.3
+
+The areas and wiring capacitances are the figures ``area_um2`` and
+``wiring_fF`` of ``make check`` on the commit that added the matched
+structures, in which all six passed drc, lvs and pex and the primitives
+configuration ended SIGNOFF PASS. The sense units are drawn as two fingers of W 0.5 um, where the
+first cells used one finger of W 1 um, so R_sense from the sense unit study
+holds only to the narrow-width shift of the threshold. The sensor's trip
+benches will measure it on the extracted sense_replica.
+
+Layout check
+------------
+
+``python3 -m rove_sense.layout_check build/gds`` (``make layout-check``,
+part of ``make check``) reads each GDS on its own, with no knowledge of the
+generator, and extracts transistors and nets with KLayout. A transistor whose
+source and drain are one net is a dummy. A diffusion that holds a dummy and a
+working transistor is a matched group, and a set of transistors of one size
+on a lattice of at least 3 x 3 positions is a unit array. Every group and
+array must lie in the hole of a closed tap ring of the right type (p+ outside
+an n-well for NMOS, n+ inside one for PMOS), and every array must fill its
+lattice with dummies on all four edges. A finding exits 1, and a file that
+can't be read or decided (missing, empty, garbled, a gate that does not split
+its diffusion) exits 2. A plain multi-finger device or a logic gate holds no
+dummy, so it is no group. A common-centroid pair drawn in three or more rows
+would be taken for a unit array and reported for the working units of its top
+and bottom rows. Our pairs are single rows.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that ``signoff run
+signoff/primitives.toml`` applies to a copy of the project and rebuilds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - fault
+     - caught by
+   * - mirror_spacing_cut.patch
+     - contacts 40 nm closer to the gates in every finger row
+     - drc on sink_mirror (licon.11)
+   * - matched_without_guard_ring.patch
+     - mirrors and pairs drawn with a body strip in place of the guard ring
+     - the layout check, "lacks a closed guard ring"
+   * - array_without_dummy_ring.patch
+     - the unit-source array drawn without its dummy ring
+     - the layout check, "lacks its dummy ring"

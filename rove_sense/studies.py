@@ -10,7 +10,7 @@ from pathlib import Path
 LIMITS = Path("signoff/sensor.limits.toml")
 MODELS = "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*[a-z][\w ]*=\s*-?[\d.]+(e[-+]?\d+)?(\s|$)", re.I)
-TROUBLE = re.compile(r"^.*(error|failed|could not find|not found).*$", re.I | re.M)
+TROUBLE = re.compile(r"^.*(error|failed|could not find|not found|not available).*$", re.I | re.M)
 
 
 class StudyError(RuntimeError):
@@ -57,7 +57,8 @@ def run(deck, corner_name, folder, limits=LIMITS, pdk_root=None, minutes=10):
         raise StudyError(f"{deck.name} at {corner_name} ran past {minutes} minutes") from None
     output = result.stdout + result.stderr
     (folder / "output.txt").write_text(output)
-    trouble = TROUBLE.search(output)
+    # a figure such as ratio_error_pct = 0.1 is no trouble, however it is named
+    trouble = TROUBLE.search("\n".join(line for line in output.splitlines() if not FIGURE.match(line)))
     if result.returncode or trouble:
         raise StudyError(f"{deck.name} at {corner_name}: {trouble[0].strip() if trouble else f'exit {result.returncode}'}")
     return output

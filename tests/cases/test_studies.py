@@ -35,6 +35,19 @@ def test_a_plain_deck_runs(tmp_path):
     assert "half = 6.600000e-01" in output
 
 
+def test_a_figure_named_error_is_no_trouble(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER.replace("half", "half_error_pct"))
+    assert "half_error_pct = 6.600000e-01" in studies.run(deck, "fast_hot", tmp_path / "run", LIMITS)
+
+
+def test_an_error_line_beside_figures_still_fails(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER.replace("print half\n", "print half\nprint v(nowhere)\n"))
+    with pytest.raises(studies.StudyError):
+        studies.run(deck, "fast_hot", tmp_path / "run", LIMITS)
+
+
 def test_unknown_corner_fails(tmp_path):
     deck = tmp_path / "divider.sp"
     deck.write_text(DIVIDER)

@@ -2,16 +2,16 @@
 
 rove-sense is a built-in current sensor (BICS) for quiescent-current (IDDQ) screening of embedded SRAM on SKY130, and the Python library of gdstk layout generators that draws it. The sensor sits in the ground return of the array, opens a bypass switch in a quiescent window and raises FLAG when the array draws more than the trip current set by a 6-bit DAC. The plan and its budgets are in the project's architecture notes; the design review table is doc/design_review.rst.
 
-This release holds the first cells: the device generators (mosfet, resistor, guard ring), each of which returns its layout, its pins and its SPICE subcircuit from one call, eleven cells at the sizes of the plan, and six cells at the edges of what the generators accept. doc/primitives.rst describes them.
+Release 0.1 holds the device generators (mosfet, resistor, guard ring) and the matched structures (ratioed mirror, common-centroid pair, unit-source array), each of which returns its layout, its pins and its SPICE subcircuit from one call, seventeen cells at the sizes of the plan, six cells at the edges of what the generators accept, and the layout check that finds a matched structure without its guard ring or dummy ring. doc/primitives.rst describes them, and doc/mirror.rst the mirror bench.
 
 ## Commands
 
 ```
 make          # builds every layout (build/gds/) and SPICE netlist (build/spice/)
-make check    # unit tests, signoff run on each configuration, then the open items
+make check    # unit tests, the layout check, signoff run on each configuration, then the open items
 ```
 
-Both commands need the tools of the machine image: Python 3.11 with gdstk and numpy (`pip install -e ".[test]"` adds pytest), Magic, Netgen, KLayout, ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` checks for them, installs the Python packages and runs both commands.
+Both commands need the tools of the machine image: Python 3.11 with gdstk, klayout and numpy (`pip install -e ".[test]"` adds pytest), Magic, Netgen, KLayout, ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` checks for them, installs the Python packages and runs both commands.
 
 ## Sign-off
 
@@ -19,7 +19,7 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 
 | configuration | cells | state |
 | --- | --- | --- |
-| signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, and six limit_ cells | drc, lvs and pex run; the mirror rows wait for the ratioed mirror |
+| signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, sink_mirror, tail_mirror, sense_replica, comparator_pair, follower_pair, dac_array, and six limit_ cells | drc, lvs, pex, the mirror bench and three planted faults |
 | dac, sensor, tile | | not built yet |
 
 ## Studies
@@ -41,5 +41,8 @@ cell.write("build/gds", "build/spice")
 | `mosfet(kind, w, l, fingers)` | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt | D G S B |
 | `resistor(length)` | res_high_po_0p35, in its own p+ guard ring | R0 R1 B |
 | `guard_ring(cell, well)` | closed p+ ring (well "p") or n+ ring in an n-well (well "n") | the cell's ports and the ring's net |
+| `ratioed_mirror(kind, w, l, ratio)` | 1:ratio mirror of unit devices in one row, dummies, guard ring | IN OUT S B (IN OUT G S B without the diode) |
+| `common_centroid_pair(kind, w, l, units, common)` | two devices in ABBA order, dummies, guard ring | DA DB GA GB S B, or SA SB GA GB D B |
+| `unit_source_array(kind, w, l, assignment)` | unit sources on a grid with a full dummy ring, buses and risers to each output, guard ring | the outputs, G S B |
 
-W is the total width, split evenly over the fingers. Sizes are in um on the 5 nm grid. The generators refuse a pfet_01v8_lvt shorter than 0.35 um, an nfet_03v3_nvt outside 0.5 to 0.9 um (its model bins), any size under the kit's minimum, a finger or a ringed device too large for its taps to meet the latch-up rules, a resistor body under 0.51 um, an unknown device and an unknown kit. A refused cell writes nothing. The layers and rules are in rove_sense/kits/sky130.toml, each with the rule of the kit's Magic technology file or KLayout deck that it comes from.
+For mosfet, W is the total width, split evenly over the fingers. A mirror's w is one unit's width and a pair's w one device's, drawn as two fingers a unit. Sizes are in um on the 5 nm grid. The generators refuse a pfet_01v8_lvt shorter than 0.35 um, an nfet_03v3_nvt outside 0.5 to 0.9 um (its model bins), any size under the kit's minimum, a finger or a ringed device too large for its taps to meet the latch-up rules, a resistor body under 0.51 um, an unknown device and an unknown kit. A refused cell writes nothing. The layers and rules are in rove_sense/kits/sky130.toml, each with the rule of the kit's Magic technology file or KLayout deck that it comes from.
