@@ -3,7 +3,7 @@ from .devices import check_size, device
 from .errors import DesignError
 from .geometry import fit, grow, union
 from .guard_ring import guard_ring
-from .mosfet import finish
+from .mosfet import finish, markers
 from .rules import load_rules
 
 GAP = 0.02  # contacts stay this far past the licon-to-gate rule, as in the mosfet generator
@@ -358,13 +358,3 @@ def gate_contact(cell, x, l, y, base=0):
         cell.rect("poly", rules.snap_down(centre - half), y - rules.poly_over_licon_end, rules.snap_up(centre + half), top)
     cell.box("licon", cut)
     return cut
-
-
-def markers(cell, kind, channel, diff):
-    rules = cell.rules
-    if kind.lvt:
-        cell.box("lvtn", grow(channel, rules.lvtn_over_gate))
-    if kind.native:
-        cell.box("lvid", grow(channel, rules.lvid_over_gate))
-    if kind.thick:
-        cell.box("hvntm", grow(diff, rules.hvntm_over_diff))

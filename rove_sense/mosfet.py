@@ -112,14 +112,7 @@ def draw(cell, kind, w, l, fingers):
     cell.pin("D", drain_box)
     cell.pin("S", source_bus)
 
-    # THRESHOLD AND OXIDE MARKERS
-    channel = (gates[0], 0, gates[-1] + l, w)
-    if kind.lvt:
-        cell.box("lvtn", grow(channel, rules.lvtn_over_gate))
-    if kind.native:
-        cell.box("lvid", grow(channel, rules.lvid_over_gate))
-    if kind.thick:
-        cell.box("hvntm", grow(diff, rules.hvntm_over_diff))
+    markers(cell, kind, (gates[0], 0, gates[-1] + l, w), diff)
 
     for index in range(fingers):
         cell.device(f"D G S B {kind.model} w={w:g} l={l:g}")
@@ -128,6 +121,17 @@ def draw(cell, kind, w, l, fingers):
     return rules.snap(min(bus[0] - rules.li_space - rules.diff_over_licon_end - size,
                           bus[0] - 2 * rules.met1_over_mcon - rules.met1_space - rules.diff_over_licon_end - size,
                           -(rules.thick_ndiff_to_ptap if kind.thick else rules.diff_space) - size - 2 * end))
+
+
+def markers(cell, kind, channel, diff):
+    """Threshold and oxide markers over the channel box and the diffusion box."""
+    rules = cell.rules
+    if kind.lvt:
+        cell.box("lvtn", grow(channel, rules.lvtn_over_gate))
+    if kind.native:
+        cell.box("lvid", grow(channel, rules.lvid_over_gate))
+    if kind.thick:
+        cell.box("hvntm", grow(diff, rules.hvntm_over_diff))
 
 
 def finish(cell, kind):
