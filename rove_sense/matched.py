@@ -61,11 +61,9 @@ def _matched(kind, unit_width, l, units, gate_of, common, ports, name, rules):
     gates.append(common)
     inner = Cell(name, rules)
     inner.ports = [port for port in ports if port != "B"]
-    finger_row(inner, kind, rules.snap(finger), rules.snap(l), columns, gates, common, "D" if common == "D" else "S")
+    finger_row(inner, kind, rules.snap(finger), rules.snap(l), columns, gates, common, common)
     finish(inner, kind)
-    ring = guard_ring(inner, "n" if kind.polarity == "p" else "p", name=name)
-    ring.ports = list(ports)
-    return ring
+    return guard_ring(inner, "n" if kind.polarity == "p" else "p", name=name)
 
 
 def unit_source_array(kind, w, l, assignment, name=None, kit="sky130", rules=None):
@@ -96,9 +94,7 @@ def unit_source_array(kind, w, l, assignment, name=None, kit="sky130", rules=Non
     column = contact_column(cell, w)
     row_nets = [["S"] + list(dict.fromkeys(net for net in row if net)) for row in grid]
     lowest = column["via_top"] - (max(len(nets) for nets in row_nets) - 1) * bus_pitch(rules)
-    first = rules.snap_up(max(w + (rules.poly_licon_to_pdiff if kind.polarity == "p" else rules.poly_licon_to_diff),
-                              column["li_top"] + rules.li_space,
-                              column["top"] + rules.diff_licon_to_npc + rules.npc_over_poly_licon))
+    first = gate_height(cell, kind, column, w)
     top = first + size
     pitch = rules.snap_up(max(
         column["metal_top"] + rules.met1_space - lowest + via_pad(rules)[1] / 2,
@@ -214,9 +210,7 @@ def finger_row(cell, kind, w, l, columns, gates, common, terminal="S"):
     for index, net in enumerate(gates):
         if index not in tied and net not in runners:
             runners.append(net)
-    first = rules.snap_up(max(w + (rules.poly_licon_to_pdiff if kind.polarity == "p" else rules.poly_licon_to_diff),
-                              column["li_top"] + rules.li_space,
-                              column["top"] + rules.diff_licon_to_npc + rules.npc_over_poly_licon))
+    first = gate_height(cell, kind, column, w)
     rows = {net: rules.snap(first + (index + (1 if tied else 0)) * gate_pitch(rules)) for index, net in enumerate(runners)}
     pad_x = -rules.snap_up(size + 2 * rules.met1_over_mcon_end + rules.met1_space)
     licons = []
@@ -285,6 +279,14 @@ def contact_column(cell, w):
             "li_top": top + li_end, "li_bottom": bottom - li_end, "metal_top": metal_top,
             "metal_bottom": bottom + vias[0] - rules.met1_over_mcon_end,
             "via_top": rules.snap(metal_top - rules.met1_over_via_end - rules.via_size / 2)}
+
+
+def gate_height(cell, kind, column, w):
+    """Height of the first row of poly contacts above a diffusion of width w, clear of its contacts."""
+    rules = cell.rules
+    return rules.snap_up(max(w + (rules.poly_licon_to_pdiff if kind.polarity == "p" else rules.poly_licon_to_diff),
+                             column["li_top"] + rules.li_space,
+                             column["top"] + rules.diff_licon_to_npc + rules.npc_over_poly_licon))
 
 
 def draw_column(cell, x, column, bus_y, base=0):
