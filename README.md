@@ -11,7 +11,7 @@ make          # builds every layout (build/gds/) and SPICE netlist (build/spice/
 make check    # unit tests, the layout check, signoff run on each configuration, then the open items
 ```
 
-Both commands need the tools of the machine image: Python 3.11 with gdstk, klayout and numpy (`pip install -e ".[test]"` adds pytest), Magic, Netgen, KLayout, ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` checks for them, installs the Python packages and runs both commands.
+Both commands need the tools of the machine image: Python 3.11 with gdstk, klayout and numpy (`pip install -e ".[test]"` adds pytest), Magic, Netgen, KLayout, ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`. `.ci/run` checks for them, installs the Python packages and runs both commands. When the `python3` on PATH lacks the Python packages, `make` makes a local virtual environment in `.venv` and installs them there.
 
 ## Sign-off
 
