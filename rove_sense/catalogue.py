@@ -12,7 +12,7 @@ def primitives(kit="sky130"):
         mosfet("nfet_01v8_lvt", 10, 0.15, fingers=2, name="bypass_slice", kit=kit),
         mosfet("nfet_03v3_nvt", 24, 0.9, fingers=4, name="follower", kit=kit),
         mosfet("pfet_01v8_lvt", 16, 2, fingers=4, name="comparator_input", kit=kit),
-        mosfet("pfet_01v8_lvt", 0.5, 6, name="dac_unit", kit=kit),
+        mosfet("pfet_01v8_lvt", dac.UNIT_WIDTH, dac.UNIT_LENGTH, name="dac_unit", kit=kit),
         mosfet("nfet_01v8", 0.64, 0.15, name="bitcell_pull_down", kit=kit),
         mosfet("nfet_01v8", 0.42, 0.15, name="bitcell_pass_gate", kit=kit),
         mosfet("pfet_01v8", 0.42, 0.15, name="bitcell_pull_up", kit=kit),
@@ -30,7 +30,7 @@ def matched(kit="sky130"):
         ratioed_mirror("nfet_01v8_lvt", 1, 6, 4, diode=False, name="sense_replica", kit=kit),
         common_centroid_pair("pfet_01v8_lvt", 16, 2, name="comparator_pair", kit=kit),
         common_centroid_pair("nfet_03v3_nvt", 24, 0.9, common="D", name="follower_pair", kit=kit),
-        unit_source_array("pfet_01v8_lvt", 0.5, 6, dac.assignment(), name="dac_array", kit=kit),
+        unit_source_array("pfet_01v8_lvt", dac.UNIT_WIDTH, dac.UNIT_LENGTH, dac.assignment(), name="dac_array", kit=kit),
     ]
 
 

@@ -1,5 +1,18 @@
 # unit sources of each steering source of the DAC, unary first
 SOURCES = {**{f"U{index}": 8 for index in range(1, 8)}, "B2": 4, "B1": 2, "B0": 1}
+UNITS = sum(SOURCES.values())
+UNIT_WIDTH = 1.0      # pfet_01v8_lvt unit source, as chosen by dac_sizing
+UNIT_LENGTH = 16.0
+CODES = 64
+
+
+def sources_on(code):
+    """The steering sources that the decoder turns to OUT for a code: the three MSBs in thermometer
+    form over U1 to U7, and the three LSBs on B2, B1 and B0."""
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
+        raise ValueError(f"no DAC code {code!r}")
+    unary = [f"U{index}" for index in range(1, (code >> 3) + 1)]
+    return unary + [f"B{bit}" for bit in (2, 1, 0) if code >> bit & 1]
 
 
 def assignment():

@@ -1,12 +1,12 @@
 from spice_text import parse_subckt
 
-# W, L and finger count of the plan's first sizing, in um
+# W, L and finger count of the plan's first sizing, in um, and the DAC unit of the sizing code
 PLAN = {
     "sense_unit": ("nfet_01v8_lvt", 1, 6, 1),
     "bypass_slice": ("nfet_01v8_lvt", 10, 0.15, 2),
     "follower": ("nfet_03v3_nvt", 24, 0.9, 4),
     "comparator_input": ("pfet_01v8_lvt", 16, 2, 4),
-    "dac_unit": ("pfet_01v8_lvt", 0.5, 6, 1),
+    "dac_unit": ("pfet_01v8_lvt", 1.0, 16, 1),
     "bitcell_pull_down": ("nfet_01v8", 0.64, 0.15, 1),
     "bitcell_pass_gate": ("nfet_01v8", 0.42, 0.15, 1),
     "bitcell_pull_up": ("pfet_01v8", 0.42, 0.15, 1),

@@ -1,0 +1,143 @@
+* LOGIC GATES
+.subckt logic_inv A Y VDD VSS
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends
+
+.subckt logic_nand2 A B Y VDD VSS
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xna Y A stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xnb stack B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends
+
+.subckt logic_nor2 A B Y VDD VSS
+xpa stack A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xpb Y B stack VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends
+
+* DECODER
+* D5 to D3 become the thermometer code t1 to t7 of U1 to U7, and D2 to D0 drive B2 to B0.
+* SEL_x high steers source x to OUT, and SELB_x is its complement.
+.subckt dac_decoder D0 D1 D2 D3 D4 D5
++ SEL_U1 SELB_U1 SEL_U2 SELB_U2 SEL_U3 SELB_U3 SEL_U4 SELB_U4 SEL_U5 SELB_U5 SEL_U6 SELB_U6 SEL_U7 SELB_U7
++ SEL_B2 SELB_B2 SEL_B1 SELB_B1 SEL_B0 SELB_B0 VDD VSS
+
+* binary bits
+xb0n D0 SELB_B0 VDD VSS logic_inv
+xb0p SELB_B0 SEL_B0 VDD VSS logic_inv
+xb1n D1 SELB_B1 VDD VSS logic_inv
+xb1p SELB_B1 SEL_B1 VDD VSS logic_inv
+xb2n D2 SELB_B2 VDD VSS logic_inv
+xb2p SELB_B2 SEL_B2 VDD VSS logic_inv
+
+* thermometer code
+xd4n D4 d4_n VDD VSS logic_inv
+xd5n D5 d5_n VDD VSS logic_inv
+xboth D3 D4 both_n VDD VSS logic_nand2
+xeither D3 D4 either_n VDD VSS logic_nor2
+xt1 d5_n either_n t1 VDD VSS logic_nand2
+xt2 d5_n d4_n t2 VDD VSS logic_nand2
+xt3 d5_n both_n t3 VDD VSS logic_nand2
+xt4 d5_n t4 VDD VSS logic_inv
+xt5 d5_n either_n t5 VDD VSS logic_nor2
+xt6 d5_n d4_n t6 VDD VSS logic_nor2
+xt7 d5_n both_n t7 VDD VSS logic_nor2
+
+* switch drivers
+xu1n t1 SELB_U1 VDD VSS logic_inv
+xu1p SELB_U1 SEL_U1 VDD VSS logic_inv
+xu2n t2 SELB_U2 VDD VSS logic_inv
+xu2p SELB_U2 SEL_U2 VDD VSS logic_inv
+xu3n t3 SELB_U3 VDD VSS logic_inv
+xu3p SELB_U3 SEL_U3 VDD VSS logic_inv
+xu4n t4 SELB_U4 VDD VSS logic_inv
+xu4p SELB_U4 SEL_U4 VDD VSS logic_inv
+xu5n t5 SELB_U5 VDD VSS logic_inv
+xu5p SELB_U5 SEL_U5 VDD VSS logic_inv
+xu6n t6 SELB_U6 VDD VSS logic_inv
+xu6p SELB_U6 SEL_U6 VDD VSS logic_inv
+xu7n t7 SELB_U7 VDD VSS logic_inv
+xu7p SELB_U7 SEL_U7 VDD VSS logic_inv
+.ends
+
+* UNIT SOURCES
+.subckt dac_unit D G VDD
+x1 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=16
+.ends
+
+.subckt dac_units2 D G VDD
+x1 D G VDD dac_unit
+x2 D G VDD dac_unit
+.ends
+
+.subckt dac_units4 D G VDD
+x1 D G VDD dac_units2
+x2 D G VDD dac_units2
+.ends
+
+.subckt dac_units8 D G VDD
+x1 D G VDD dac_units4
+x2 D G VDD dac_units4
+.ends
+
+* STEERING CORE
+* The on switch runs saturated below the top of the output range, so it is the cascode of its
+* source. The reference units see the same drain voltage through a copy of the unary on switch.
+.subckt dac_core
++ SEL_U1 SELB_U1 SEL_U2 SELB_U2 SEL_U3 SELB_U3 SEL_U4 SELB_U4 SEL_U5 SELB_U5 SEL_U6 SELB_U6 SEL_U7 SELB_U7
++ SEL_B2 SELB_B2 SEL_B1 SELB_B1 SEL_B0 SELB_B0 TE IREF OUT DUMP VDD VSS
+
+* reference and power-down
+xref ref pb VDD dac_units8
+xref_switch pb VSS ref VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xseries pb TE IREF VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
+xpull_up pb TE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+
+* sources
+xu1 c_u1 pb VDD dac_units8
+xu2 c_u2 pb VDD dac_units8
+xu3 c_u3 pb VDD dac_units8
+xu4 c_u4 pb VDD dac_units8
+xu5 c_u5 pb VDD dac_units8
+xu6 c_u6 pb VDD dac_units8
+xu7 c_u7 pb VDD dac_units8
+xb2 c_b2 pb VDD dac_units4
+xb1 c_b1 pb VDD dac_units2
+xb0 c_b0 pb VDD dac_unit
+
+* steering switches
+xon_u1 OUT SELB_U1 c_u1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xoff_u1 DUMP SEL_U1 c_u1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xon_u2 OUT SELB_U2 c_u2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xoff_u2 DUMP SEL_U2 c_u2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xon_u3 OUT SELB_U3 c_u3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xoff_u3 DUMP SEL_U3 c_u3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xon_u4 OUT SELB_U4 c_u4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xoff_u4 DUMP SEL_U4 c_u4 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xon_u5 OUT SELB_U5 c_u5 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xoff_u5 DUMP SEL_U5 c_u5 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xon_u6 OUT SELB_U6 c_u6 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xoff_u6 DUMP SEL_U6 c_u6 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xon_u7 OUT SELB_U7 c_u7 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xoff_u7 DUMP SEL_U7 c_u7 VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+xon_b2 OUT SELB_B2 c_b2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
+xoff_b2 DUMP SEL_B2 c_b2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
+xon_b1 OUT SELB_B1 c_b1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xoff_b1 DUMP SEL_B1 c_b1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xon_b0 OUT SELB_B0 c_b0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xoff_b0 DUMP SEL_B0 c_b0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+.ends
+
+* DAC
+* The dump goes to VSS. With TE low the unit gates sit at VDD and IREF is cut off.
+.subckt dac D0 D1 D2 D3 D4 D5 TE IREF OUT VDD VSS
+xdecoder D0 D1 D2 D3 D4 D5
++ sel_u1 selb_u1 sel_u2 selb_u2 sel_u3 selb_u3 sel_u4 selb_u4 sel_u5 selb_u5 sel_u6 selb_u6 sel_u7 selb_u7
++ sel_b2 selb_b2 sel_b1 selb_b1 sel_b0 selb_b0 VDD VSS dac_decoder
+xcore
++ sel_u1 selb_u1 sel_u2 selb_u2 sel_u3 selb_u3 sel_u4 selb_u4 sel_u5 selb_u5 sel_u6 selb_u6 sel_u7 selb_u7
++ sel_b2 selb_b2 sel_b1 selb_b1 sel_b0 selb_b0 TE IREF OUT VSS VDD VSS dac_core
+.ends

@@ -1,0 +1,207 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from rove_sense import dac, dac_sizing
+from rove_sense.dac_sizing import CornerFigures, SizingError
+from spice_text import flatten, read_netlist
+
+NETLIST = Path("netlist/dac.spice")
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return dac_sizing.size()
+
+
+@pytest.fixture(scope="module")
+def core():
+    return flatten(read_netlist(NETLIST.read_text()), "dac_core")
+
+
+def size_of(params):
+    return (params["w"], params["l"])
+
+
+# THE NETLIST AGAINST THE SIZING CODE
+def test_unit_sources_have_the_chosen_size_and_count(sizing, core):
+    units = [device for device in core if device[1][1] == "pb" and device[1][2] == "VDD"]
+    assert {size_of(params) for *_, params in units} == {sizing.unit}
+    counts = {}
+    for _, nets, model, _ in units:
+        assert model == PFET
+        counts[nets[0]] = counts.get(nets[0], 0) + 1
+    assert counts == {**{f"c_{name.lower()}": units for name, units in dac.SOURCES.items()},
+                      "ref": sizing.reference_units}
+
+
+def test_steering_switches_have_the_chosen_sizes(sizing, core):
+    for name in dac.SOURCES:
+        switches = [device for device in core if device[1][2] == f"c_{name.lower()}" and device[1][1] != "pb"]
+        assert sorted(nets[0] for _, nets, _, _ in switches) == ["DUMP", "OUT"], name
+        for _, _, model, params in switches:
+            assert model == PFET and size_of(params) == (sizing.switch_widths[name], sizing.switch_length), name
+
+
+def test_reference_switch_series_switch_and_pull_up_have_the_chosen_sizes(sizing, core):
+    def one(drain, gate, source, model):
+        found = [params for _, nets, kind, params in core if nets[:3] == [drain, gate, source] and kind == model]
+        assert len(found) == 1, (drain, gate, source)
+        return size_of(found[0])
+    assert one("pb", "VSS", "ref", PFET) == (sizing.switch_widths["U1"], sizing.switch_length)
+    assert one("pb", "TE", "IREF", NFET) == sizing.series_switch
+    assert one("pb", "TE", "VDD", PFET) == sizing.pull_up
+
+
+def test_decoder_gates_have_the_logic_sizes(sizing):
+    devices = flatten(read_netlist(NETLIST.read_text()), "dac_decoder")
+    assert {size_of(params) for _, _, model, params in devices if model == PFET} == {sizing.logic_pmos}
+    assert {size_of(params) for _, _, model, params in devices if model == NFET} == {sizing.logic_nmos}
+    assert sizing.logic_pmos[1] >= 1.0
+
+
+def test_the_library_constants_and_the_catalogue_follow_the_sizing(sizing):
+    assert (dac.UNIT_WIDTH, dac.UNIT_LENGTH) == sizing.unit
+
+
+def test_the_netlist_has_no_multiplier():
+    assert not re.search(r"\bm\s*=", NETLIST.read_text(), re.I)
+
+
+def test_the_sizing_meets_its_aims(sizing):
+    assert sizing.worst_dnl <= dac_sizing.DNL_AIM
+    assert min(sizing.iref_pin.values()) >= dac_sizing.IREF_COMPLIANCE
+    assert min(sizing.headroom.values()) >= dac_sizing.SATURATION_MARGIN
+    assert "expected worst DNL" in dac_sizing.report(sizing)
+
+
+# THE CHOICE ON MADE-UP FIGURES
+def corner(vdd=1.2, gm_over_id=6.0, vsg=0.7, vdsat=0.2, switch=0.5, drop=0.0):
+    data = CornerFigures(vdd=vdd, output_top=0.4, series_drop=drop)
+    for size in dac_sizing.unit_candidates():
+        data.unit_vsg[size], data.unit_gm_over_id[size], data.unit_vdsat[size] = vsg, gm_over_id, vdsat
+    for width in dac_sizing.SWITCH_WIDTHS:
+        data.switch_source[width] = data.switch_source_low[width] = switch
+    return data
+
+
+def gm_over_id_for(worst_dnl, size):
+    """The gm/Id that puts a candidate's expected worst DNL at a given value."""
+    sigma = worst_dnl / dac_sizing.WORST_OVER_SIGMA / math.sqrt(dac_sizing.MAJOR_UNITS)
+    return sigma * math.sqrt(size[0] * size[1]) / 0.01089
+
+
+def test_the_least_area_wins():
+    chosen = dac_sizing.choose({"typical": corner(gm_over_id=1.0)}, 0.01089)
+    assert chosen.unit == (min(dac_sizing.UNIT_WIDTHS), min(dac_sizing.UNIT_LENGTHS))
+
+
+@pytest.mark.parametrize("aim_over, passes", [(0.999, True), (1.001, False)])
+def test_a_candidate_just_past_the_dnl_aim_is_refused(aim_over, passes):
+    smallest = (min(dac_sizing.UNIT_WIDTHS), min(dac_sizing.UNIT_LENGTHS))
+    data = corner(gm_over_id=gm_over_id_for(dac_sizing.DNL_AIM * aim_over, smallest))
+    chosen = dac_sizing.choose({"typical": data}, 0.01089)
+    assert (chosen.unit == smallest) is passes
+
+
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_the_worst_corner_decides_in_either_order(order):
+    smallest = (min(dac_sizing.UNIT_WIDTHS), min(dac_sizing.UNIT_LENGTHS))
+    figures = {"hot": corner(gm_over_id=gm_over_id_for(0.2, smallest)),
+               "cold": corner(gm_over_id=gm_over_id_for(0.26, smallest))}
+    chosen = dac_sizing.choose({name: figures[name] for name in order}, 0.01089)
+    assert chosen.unit != smallest
+    assert chosen.worst_dnl <= dac_sizing.DNL_AIM
+
+
+@pytest.mark.parametrize("vsg, passes", [(1.2 - 0.1501, True), (1.2 - 0.1499, False)])
+def test_an_iref_pin_just_under_its_compliance_is_refused(vsg, passes):
+    data = corner(gm_over_id=1.0, vsg=vsg)
+    if passes:
+        assert dac_sizing.choose({"typical": data}, 0.01089).iref_pin["typical"] >= dac_sizing.IREF_COMPLIANCE
+    else:
+        with pytest.raises(SizingError):
+            dac_sizing.choose({"typical": data}, 0.01089)
+
+
+def test_the_narrowest_switch_with_headroom_is_taken():
+    data = corner(gm_over_id=1.0, vdd=1.0, vdsat=0.2)
+    widths = dac_sizing.SWITCH_WIDTHS
+    for width, level in zip(widths, (0.75, 0.701, 0.699, 0.6)):
+        data.switch_source[width] = level
+    chosen = dac_sizing.choose({"typical": data}, 0.01089)
+    assert chosen.switch_widths["U1"] == widths[2]
+    assert chosen.switch_widths["B0"] == max(dac_sizing.MIN_WIDTH, widths[2] / 8)
+
+
+def test_no_candidate_at_all_is_an_error():
+    with pytest.raises(SizingError, match="no candidate"):
+        dac_sizing.choose({"typical": corner(gm_over_id=50.0)}, 0.01089)
+
+
+# THE KIT'S CONSTANTS AND THE CHARACTERISATION
+def test_a_vt_comes_from_the_kit():
+    assert dac_sizing.mismatch_constants(PDK_ROOT) == pytest.approx(0.01089)
+
+
+def fake_kit(tmp_path, global_text, device_text):
+    folder = tmp_path / "sky130A/libs.tech/combined/continuous"
+    folder.mkdir(parents=True)
+    (folder / "models_global.spice").write_text(global_text)
+    (folder / "models_fet.spice").write_text(device_text)
+    return tmp_path
+
+
+DEVICE = """.subckt sky130_fd_pr__pfet_01v8_lvt d g s b mult=1
+* + deltox = 0.3*(sw_mm_tox_lv * MC_MM_SWITCH*AGAUSS(0,1.0,1))
++ delvto = {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+.ends sky130_fd_pr__pfet_01v8_lvt
+"""
+GLOBAL = "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;\n"
+
+
+def test_a_kit_of_the_same_form_gives_its_constant(tmp_path):
+    assert dac_sizing.mismatch_constants(fake_kit(tmp_path, GLOBAL, DEVICE)) == pytest.approx(0.01089)
+
+
+@pytest.mark.parametrize("global_text, device_text", [
+    (GLOBAL, DEVICE.replace("* + deltox", "+ deltox")),
+    ("", DEVICE),
+    (GLOBAL, DEVICE.replace("MC_MM_SWITCH", "0")),
+    (GLOBAL, DEVICE.replace("pfet_01v8_lvt d g", "pfet_01v8 d g")),
+], ids=["active current-factor term", "no constant", "no mismatch switch", "no subcircuit"])
+def test_a_kit_that_the_sizing_does_not_fit_is_refused(tmp_path, global_text, device_text):
+    with pytest.raises(SizingError):
+        dac_sizing.mismatch_constants(fake_kit(tmp_path, global_text, device_text))
+
+
+def test_a_missing_kit_is_refused(tmp_path):
+    with pytest.raises(SizingError):
+        dac_sizing.mismatch_constants(tmp_path / "nokit")
+
+
+def test_a_missing_or_broken_figure_is_refused():
+    figures = {f"vsg_{index}": 0.7 for index in range(len(dac_sizing.unit_candidates()))}
+    with pytest.raises(SizingError, match="gmid_0"):
+        dac_sizing.read_corner(figures, 1.2)
+    with pytest.raises(SizingError, match="unreadable"):
+        dac_sizing.parse_figures("vsg_0 = 1.2.3\n")
+
+
+def test_a_nan_figure_is_refused():
+    figures = {}
+    for index in range(len(dac_sizing.unit_candidates())):
+        figures.update({f"vsg_{index}": 0.7, f"gmid_{index}": 6.0, f"vdsat_{index}": 0.2})
+    for index in range(len(dac_sizing.SWITCH_WIDTHS)):
+        figures.update({f"switch_{index}": 0.5, f"switch_low_{index}": 0.4})
+    figures.update(output_top=0.4, series_drop=0.01)
+    assert dac_sizing.read_corner(figures, 1.2).output_top == 0.4
+    figures["vdsat_3"] = float("nan")
+    with pytest.raises(SizingError, match="nan"):
+        dac_sizing.read_corner(figures, 1.2)
