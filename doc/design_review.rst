@@ -18,6 +18,10 @@ common-centroid pairs, clean in drc, lvs and pex, but no mismatch run uses
 them yet. Every other test or run in the table comes with a later release and
 is not yet built.
 
+Release 0.2 adds the DAC at transistor level (``doc/dac.rst``), with its
+rows on the schematic. It builds the DAC's part of R6 and R13, and its
+wake-up after TE rises changes the rule of R2.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 16 7 24 24 24
@@ -56,7 +60,10 @@ is not yet built.
        model on a violation, and exactly 2 us in the bridge and leak benches.
      - A TE-to-window bench at the four corners, which no release of the
        plan lists yet, and a test of the X on FLAG in the behavioural Verilog
-       (release 0.4), neither built yet.
+       (release 0.4), neither built yet. The DAC of release 0.2 settles 5.4
+       to 6.5 us after TE rises (stretch row ``wake`` of the dac supply
+       bench, on the schematic), so the sensor interface note now asks for
+       8 us, and the bridge and leak benches must wait as long.
    * - R3
      - Trip bench could not catch the planted sense-width fault
      - serious
@@ -106,8 +113,10 @@ is not yet built.
        refuses a pfet_01v8_lvt with L under 0.35 um. The longer lengths are
        not yet drawn.
      - The unit tests of that refusal in ``tests/cases/`` (release 0.1).
-       ``supply_current`` in the sensor supply bench at fast_hot in both
-       clock phases (release 0.3), not yet built.
+       The DAC's decoder (release 0.2) has every PMOS at L 1 um, which a unit
+       test holds, and the dac supply bench gives 0.17 uA with TE low at
+       fast_hot, on the schematic. ``supply_current`` in the sensor supply
+       bench at fast_hot in both clock phases (release 0.3), not yet built.
    * - R7
      - Clamp holds 0.76 to 0.83 V at 1 mA, not 0.7 V
      - minor
@@ -176,8 +185,10 @@ is not yet built.
        table.
      - The table is corrected to 35 nA typical and 45 nA hot, still under
        the 100 nA of ``input_noise``.
-     - ``input_noise`` in the sensor noise bench (release 0.3) and
-       ``output_na`` in the dac noise bench (release 0.2), not yet built.
+     - ``output_na`` in the dac noise bench (release 0.2): 1.96 to 2.21 nA
+       at the DAC's output on the schematic, 7.9 to 8.9 nA at VGND, against
+       the 18 nA of the table. ``input_noise`` in the sensor noise bench
+       (release 0.3), not yet built.
    * - R14
      - CI time was not budgeted
      - minor
@@ -194,8 +205,10 @@ bypass off-leakage (25 nA), the noise of the sense, replica and DAC, the DAC
 unit sigma (3.1 to 3.2 percent, with a median worst-of-30 DNL of 0.34 LSB) and
 the area (about 8,000 um2), and found each close to the plan. These need no
 fix and stay under their ordinary rows (``vgnd_rise``, ``trip_mid``,
-``input_noise``, the dac linearity bench and the area stretch row), none of
-which is built yet.
+``input_noise``, the dac linearity bench and the area stretch row). Of these
+only the dac linearity bench is built. The DAC's sizing code took a unit of
+W 1 L 16 for a sigma near 2 percent, and 30 samples gave a worst DNL of
+0.187 LSB over the four corners, on the schematic.
 
 Second review
 -------------
@@ -261,9 +274,11 @@ that follow from them are in the sensor interface note
        VREP settled in 53 to 59 ns.
      - Not built yet. CODE must be stable from 200 ns before CLK rises until
        CLK falls, and the behavioural model drives FLAG to X on a violation.
-     - ``code_settling.sp`` at the four corners (run). A CODE-step bench on
-       the built DAC and sensor and a test of the X on FLAG (releases 0.3
-       and 0.4), not yet built, listed as pending.
+     - ``code_settling.sp`` at the four corners (run). The DAC's own step
+       from code 0 to 32 settles VREP within 55 to 127 ns (stretch row
+       ``code_step`` of the dac supply bench, release 0.2, on the
+       schematic). A CODE-step bench on the built sensor and a test of the X
+       on FLAG (releases 0.3 and 0.4), not yet built, listed as pending.
 
 Each kind of figure was compared once with a hand estimate. One sense unit
 in the follower study gives R_sense of 8.3 kohm at slow_cold, against the

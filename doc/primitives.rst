@@ -33,7 +33,9 @@ Cells
 
 The areas and wiring capacitances below are the figures ``area_um2`` and
 ``wiring_fF`` of ``signoff run signoff/primitives.toml`` on the commit that
-added this note. Every cell passed drc, lvs and pex in that run.
+added this note. Every cell passed drc, lvs and pex in that run. The row of
+dac_unit is from the same command on the commit of release 0.2 that gave it
+the DAC's sized unit, where it passed all three as well.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +73,10 @@ added this note. Every cell passed drc, lvs and pex in that run.
      - 16.4
    * - dac_unit
      - pfet_01v8_lvt
-     - 0.5 / 6 / 1
-     - one unit source of the DAC (125 nA)
-     - 15.7
-     - 4.0
+     - 1 / 16 / 1
+     - one unit source of the DAC (125 nA), as sized in release 0.2
+     - 47.0
+     - 10.4
    * - bitcell_pull_down
      - nfet_01v8
      - 0.64 / 0.15 / 1
@@ -242,7 +244,8 @@ and the binary sources B2 and B1 have their centroid at the centre of the
 The unary sources on the outer columns and in the outer rows see more of the
 array's edge than those near the middle, which a gradient of second order
 turns into a systematic step at their code transitions. The DAC's linearity
-benches will show whether that needs a finer spread.
+benches run on the schematic so far, which has no gradient, so whether that
+needs a finer spread is still open.
 
 .. list-table::
    :header-rows: 1
@@ -286,15 +289,17 @@ benches will show whether that needs a finer spread.
      - 16.9
    * - dac_array
      - pfet_01v8_lvt
-     - 63 units of W 0.5 L 6 in 8 x 8, dummy ring to 10 x 10
+     - 63 units of W 1 L 16 in 8 x 8, dummy ring to 10 x 10
      - unit sources of the DAC (125 nA a unit)
-     - 1608.8
-     - 523.3
+     - 3835.9
+     - 1179.0
 
 The areas and wiring capacitances are the figures ``area_um2`` and
 ``wiring_fF`` of ``make check`` on the commit that added the matched
 structures, in which all six passed drc, lvs and pex and the primitives
-configuration ended SIGNOFF PASS. The sense units are drawn as two fingers of W 0.5 um, where the
+configuration ended SIGNOFF PASS. The row of dac_array is from the run on the
+commit of release 0.2 that gave it the sized unit, which also ended SIGNOFF
+PASS. The sense units are drawn as two fingers of W 0.5 um, where the
 first cells used one finger of W 1 um, so R_sense from the sense unit study
 holds only to the narrow-width shift of the threshold. The sensor's trip
 benches will measure it on the extracted sense_replica.

@@ -2,9 +2,9 @@ Sensor interface rules
 ======================
 
 The sensor is not built yet. The rules below bind its design, its benches
-and its behavioural model from release 0.3 on. They come from the plan and
-from the second review of the plan, whose cases and runs are in the design
-review table.
+and its behavioural model from release 0.3 on. They come from the plan, from
+the second review of the plan, whose cases and runs are in the design review
+table, and from the DAC built in release 0.2 (``doc/dac.rst``).
 
 Timing
 ------
@@ -17,12 +17,16 @@ Timing
      - value
      - source
    * - TE high before the first window opens
-     - at least 2 us
-     - VREP settles in up to 1.5 us after TE rises (the plan, R2)
+     - at least 8 us
+     - the DAC's output settles within 1 percent 5.4 to 6.5 us after TE
+       rises at the four corners and the two crossings (supply bench of the
+       DAC), where the plan had 1.5 us (R2)
    * - CODE stable before CLK rises, and until CLK falls
      - at least 200 ns
      - VREP settles within 1 percent 122 ns after a step from code 0 to 32
-       at slow_hot (``code_settling.sp``)
+       at slow_hot with an ideal DAC (``code_settling.sp``), and within 55 to
+       127 ns on the DAC's schematic with 0.25 pF on VREP (supply bench of
+       the DAC)
    * - array accesses end before CLK rises
      - 0 ns
      - the bypass opens about 2 ns after CLK rises at slow_hot, an estimate

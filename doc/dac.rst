@@ -1,0 +1,528 @@
+Reference DAC
+=============
+
+The DAC sets the sensor's trip current. It sources 125 nA a code into VREP,
+which the 1:4 replica turns into 0.5 uA a code at VGND (16.0 uA at code 32).
+It is a 6-bit current-steering DAC. The three MSBs, decoded to a thermometer
+code, turn on up to seven unary sources of eight units, and the three LSBs
+turn on binary sources of four, two and one units. Every unit is a
+pfet_01v8_lvt of W 1 um and L 16 um, mirrored from IREF through a reference
+of eight units, so a unit carries IREF/8. A pair of PMOS switches steers each
+source either to OUT or to the dump, which is VSS.
+
+This release holds the DAC at transistor level in ``netlist/dac.spice``. Its
+layout comes in the next release, and until then every row of
+``signoff/dac.toml`` stands on the schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - description
+   * - D0 to D5
+     - input
+     - code, D5 the MSB, static CMOS levels of VDD
+   * - TE
+     - input
+     - test enable; low holds the unit gates at VDD and cuts off IREF
+   * - IREF
+     - input
+     - 1.0 uA sunk from the block by the chip's bias generator; the pin sits
+       at 0.16 V at slow_cold and higher elsewhere, so the sink must stay
+       saturated down to 0.15 V
+   * - OUT
+     - output
+     - 125 nA a code into VREP, 0 to 0.55 V
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground; the dump current returns to VSS
+
+The subcircuit ``dac`` joins two cells. ``dac_decoder`` turns D0 to D5 into
+the select lines SEL_x and their complements SELB_x of the ten sources
+(U1 to U7, B2, B1, B0). ``dac_core`` holds the unit sources, the switches,
+the reference and the power-down, with the dump as its own port DUMP, which
+``dac`` ties to VSS.
+
+Circuit
+-------
+
+Each source's units share one drain node, which feeds two switches of
+pfet_01v8_lvt L 0.35 um. The on switch, gate SELB_x, leads to OUT, and the
+dump switch, gate SEL_x, to DUMP. With its gate at 0 V, a switch that carries
+a source's current holds the drain node at its own Vsg, 0.29 to 0.71 V over
+the corners. Below the top of the output range the switch is saturated, so
+it is the cascode of the source, and the units see the same drain voltage
+whether their current goes to OUT or to the dump. There is no separate
+cascode. At VDD 1.08 V and 0.55 V on OUT at code 63 (slow_cold) there is
+0.53 V across a source, of which the switch takes 0.16 V and the unit needs
+0.21 V to stay saturated.
+
+The reference is eight units, diode-connected through a copy of the unary on
+switch with its gate at VSS. The reference units therefore sit at the same
+drain voltage as the steered units wherever the switch is saturated, and the
+gain error at code 32 stays within 0.55 percent at the four corners. An
+nfet_01v8_lvt series switch with its gate on TE connects the reference to the
+IREF pin, and a pfet_01v8_lvt of L 4 um with its gate on TE pulls the unit
+gates to VDD while TE is low. Its long channel keeps its leakage into the
+reference at fast_hot small against IREF.
+
+The decoder is static CMOS of lvt devices, every PMOS W 0.42 L 1 um and every
+NMOS W 0.42 L 0.15 um, as R6 of the design review asks. With c2 to c0 for D5
+to D3, the thermometer lines are built from two-input gates only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - line
+     - logic
+     - gate
+   * - t1
+     - c2 or c1 or c0
+     - NAND2 of not c2 and NOR2(c1, c0)
+   * - t2
+     - c2 or c1
+     - NAND2 of not c2 and not c1
+   * - t3
+     - c2 or (c1 and c0)
+     - NAND2 of not c2 and NAND2(c1, c0)
+   * - t4
+     - c2
+     - inverter of not c2
+   * - t5
+     - c2 and (c1 or c0)
+     - NOR2 of not c2 and NOR2(c1, c0)
+   * - t6
+     - c2 and c1
+     - NOR2 of not c2 and not c1
+   * - t7
+     - c2 and c1 and c0
+     - NOR2 of not c2 and NAND2(c1, c0)
+
+Each line and each of D2 to D0 drives two inverters in a chain, whose outputs
+are SELB_x and SEL_x. The decoder holds 23 inverters, 4 NAND2 and 4 NOR2.
+
+Sizing
+------
+
+``python3 -m rove_sense.dac_sizing`` chooses the sizes and prints them with
+the figures below. It reads A_VT of pfet_01v8_lvt from the kit (10.89 mV um).
+The kit's current-factor term for this device is commented out, so it is zero
+in simulation, and the sizing refuses a kit in which it is active. One
+ngspice operating point a corner gives Vsg, gm/Id and vdsat of 70 candidate
+units at 125 nA (W 0.42 to 2 um, L 8 to 20 um, all in one model bin), the
+replica's voltage at code 63, the drain node of four candidate switches and
+the drop of the series switch.
+
+The unit is the one of least gate area that meets three aims at every
+corner. Its expected worst DNL, three times the DNL sigma of the code 31 to 32
+transition, which switches 15 units, must be 0.25 LSB at most. The IREF pin
+must stay at 0.15 V or more. The unit must keep 0.1 V above its vdsat at the
+top of the output range, with the narrowest unary switch that allows it. The
+binary switches are scaled from the unary one, and none is narrower than
+0.42 um. Three times sigma stands for the largest of 30 samples, each with
+seven major transitions. ``tests/cases/test_dac_sizing.py`` holds the sizes
+in the netlist equal to the sizing's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size (um)
+     - why
+   * - unit source
+     - pfet_01v8_lvt W 1.0 L 16
+     - least area with a DNL sigma of 0.083 LSB at slow_cold and the IREF pin
+       at 0.163 V there
+   * - unary switches
+     - pfet_01v8_lvt W 1.0 L 0.35
+     - narrowest of W 1, 2, 4 and 8 that leaves the unit 0.1 V of headroom
+   * - B2, B1, B0 switches
+     - W 0.5, 0.42, 0.42, L 0.35
+     - unary width scaled by the source's share, 0.42 at least
+   * - reference
+     - eight units and a unary switch
+     - same drain voltage as the steered units
+   * - series switch
+     - nfet_01v8_lvt W 1.0 L 0.15
+     - 1.4 to 4 mV drop at 1 uA
+   * - pull-up
+     - pfet_01v8_lvt W 0.42 L 4
+     - off-state leakage small against IREF at fast_hot
+   * - logic
+     - PMOS W 0.42 L 1, NMOS W 0.42 L 0.15
+     - R6: off-state leakage near 0.02 uA a um at fast_hot
+
+.. list-table:: Sizing figures at the corners, from ``python3 -m rove_sense.dac_sizing``
+   :header-rows: 1
+
+   * - corner
+     - VDD
+     - output at code 63
+     - unit Vsg
+     - unit sigma
+     - DNL sigma, 31 to 32
+     - headroom
+     - IREF pin
+   * - typical
+     - 1.2 V
+     - 0.363 V
+     - 0.745 V
+     - 1.77 %
+     - 0.069 LSB
+     - 0.409 V
+     - 0.453 V
+   * - slow_hot
+     - 1.08 V
+     - 0.492 V
+     - 0.696 V
+     - 1.51 %
+     - 0.058 LSB
+     - 0.208 V
+     - 0.380 V
+   * - slow_cold
+     - 1.08 V
+     - 0.548 V
+     - 0.914 V
+     - 2.15 %
+     - 0.083 LSB
+     - 0.162 V
+     - 0.163 V
+   * - fast_hot
+     - 1.32 V
+     - 0.336 V
+     - 0.535 V
+     - 1.45 %
+     - 0.056 LSB
+     - 0.587 V
+     - 0.784 V
+
+Headroom is VDD less the switch's drain node at the top of the output range
+and less the unit's vdsat. The expected worst DNL is 0.249 LSB. The unit is
+16 um2, against 3 um2 in the plan's first sizing, which expected a sigma of
+about 3 percent from its unit, where the aim needs about 2.
+
+Benches
+-------
+
+All benches are plain ngspice decks in ``benches/``, one thread each. The
+replica load of every bench is the sensor's own: one sense unit
+(nfet_01v8_lvt W 1 L 6, gate at VDD) and a quarter of the clamp
+(W 6.25 L 0.15, diode-connected).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - bench
+     - what it does
+   * - linearity
+     - Runs ``dac_decoder`` and ``dac_core`` as two cells, joined through
+       behavioural sources that pass the decoder's lines or, when the bench
+       asks, drive each source's pair itself. It steps all 64 codes through
+       the decoder, then measures the output with every source on the dump
+       and with each source alone, in the same run and the same mismatch
+       sample. It writes ``linearity.txt``, from which
+       ``python3 -m rove_sense.dac_figures linearity`` prints ``dnl_lsb`` and
+       ``inl_lsb`` of the sweep, ``dnl_units_lsb`` of the codes rebuilt from
+       the single sources by the decoder's truth table, ``dnl_gap_lsb``, the
+       largest code-by-code difference of the two DNL lists, and
+       ``gain_error_pct`` at code 32 against 32 IREF/8.
+   * - noise
+     - Code 32. The replica sets the output voltage, then a 1 ohm path to a
+       source at that voltage takes the output, and ``.noise`` reads the
+       current through the output's ammeter from 1 kHz to 10 MHz
+       (``output_na``).
+   * - decode
+     - All 64 codes through ``dac``. ``python3 -m rove_sense.dac_figures decode``
+       counts select lines more than 10 percent of VDD from the rail that the
+       truth table asks for, and codes that add less than half an LSB
+       (``decode_errors``).
+   * - supply
+     - The VDD current at codes 0 and 63 with TE high and low, the wake-up
+       from TE rising to the code-63 output within 1 percent (``wake_us``),
+       and the replica voltage within 1 percent after CODE steps from 0 to
+       32 with 0.25 pF on VREP (``vrep_settle_ns``). IREF comes from a
+       source that falls to zero below about 50 mV, so the pin can settle
+       with TE low. The bench also prints the IREF pin, the unit Vsg and the
+       unary switch's drain node, for comparison with the sizing.
+
+DNL and INL use the end-point line, whose LSB is the output at code 63 less
+that at code 0, over 63. The recompute, the DNL and INL and the decode count
+are in ``rove_sense/dac_figures.py``, with tests in
+``tests/cases/test_dac_figures.py``.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/dac.toml`` on the
+schematic, as CI runs it. Every row is met on the schematic at the four
+corners. The rows wait for the layout in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - row
+   * - dnl_lsb
+     - 0.0027
+     - 0.0048
+     - 0.0162
+     - 0.0022
+     - 0.5 at most
+   * - dnl_units_lsb
+     - 0.0026
+     - 0.0021
+     - 0.0042
+     - 0.0025
+     - 0.5 at most
+   * - dnl_gap_lsb
+     - 0.0012
+     - 0.0027
+     - 0.0127
+     - 0.0016
+     - 0.1 at most
+   * - inl_lsb
+     - 0.0098
+     - 0.0537
+     - 0.0553
+     - 0.0205
+     - 1.0 at most, stretch
+   * - gain_error_pct
+     - 0.057
+     - 0.034
+     - 0.004
+     - 0.546
+     - within 2, own row
+   * - decode_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, own row
+   * - output_na
+     - 2.06
+     - 2.21
+     - 1.96
+     - 2.18
+     - printed
+   * - VDD current, TE high, code 0 / 63 (uA)
+     - 8.88 / 8.88
+     - 8.88 / 8.87
+     - 8.88 / 8.86
+     - 9.07 / 9.03
+     - printed
+   * - VDD current, TE low, code 0 / 63 (nA)
+     - 0.27 / 0.25
+     - 2.7 / 2.4
+     - 0.13 / 0.13
+     - 169 / 141
+     - printed
+   * - wake_us
+     - 5.8
+     - 6.5
+     - 5.4
+     - 6.4
+     - printed
+   * - vrep_settle_ns
+     - 55
+     - 127
+     - 58
+     - 61
+     - printed
+
+At the top codes at slow_cold the on switches leave saturation and the
+drain nodes follow OUT, which gives the INL its bow of 0.055 LSB and the
+sweep and the rebuilt codes their gap of 0.013 LSB, since a source alone sees
+a lower OUT than in the sweep. With TE high the DAC draws its 7.9 uA and
+IREF, whichever way the current is steered. With TE low it draws leakage
+only, 0.17 uA at fast_hot. At code 0, 17 PMOS devices of the decoder are off
+with the full supply across them, and at W 0.42 L 1 and the plan's 0.02 uA a
+um they account for about 150 nA of it.
+
+The output noise of 1.96 to 2.21 nA is under half the 4.5 nA at the DAC's
+output that the sensor's noise budget allows (18 nA at VGND for the DAC and
+its mirror, over N = 4). The reference mirror's share, in rms, is a third of
+the direct sources', because the unit gates' 5.9 pF with the reference's gm sets
+a pole near 180 kHz.
+
+The wake-up of 5.4 to 6.5 us is the 5.9 pF of the unit gates charged from
+VDD by IREF, then settling with the reference's gm. It is longer than the
+1.5 us of the plan, so the sensor interface note now asks for TE high at
+least 8 us before the first window. A CODE step settles VREP within 127 ns at
+slow_hot, inside the 200 ns that the interface note asks for.
+
+Mismatch
+--------
+
+The rows ``dnl_mc`` and ``dnl_units_mc`` run 30 samples at the typical corner
+in CI. The same bench at all four corners came from
+``signoff sim signoff/dac.toml linearity --corner typical,slow_hot,slow_cold,fast_hot --samples 30 --schematic -j 4``.
+The samples are the same draws at every corner, so the worst sample is the
+same at typical and slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst dnl_lsb of 30
+     - worst dnl_units_lsb
+     - worst inl_lsb
+     - gain error, sigma
+     - unit sigma from the samples
+     - unit sigma of the sizing
+   * - typical
+     - 0.144 (sample 21)
+     - 0.144
+     - 0.143
+     - 0.49 %
+     - 1.39 %
+     - 1.77 %
+   * - slow_hot
+     - 0.123
+     - 0.125
+     - 0.164
+     - 0.42 %
+     - 1.19 %
+     - 1.51 %
+   * - slow_cold
+     - 0.187 (sample 21)
+     - 0.188
+     - 0.206
+     - 0.62 %
+     - 1.75 %
+     - 2.15 %
+   * - fast_hot
+     - 0.114
+     - 0.115
+     - 0.128
+     - 0.39 %
+     - 1.11 %
+     - 1.45 %
+
+The worst DNL over the 30 samples and the four corners is 0.187 LSB, at
+code 24 of sample 21 at slow_cold, against the aim of 0.25 LSB and the row's
+0.5. The unit sigma from the samples is taken from the seven unary sources of
+each sample, each against the sample's mean, times the square root of 8 and
+of 7/6. The gain error's sigma stays under the 1.2 percent of the trip
+budget.
+
+.. figure:: dac_linearity.png
+
+   DNL and INL against code at typical and slow_cold without mismatch, and
+   slow_cold sample 21, the worst of the mismatch runs. The dashed lines are
+   the aim of 0.25 LSB. Made by
+   ``PYTHONPATH=. python3 doc/plot_dac_linearity.py`` from the
+   ``linearity.txt`` records of the mismatch run above.
+
+Crossings
+---------
+
+The crossings ran once, outside CI, with
+``signoff sim signoff/dac.toml linearity decode supply noise --corner fast_hot --at vdd=1.08 --samples 0 --schematic``
+and the same with ``--corner slow_cold --at vdd=1.32``. Every row holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 125 C, 1.08 V
+     - ss, -40 C, 1.32 V
+   * - dnl_lsb
+     - 0.0029
+     - 0.0018
+   * - dnl_gap_lsb
+     - 0.0022
+     - 0.0003
+   * - inl_lsb
+     - 0.041
+     - 0.003
+   * - gain_error_pct
+     - 0.38
+     - 0.02
+   * - decode_errors
+     - 0
+     - 0
+   * - output_na
+     - 2.17
+     - 1.99
+   * - output at code 63
+     - 384 mV
+     - 211 mV
+   * - wake_us
+     - 6.4
+     - 5.3
+   * - vrep_settle_ns
+     - 85
+     - 34
+
+Hand checks
+-----------
+
+**Recomputed DNL.** Slow_cold sample 21 of the mismatch run has its worst
+step at code 24, where U3 replaces B2, B1 and B0. Its record gives
+U3 = 982.664 nA, B2 + B1 + B0 = 505.292 + 253.843 + 121.943 = 881.078 nA,
+10.9 pA with every source on the dump, and 7880.157 nA for the ten sources
+together. Less the dump leakage once for each source, the step is
+101.608 nA and the rebuilt LSB 7880.048 / 63 = 125.080 nA, so the DNL is
+101.608 / 125.080 - 1 = -0.1877 LSB. ``dac_figures`` prints 0.187658 for
+``dnl_units_lsb`` at code 24. The sweep itself gives
+(2982.66 - 2881.11) / ((7867.44 - 0.01) / 63) - 1 = -0.1868 LSB, against the
+printed ``dnl_lsb`` of 0.186818. A step with its sign swapped would read
+-1.81 LSB, and an LSB off by a factor of two -0.59 or +0.63.
+
+**Output noise.** The study ``benches/studies/dac_noise_terms.sp`` gives one
+unit's gm and cgg and its drain noise with the gate on an ideal source:
+gm 0.814 uS, cgg 82.6 fF, and 1.269e-13 A/rtHz at 1 kHz and 1.094e-13 at
+1 MHz at typical. The 1 MHz figure is the thermal floor (1.198e-26 A2/Hz),
+and the flicker term at 1 kHz is the rest (4.12e-27 A2/Hz, falling as 1/f).
+At code 32 the 32 units on OUT add 32 times that over 1 kHz to 10 MHz, which
+is 1.958 nA. The reference's eight units reach OUT with a current gain of 4,
+so 128 times the unit's noise, through the pole of the unit gates
+(71 x 82.6 fF = 5.87 pF) and the reference's gm (6.51 uS), at 176.6 kHz.
+That adds 0.649 nA, for 2.063 nA in all, against 2.060 nA from the noise
+bench. The same sums give 2.216, 1.989 and 2.188 nA at slow_hot, slow_cold
+and fast_hot, against 2.213, 1.964 and 2.185 nA.
+
+**Unit sigma.** The sizing's figure is gm/Id times A_VT over the square root
+of W L, and the samples give 0.77 to 0.81 of it at the four corners (table
+above). The study ``benches/studies/dac_unit_mismatch.sp`` puts 200 units on
+one gate with mismatch on. Their threshold spreads by 2.71 mV, against the
+2.72 mV of 10.89 mV um over the square root of 16 um2, but their current spreads by 1.39 percent at
+typical against 6.49 /V times 2.71 mV, 1.76 percent. In the kit's model the
+current of this device moves by 0.77 to 0.83 of gm times its threshold shift
+at the four corners, so the sizing's sigma is conservative by that factor.
+The 200 units agree with the samples of the bench at every corner (1.39,
+1.19, 1.77 and 1.11 percent).
+
+**Sizing figures.** The supply bench reads the unit Vsg, the unary switch's
+drain node and the IREF pin at code 63 with the whole DAC. At slow_cold they
+are 913.7 mV, 707.8 mV and 162.8 mV, against 914, 708 and 163 mV from the
+sizing's single devices, and the other corners agree within 1 percent for
+the first two. The sizing puts the IREF pin up to 42 mV higher at fast_hot,
+because it takes the series switch's drop with the pin at 0.15 V, where the
+switch has more gate drive.
+
+Open items
+----------
+
+- The layout, its DRC, LVS and extraction, and the rows on the extracted
+  netlist, listed in ``signoff/pending``. The planted fault of one unary
+  source doubled, caught by ``dnl``, comes with the layout.
+- The cell ``dac_array`` of the primitives now uses the sized unit, W 1 L 16,
+  and measures 3,836 um2, against the plan's 2,500 um2 for the DAC with its
+  dummy ring. Its placement has not been simulated with gradients.
+- The wake-up after TE rises is 5.4 to 6.5 us, not the plan's 1.5 us. The
+  sensor interface note is changed to match, and the sensor's benches must
+  wait 8 us.
+- The IREF pin sits at 0.16 V at slow_cold. The chip's bias generator must
+  keep its sink saturated there, which no bench of ours can show.

@@ -4,6 +4,8 @@ rove-sense is a built-in current sensor (BICS) for quiescent-current (IDDQ) scre
 
 Release 0.1 holds the device generators (mosfet, resistor, guard ring) and the matched structures (ratioed mirror, common-centroid pair, unit-source array), each of which returns its layout, its pins and its SPICE subcircuit from one call, seventeen cells at the sizes of the plan, six cells at the edges of what the generators accept, and the layout check that finds a matched structure without its guard ring or dummy ring. doc/primitives.rst describes them, and doc/mirror.rst the mirror bench.
 
+Release 0.2 adds the 6-bit reference DAC at transistor level: its sizing code (`python3 -m rove_sense.dac_sizing`), its netlist netlist/dac.spice, and its linearity, noise, decode and supply benches, whose rows hold on the schematic until the DAC is laid out. doc/dac.rst describes it.
+
 ## Commands
 
 ```
@@ -20,7 +22,8 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 | configuration | cells | state |
 | --- | --- | --- |
 | signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, sink_mirror, tail_mirror, sense_replica, comparator_pair, follower_pair, dac_array, and six limit_ cells | drc, lvs, pex, the mirror bench and three planted faults |
-| dac, sensor, tile | | not built yet |
+| signoff/dac.toml | dac, dac_decoder, dac_core (schematic only) | the linearity, noise, decode and supply benches on the schematic; the layout rows are pending |
+| sensor, tile | | not built yet |
 
 ## Studies
 
