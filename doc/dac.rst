@@ -343,8 +343,8 @@ corners. The rows wait for the layout in ``signoff/pending``.
 At the top codes at slow_cold the on switches leave saturation and the
 drain nodes follow OUT, which gives the INL its bow of 0.055 LSB and the
 sweep and the rebuilt codes their gap of 0.013 LSB, since a source alone sees
-a lower OUT than in the sweep. With TE high the DAC draws its 7.9 uA and
-IREF, whichever way the current is steered. With TE low it draws leakage
+a lower OUT than in the sweep. With TE high the DAC draws its 7.875 uA and
+the 1 uA of IREF, 8.875 uA, whichever way the current is steered. With TE low it draws leakage
 only, 0.17 uA at fast_hot. At code 0, 17 PMOS devices of the decoder are off
 with the full supply across them, and at W 0.42 L 1 and the plan's 0.02 uA a
 um they account for about 150 nA of it.
@@ -355,20 +355,29 @@ its mirror, over N = 4). The reference mirror's share, in rms, is a third of
 the direct sources', because the unit gates' 5.9 pF with the reference's gm sets
 a pole near 180 kHz.
 
-The wake-up of 5.4 to 6.5 us is the 5.9 pF of the unit gates charged from
-VDD by IREF, then settling with the reference's gm. It is longer than the
-1.5 us of the plan, so the sensor interface note now asks for TE high at
-least 8 us before the first window. A CODE step settles VREP within 127 ns at
-slow_hot, inside the 200 ns that the interface note asks for.
+The wake-up of 5.4 to 6.5 us is the 5.9 pF of the unit gates pulled down
+from VDD by IREF, then settling with the reference's gm. At typical, slewing
+the whole Vsg of 0.745 V at 1 uA would take 4.4 us, and slewing followed by a
+full exponential approach to 1 percent with C over the reference's gm
+(0.90 us) 8.5 us, which brackets the simulated 5.8 us. The wake-up is longer
+than the 1.5 us of the plan, so the sensor interface note now asks for TE
+high at least 8 us before the first window. A CODE step settles VREP within
+127 ns at slow_hot, against 122 ns with an ideal DAC in the code-settling
+study, and inside the 200 ns that the interface note asks for.
 
 Mismatch
 --------
 
-The rows ``dnl_mc`` and ``dnl_units_mc`` run 30 samples at the typical corner
-in CI. The same bench at all four corners came from
-``signoff sim signoff/dac.toml linearity --corner typical,slow_hot,slow_cold,fast_hot --samples 30 --schematic -j 4``.
-The samples are the same draws at every corner, so the worst sample is the
-same at typical and slow_cold.
+The locked rows ``dnl_mc`` and ``dnl_units_mc`` run 30 samples at the
+typical corner. Our rows ``dnl_mc_corners`` and ``dnl_units_mc_corners`` hold
+the same bound over 30 samples at all four corners, and the stretch row
+``dnl_aim`` holds the sizing's aim of 0.25 LSB there. All of them run in CI.
+The DNL columns below come from ``signoff run signoff/dac.toml``, and the INL
+and gain columns from
+``signoff sim signoff/dac.toml linearity --corner typical,slow_hot,slow_cold,fast_hot --samples 30 --schematic -j 4``,
+which draws the same samples and gave the same DNL figures. The samples are
+the same draws at every corner, so the worst sample is the same at typical
+and slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +422,7 @@ The worst DNL over the 30 samples and the four corners is 0.187 LSB, at
 code 24 of sample 21 at slow_cold, against the aim of 0.25 LSB and the row's
 0.5. The unit sigma from the samples is taken from the seven unary sources of
 each sample, each against the sample's mean, times the square root of 8 and
-of 7/6. The gain error's sigma stays under the 1.2 percent of the trip
+of 7/6, from the ``linearity.txt`` records of the ``signoff sim`` run. The gain error's sigma stays under the 1.2 percent of the trip
 budget.
 
 .. figure:: dac_linearity.png
