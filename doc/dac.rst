@@ -167,6 +167,7 @@ in the netlist equal to the sizing's.
      - unit Vsg
      - unit sigma
      - DNL sigma, 31 to 32
+     - switch node, OUT at 0 V / at the top
      - headroom
      - IREF pin
    * - typical
@@ -175,6 +176,7 @@ in the netlist equal to the sizing's.
      - 0.745 V
      - 1.77 %
      - 0.069 LSB
+     - 0.494 / 0.526 V
      - 0.409 V
      - 0.453 V
    * - slow_hot
@@ -183,6 +185,7 @@ in the netlist equal to the sizing's.
      - 0.696 V
      - 1.51 %
      - 0.058 LSB
+     - 0.442 / 0.555 V
      - 0.208 V
      - 0.380 V
    * - slow_cold
@@ -191,6 +194,7 @@ in the netlist equal to the sizing's.
      - 0.914 V
      - 2.15 %
      - 0.083 LSB
+     - 0.669 / 0.708 V
      - 0.162 V
      - 0.163 V
    * - fast_hot
@@ -199,11 +203,13 @@ in the netlist equal to the sizing's.
      - 0.535 V
      - 1.45 %
      - 0.056 LSB
+     - 0.289 / 0.397 V
      - 0.587 V
      - 0.784 V
 
-Headroom is VDD less the switch's drain node at the top of the output range
-and less the unit's vdsat. The expected worst DNL is 0.249 LSB. The unit is
+The switch node is the drain node of the unary source, held by its on switch,
+with OUT at 0 V and at the top of the output range. Headroom is VDD less the
+switch node at the top and less the unit's vdsat. The expected worst DNL is 0.249 LSB. The unit is
 16 um2, against 3 um2 in the plan's first sizing, which expected a sigma of
 about 3 percent from its unit, where the aim needs about 2.
 

@@ -249,11 +249,13 @@ def report(sizing):
         f"pfet_01v8_lvt W {sizing.logic_pmos[0]} L {sizing.logic_pmos[1]}",
         f"A_VT               {sizing.a_vt * 1e3:.2f} mV um from the kit, no current-factor term",
         "",
-        "corner      VDD    out top  unit Vsg  unit sigma  DNL sigma 31-32  headroom  IREF pin",
+        "corner      VDD    out top  unit Vsg  unit sigma  DNL sigma 31-32  switch node low/top  headroom  IREF pin",
     ]
+    unary = sizing.switch_widths["U1"]
     for name, data in sizing.corners.items():
         lines.append(f"{name:<11} {data.vdd:<6} {data.output_top:.3f} V  {data.unit_vsg[sizing.unit]:.3f} V   "
                      f"{sizing.unit_sigma[name] * 100:.2f} %      {sizing.dnl_sigma[name]:.3f} LSB        "
+                     f"{data.switch_source_low[unary]:.3f} / {data.switch_source[unary]:.3f} V  "
                      f"{sizing.headroom[name]:.3f} V   {sizing.iref_pin[name]:.3f} V")
     lines.append("")
     lines.append(f"expected worst DNL {sizing.worst_dnl:.3f} LSB ({WORST_OVER_SIGMA:g} sigma at the worst corner), "
