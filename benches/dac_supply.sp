@@ -2,7 +2,8 @@ dac supply current with TE high and low, the wake-up after TE rises, and a code 
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd}
-vte te 0 pwl(0 0 1u 0 1.001u {vdd})
+vte_level te_level 0 pwl(0 0 1u 0 1.001u 1)
+bte te 0 v = v(vdd)*v(te_level)
 
 * BIAS GENERATOR
 * IREF is sunk by a source that gives 1 uA above about 50 mV and falls to zero at 0 V, like a
@@ -52,11 +53,7 @@ let vrep_settle_ns = (step_at - 25u)*1e9
 print wake_us vrep_settle_ns
 
 * SUPPLY AT CODES 63 AND 0, TE HIGH
-alter vte dc = 1
-let supply = 0
-op
-let supply = v(vdd)
-alter vte dc = $&supply
+alter vte_level dc = 1
 alter vc0 dc = 1
 alter vc1 dc = 1
 alter vc2 dc = 1
@@ -82,7 +79,7 @@ let supply_te_high_code0_ua = -i(vdd)*1e6
 print supply_te_high_code0_ua
 
 * SUPPLY WITH TE LOW
-alter vte dc = 0
+alter vte_level dc = 0
 op
 let supply_te_low_code0_ua = -i(vdd)*1e6
 print supply_te_low_code0_ua

@@ -9,11 +9,15 @@ from pathlib import Path
 
 from . import studies
 from .dac import SOURCES, UNITS
+from .devices import check_size, device
+from .errors import DesignError
+from .rules import load_rules
 
 LIMITS = Path("signoff/dac.limits.toml")
 GLOBAL_MODELS = "{pdk_root}/sky130A/libs.tech/combined/continuous/models_global.spice"
 DEVICE_MODELS = "{pdk_root}/sky130A/libs.tech/combined/continuous/models_fet.spice"
 DEVICE = "pfet_01v8_lvt"
+RULES = load_rules("sky130")
 
 # SPECIFICATION AND AIMS
 IREF = 1.0e-6
@@ -29,9 +33,9 @@ SATURATION_MARGIN = 0.1         # V of source-drain voltage above vdsat
 # 4 to 8 um bin gives a higher Vsg at L 6 than at L 8
 UNIT_WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0)
 UNIT_LENGTHS = (8, 10, 12, 14, 16, 18, 20)
-SWITCH_LENGTH = 0.35
+SWITCH_LENGTH = RULES.lvt_pmos_length
 SWITCH_WIDTHS = (1.0, 2.0, 4.0, 8.0)   # for a unary source of 8 units
-MIN_WIDTH = 0.42
+MIN_WIDTH = RULES.gate_width
 
 # FIXED DEVICES
 SENSE_UNIT = (1.0, 6.0)                # replica load, nfet_01v8_lvt with its gate at VDD
@@ -78,10 +82,6 @@ class Sizing:
     @property
     def worst_dnl(self):
         return WORST_OVER_SIGMA * max(self.dnl_sigma.values())
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
 
 
 def mismatch_constants(pdk_root):
@@ -195,7 +195,7 @@ def read_corner(figures, vdd):
 
 
 def switch_widths(unary_width):
-    return {name: max(MIN_WIDTH, snap(unary_width * units / 8)) for name, units in SOURCES.items()}
+    return {name: max(MIN_WIDTH, RULES.snap(unary_width * units / 8)) for name, units in SOURCES.items()}
 
 
 def choose(corners, a_vt):
@@ -222,7 +222,15 @@ def choose(corners, a_vt):
     if best is None:
         raise SizingError("no candidate unit meets the DNL aim, the IREF compliance and the headroom together")
     _, size, switch, sigma, dnl, headroom, pin = best
-    return Sizing(unit=size, switch_length=SWITCH_LENGTH, switch_widths=switch_widths(switch), reference_units=8,
+    widths = switch_widths(switch)
+    chosen = [(DEVICE, size), *((DEVICE, (width, SWITCH_LENGTH)) for width in widths.values()),
+              ("nfet_01v8_lvt", SERIES_SWITCH), (DEVICE, PULL_UP), ("nfet_01v8_lvt", LOGIC_NMOS), (DEVICE, LOGIC_PMOS)]
+    for kind, (width, length) in chosen:
+        try:
+            check_size(device(kind), RULES, width, length)
+        except DesignError as problem:
+            raise SizingError(str(problem)) from None
+    return Sizing(unit=size, switch_length=SWITCH_LENGTH, switch_widths=widths, reference_units=8,
                   series_switch=SERIES_SWITCH, pull_up=PULL_UP, logic_nmos=LOGIC_NMOS, logic_pmos=LOGIC_PMOS,
                   a_vt=a_vt, corners=corners, unit_sigma=sigma, dnl_sigma=dnl, headroom=headroom, iref_pin=pin)
 

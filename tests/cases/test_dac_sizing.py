@@ -140,6 +140,13 @@ def test_the_narrowest_switch_with_headroom_is_taken():
     assert chosen.switch_widths["B0"] == max(dac_sizing.MIN_WIDTH, widths[2] / 8)
 
 
+@pytest.mark.parametrize("name, size", [("PULL_UP", (0.42, 0.3)), ("SERIES_SWITCH", (0.4, 0.15))])
+def test_a_size_that_the_kit_refuses_is_an_error(monkeypatch, name, size):
+    monkeypatch.setattr(dac_sizing, name, size)
+    with pytest.raises(SizingError, match="minimum"):
+        dac_sizing.choose({"typical": corner(gm_over_id=1.0)}, 0.01089)
+
+
 def test_no_candidate_at_all_is_an_error():
     with pytest.raises(SizingError, match="no candidate"):
         dac_sizing.choose({"typical": corner(gm_over_id=50.0)}, 0.01089)
