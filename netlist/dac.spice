@@ -1,17 +1,17 @@
 * LOGIC GATES
-.subckt logic_inv A Y VDD VSS
+.subckt logic_inv_1 A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 .ends
 
-.subckt logic_nand2 A B Y VDD VSS
+.subckt logic_nand2_1 A B Y VDD VSS
 xpa Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xpb Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xna Y A stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 xnb stack B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 .ends
 
-.subckt logic_nor2 A B Y VDD VSS
+.subckt logic_nor2_1 A B Y VDD VSS
 xpa stack A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xpb Y B stack VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -26,41 +26,41 @@ xnb Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 + SEL_B2 SELB_B2 SEL_B1 SELB_B1 SEL_B0 SELB_B0 VDD VSS
 
 * binary bits
-xb0n D0 SELB_B0 VDD VSS logic_inv
-xb0p SELB_B0 SEL_B0 VDD VSS logic_inv
-xb1n D1 SELB_B1 VDD VSS logic_inv
-xb1p SELB_B1 SEL_B1 VDD VSS logic_inv
-xb2n D2 SELB_B2 VDD VSS logic_inv
-xb2p SELB_B2 SEL_B2 VDD VSS logic_inv
+xb0n D0 SELB_B0 VDD VSS logic_inv_1
+xb0p SELB_B0 SEL_B0 VDD VSS logic_inv_1
+xb1n D1 SELB_B1 VDD VSS logic_inv_1
+xb1p SELB_B1 SEL_B1 VDD VSS logic_inv_1
+xb2n D2 SELB_B2 VDD VSS logic_inv_1
+xb2p SELB_B2 SEL_B2 VDD VSS logic_inv_1
 
 * thermometer code
-xd4n D4 d4_n VDD VSS logic_inv
-xd5n D5 d5_n VDD VSS logic_inv
-xboth D3 D4 both_n VDD VSS logic_nand2
-xeither D3 D4 either_n VDD VSS logic_nor2
-xt1 d5_n either_n t1 VDD VSS logic_nand2
-xt2 d5_n d4_n t2 VDD VSS logic_nand2
-xt3 d5_n both_n t3 VDD VSS logic_nand2
-xt4 d5_n t4 VDD VSS logic_inv
-xt5 d5_n either_n t5 VDD VSS logic_nor2
-xt6 d5_n d4_n t6 VDD VSS logic_nor2
-xt7 d5_n both_n t7 VDD VSS logic_nor2
+xd4n D4 d4_n VDD VSS logic_inv_1
+xd5n D5 d5_n VDD VSS logic_inv_1
+xboth D3 D4 both_n VDD VSS logic_nand2_1
+xeither D3 D4 either_n VDD VSS logic_nor2_1
+xt1 d5_n either_n t1 VDD VSS logic_nand2_1
+xt2 d5_n d4_n t2 VDD VSS logic_nand2_1
+xt3 d5_n both_n t3 VDD VSS logic_nand2_1
+xt4 d5_n t4 VDD VSS logic_inv_1
+xt5 d5_n either_n t5 VDD VSS logic_nor2_1
+xt6 d5_n d4_n t6 VDD VSS logic_nor2_1
+xt7 d5_n both_n t7 VDD VSS logic_nor2_1
 
 * switch drivers
-xu1n t1 SELB_U1 VDD VSS logic_inv
-xu1p SELB_U1 SEL_U1 VDD VSS logic_inv
-xu2n t2 SELB_U2 VDD VSS logic_inv
-xu2p SELB_U2 SEL_U2 VDD VSS logic_inv
-xu3n t3 SELB_U3 VDD VSS logic_inv
-xu3p SELB_U3 SEL_U3 VDD VSS logic_inv
-xu4n t4 SELB_U4 VDD VSS logic_inv
-xu4p SELB_U4 SEL_U4 VDD VSS logic_inv
-xu5n t5 SELB_U5 VDD VSS logic_inv
-xu5p SELB_U5 SEL_U5 VDD VSS logic_inv
-xu6n t6 SELB_U6 VDD VSS logic_inv
-xu6p SELB_U6 SEL_U6 VDD VSS logic_inv
-xu7n t7 SELB_U7 VDD VSS logic_inv
-xu7p SELB_U7 SEL_U7 VDD VSS logic_inv
+xu1n t1 SELB_U1 VDD VSS logic_inv_1
+xu1p SELB_U1 SEL_U1 VDD VSS logic_inv_1
+xu2n t2 SELB_U2 VDD VSS logic_inv_1
+xu2p SELB_U2 SEL_U2 VDD VSS logic_inv_1
+xu3n t3 SELB_U3 VDD VSS logic_inv_1
+xu3p SELB_U3 SEL_U3 VDD VSS logic_inv_1
+xu4n t4 SELB_U4 VDD VSS logic_inv_1
+xu4p SELB_U4 SEL_U4 VDD VSS logic_inv_1
+xu5n t5 SELB_U5 VDD VSS logic_inv_1
+xu5p SELB_U5 SEL_U5 VDD VSS logic_inv_1
+xu6n t6 SELB_U6 VDD VSS logic_inv_1
+xu6p SELB_U6 SEL_U6 VDD VSS logic_inv_1
+xu7n t7 SELB_U7 VDD VSS logic_inv_1
+xu7p SELB_U7 SEL_U7 VDD VSS logic_inv_1
 .ends
 
 * UNIT SOURCES

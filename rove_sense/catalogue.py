@@ -1,4 +1,6 @@
 from . import dac
+from .decoder import dac_decoder
+from .gates import abutment_row, gate
 from .guard_ring import guard_ring
 from .matched import common_centroid_pair, ratioed_mirror, unit_source_array
 from .mosfet import mosfet
@@ -46,6 +48,27 @@ def limits(kit="sky130"):
     ]
 
 
+def logic(kit="sky130"):
+    """The gate set, and a row that abuts every ordered pair of its gates."""
+    gates = [
+        gate("inv", 1, kit=kit),
+        gate("inv", 2, kit=kit),
+        gate("inv", 4, kit=kit),
+        gate("nand2", 1, kit=kit),
+        gate("nand2", 2, kit=kit),
+        gate("nor2", 1, kit=kit),
+        gate("nor2", 2, kit=kit),
+        gate("inv", 4, driver=True, kit=kit),
+    ]
+    return gates + [abutment_row(gates)]
+
+
+def blocks(kit="sky130"):
+    """Blocks placed and routed from the gates, each drawn from its subcircuit in netlist/."""
+    return [dac_decoder(kit=kit)]
+
+
 def cells(kit="sky130"):
-    """Every cell that the build writes and the primitives configuration lists."""
-    return primitives(kit) + matched(kit) + limits(kit)
+    """Every cell that the build writes: the primitives configuration lists all but the blocks, which
+    the configuration of their design lists."""
+    return primitives(kit) + matched(kit) + limits(kit) + logic(kit) + blocks(kit)

@@ -20,6 +20,7 @@ class Cell:
         self.pins = {}  # port: (layer, box)
         self.ports = []
         self.devices = []  # SPICE instance lines without their names
+        self.children = {}  # cells placed by instance, whose subcircuits the SPICE view carries
 
     # SHAPES
     def rect(self, layer, x0, y0, x1, y1):
@@ -68,14 +69,42 @@ class Cell:
             self.layout.add(polygon.copy())
         self.devices += [f"{prefix}{line}" for line in other.devices]
 
+    def place(self, other, x, y=0):
+        """Copy another cell's shapes in at an offset, leaving its pin shapes and labels behind, and
+        return its pins as placed."""
+        pin_layers = {self.rules.layer(f"{layer}_pin") for layer in ("li", "met1", "met2")}
+        for polygon in other.layout.polygons:
+            if (polygon.layer, polygon.datatype) not in pin_layers:
+                self.layout.add(polygon.copy().translate(x, y))
+        return {port: (layer, (box[0] + x, box[1] + y, box[2] + x, box[3] + y)) for port, (layer, box) in other.pins.items()}
+
+    def instance(self, other, nets, x, y=0):
+        """Place another cell and connect its ports, in their order, to nets of this one."""
+        if len(nets) != len(other.ports):
+            raise DesignError(f"{self.name}: {other.name} has {len(other.ports)} ports, not {len(nets)}")
+        known = self.children.get(other.name)
+        if known is not None and known.spice() != other.spice():
+            raise DesignError(f"{self.name}: two different cells are named {other.name}")
+        self.children[other.name] = other
+        self.devices.append(f"{' '.join(nets)} {other.name}")
+        return self.place(other, x, y)
+
     # VIEWS
     def spice(self):
+        """The subcircuit, after those of the cells placed in it."""
+        return "".join(self.definitions().values())
+
+    def definitions(self):
         missing = [port for port in self.ports if port not in self.pins]
         if missing:
             raise DesignError(f"{self.name}: ports without a pin: {', '.join(missing)}")
+        found = {}
+        for child in self.children.values():
+            found.update(child.definitions())
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         lines += [f"X{index} {line}" for index, line in enumerate(self.devices)]
-        return "\n".join(lines + [f".ends {self.name}", ""])
+        found[self.name] = "\n".join(lines + [f".ends {self.name}", ""])
+        return found
 
     def write(self, gds_folder, spice_folder):
         text = self.spice()

@@ -36,4 +36,4 @@ def test_matching_areas_of_the_plan(primitives):
 def test_every_cell_taps_its_body(every_cell):
     for cell in every_cell:
         assert cell.shapes("tap"), cell.name
-        assert "B" in cell.pins, cell.name
+        assert "B" in cell.pins or {"VDD", "VSS"} <= set(cell.pins), cell.name
