@@ -2,7 +2,8 @@ from pathlib import Path
 
 from .cell import Cell
 from .errors import DesignError
-from .gates import gate, parse_gate_name
+from .gate_names import parse_gate_name
+from .gates import gate
 from .netlist import read_subcircuits
 from .routing import channel
 from .rules import load_rules

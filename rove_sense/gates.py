@@ -1,9 +1,9 @@
-import re
 from dataclasses import dataclass
 
 from .cell import Cell
 from .devices import check_size, device
 from .errors import DesignError
+from .gate_names import gate_name
 from .geometry import fit
 from .rules import load_rules
 from .taps import tap_strip
@@ -44,21 +44,6 @@ FUNCTIONS = {
     "nand2": Function(("A", "B"), ("VSS", None, "Y"), ("VDD", "Y", "VDD"), ("B", "A")),
     "nor2": Function(("A", "B"), ("VSS", "Y", "VSS"), ("VDD", None, "Y"), ("A", "B")),
 }
-
-GATE_NAME = re.compile(r"logic_(?P<function>[a-z0-9]+)_(?P<drive>[1-9][0-9]*)(?P<driver>_driver)?")
-
-
-def gate_name(function, drive=1, driver=False):
-    return f"logic_{function}_{drive}" + ("_driver" if driver else "")
-
-
-def parse_gate_name(name):
-    """(function, drive, driver) of a gate cell's name, or None for any other name."""
-    match = GATE_NAME.fullmatch(name)
-    if not match or match["function"] not in FUNCTIONS:
-        return None
-    return match["function"], int(match["drive"]), bool(match["driver"])
-
 
 def gate(function, drive=1, driver=False, name=None, kit="sky130", rules=None):
     """A static CMOS gate of fixed height with its own body taps under the VSS and VDD rails, drawn
@@ -117,10 +102,10 @@ class Frame:
         self.gap = rules.snap_up((pitch - size - pmos_length) / 2)
         self.pitch = size + 2 * self.gap + pmos_length
         self.margin = rules.snap_up(max(rules.nwell_over_pdiff, rules.diff_space / 2))
-        self.diff_x = (self.margin, self.margin + 2 * end + size + (contacts - 1) * self.pitch)
-        self.width = self.diff_x[1] + self.margin
-        self.contact_x = [self.margin + end + index * self.pitch for index in range(contacts)]
-        self.gate_x = [x + size + self.gap + pmos_length / 2 for x in self.contact_x[:-1]]
+        self.diff_x = (self.margin, rules.snap(self.margin + 2 * end + size + (contacts - 1) * self.pitch))
+        self.width = rules.snap(self.diff_x[1] + self.margin)
+        self.contact_x = [rules.snap(self.margin + end + index * self.pitch) for index in range(contacts)]
+        self.gate_x = [rules.snap(x + size + self.gap + pmos_length / 2) for x in self.contact_x[:-1]]
 
         # ROWS FROM THE VSS RAIL UP
         tap = size + 2 * end

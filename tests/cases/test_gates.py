@@ -1,11 +1,14 @@
 import itertools
+import os
+import re
 from pathlib import Path
 
 import pytest
 
 from rove_sense import DesignError
-from rove_sense.gates import (DRIVER_PMOS_LENGTH, FUNCTIONS, STATIC_PMOS_LENGTH, abutment_row, every_pair, gate,
-                              gate_name, parse_gate_name)
+from rove_sense import catalogue, gate_names, logic_figures
+from rove_sense.gate_names import gate_name, parse_gate_name
+from rove_sense.gates import DRIVER_PMOS_LENGTH, FUNCTIONS, STATIC_PMOS_LENGTH, abutment_row, every_pair, gate
 from rove_sense.netlist import read_subcircuits
 
 from spice_text import parse_subckt, read_netlist
@@ -50,14 +53,16 @@ def test_static_gates_take_pmos_l_1_and_drivers_l_0p5(gates):
         assert min(lengths) >= 0.5
 
 
-@pytest.mark.parametrize("function", FUNCTIONS)
-def test_drive_1_gates_equal_those_of_the_dac_netlist(function):
+def test_the_gates_of_the_dac_netlist_equal_the_generated_ones():
     cells = read_netlist((ROOT / "netlist" / "dac.spice").read_text())
-    ports, instances = cells[gate_name(function)]
-    written = [(nets, model, params) for _, nets, model, params in instances]
-    _, drawn_ports, drawn = parse_subckt(gate(function).spice())
-    assert ports == drawn_ports
-    assert canonical(written) == canonical(drawn)
+    named = [name for name in cells if parse_gate_name(name)]
+    assert len(named) >= 3
+    for name in named:
+        ports, instances = cells[name]
+        written = [(nets, model, params) for _, nets, model, params in instances]
+        _, drawn_ports, drawn = parse_subckt(gate(*parse_gate_name(name)).spice())
+        assert ports == drawn_ports, name
+        assert canonical(written) == canonical(drawn), name
 
 
 def test_the_nand_stack_puts_a_next_to_the_output():
@@ -178,7 +183,21 @@ def test_an_empty_row_is_refused():
         abutment_row([])
 
 
+def test_names_functions_and_the_bench_list_agree():
+    assert tuple(FUNCTIONS) == gate_names.FUNCTIONS
+    assert [cell.name for cell in catalogue.logic()[:-1]] == logic_figures.GATES
+
+
 def test_the_dac_netlist_has_the_gate_set_names():
     subcircuits = read_subcircuits(ROOT / "netlist" / "dac.spice")
     used = {cell for _, _, cell in subcircuits["dac_decoder"].instances}
     assert all(parse_gate_name(name) for name in used)
+
+
+def test_the_kit_cell_sizes_in_the_logic_note_are_those_of_the_kit_lef():
+    lef = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    text, note = lef.read_text(), (ROOT / "doc" / "logic.rst").read_text()
+    for name in ("inv_1", "nand2_1"):
+        size = re.search(rf"^MACRO sky130_fd_sc_hd__{name}\n.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.M | re.S)
+        width, height = float(size[1]), float(size[2])
+        assert f"{width:g} by {height:g} um, {width * height:.2f} um2" in " ".join(note.split())
