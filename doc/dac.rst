@@ -10,9 +10,11 @@ pfet_01v8_lvt of W 1 um and L 16 um, mirrored from IREF through a reference
 of eight units, so a unit carries IREF/8. A pair of PMOS switches steers each
 source either to OUT or to the dump, which is VSS.
 
-This release holds the DAC at transistor level in ``netlist/dac.spice``. Its
-layout comes in the next release, and until then every row of
-``signoff/dac.toml`` stands on the schematic.
+This release holds the DAC at transistor level in ``netlist/dac.spice``,
+with its decoder laid out from our own gates (``doc/logic.rst``). The layout
+of the core and of the whole DAC comes in the next release, and until then
+every row of ``signoff/dac.toml`` that runs the whole DAC stands on the
+schematic.
 
 Ports
 -----

@@ -20,7 +20,9 @@ is not yet built.
 
 Release 0.2 adds the DAC at transistor level (``doc/dac.rst``), with its
 rows on the schematic. It builds the DAC's part of R6 and R13, and its
-wake-up after TE rises changes the rule of R2.
+wake-up after TE rises changes the rule of R2. It also adds the gate
+generator with its PMOS lengths of R6, and the DAC's decoder laid out from
+it (``doc/logic.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -110,12 +112,14 @@ wake-up after TE rises changes the rule of R2.
      - PMOS L of at least 1 um in static logic and 0.5 um in drivers, a
        leakage line in the budget, and the supply measured at fast_hot in
        both clock phases. The generator library of release 0.1 already
-       refuses a pfet_01v8_lvt with L under 0.35 um. The longer lengths are
-       not yet drawn.
+       refuses a pfet_01v8_lvt with L under 0.35 um. The gate generator of
+       release 0.2 draws static gates at L 1 um and drivers at L 0.5 um.
      - The unit tests of that refusal in ``tests/cases/`` (release 0.1).
        The DAC's decoder (release 0.2) has every PMOS at L 1 um, which a unit
        test holds, and the dac supply bench gives 0.17 uA with TE low at
-       fast_hot, on the schematic. ``supply_current`` in the sensor supply
+       fast_hot, on the schematic. The extracted decoder leaks 146.2 nA at
+       fast_hot (row ``decoder_leakage``, bound 3 uA), and each gate's
+       leakage is printed by the logic bench. ``supply_current`` in the sensor supply
        bench at fast_hot in both clock phases (release 0.3), not yet built.
    * - R7
      - Clamp holds 0.76 to 0.83 V at 1 mA, not 0.7 V
