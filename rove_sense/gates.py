@@ -15,8 +15,9 @@ NMOS_LENGTH = 0.15
 PMOS_WIDTH = 0.42
 STATIC_PMOS_LENGTH = 1.0  # an off lvt PMOS leaks 0.02 uA a um at L 1 and 0.72 at L 0.35 (fast_hot)
 DRIVER_PMOS_LENGTH = 0.5
-TRACKS = 2  # input contact rows between the two diffusions, one an input
+TRACKS = 2  # rows of input contacts between the two diffusions, one for each input
 PAD = 0.32  # metal 1 pin pads hold a via of the routing helpers
+CONTACT_MARGIN = 0.02  # contacts stay this far past the licon-to-gate rule, as in the mosfet generator
 
 
 @dataclass(frozen=True)
@@ -44,6 +45,7 @@ FUNCTIONS = {
     "nand2": Function(("A", "B"), ("VSS", None, "Y"), ("VDD", "Y", "VDD"), ("B", "A")),
     "nor2": Function(("A", "B"), ("VSS", "Y", "VSS"), ("VDD", None, "Y"), ("A", "B")),
 }
+
 
 def gate(function, drive=1, driver=False, name=None, kit="sky130", rules=None):
     """A static CMOS gate of fixed height with its own body taps under the VSS and VDD rails, drawn
@@ -97,7 +99,7 @@ class Frame:
         # COLUMNS
         # A poly contact's li pad must clear the li of the contact columns on both sides.
         li_pad = self.li_pad_width() / 2
-        pitch = max(size + 2 * (rules.licon_to_gate + 0.02) + pmos_length,
+        pitch = max(size + 2 * (rules.licon_to_gate + CONTACT_MARGIN) + pmos_length,
                     2 * (li_pad + rules.li_space + size / 2))
         self.gap = rules.snap_up((pitch - size - pmos_length) / 2)
         self.pitch = size + 2 * self.gap + pmos_length
@@ -112,7 +114,8 @@ class Frame:
         self.ptap = (rules.implant_over_diff, rules.implant_over_diff + tap)
         self.vss_rail = (0, self.ptap[1] + rules.implant_over_diff)
         self.ndiff = (self.ptap[1] + rules.diff_space, self.ptap[1] + rules.diff_space + NMOS_WIDTH)
-        self.nlicon = self.ndiff[0] + end + fit(NMOS_WIDTH - 2 * end, size, rules.licon_space, rules)[0]
+        inset = end + fit(NMOS_WIDTH - 2 * end, size, rules.licon_space, rules)[0]  # diffusion edge to contact
+        self.nlicon = self.ndiff[0] + inset
         self.output_pad = (self.nlicon + size / 2 - PAD / 2, self.nlicon + size / 2 + PAD / 2)
         first = max(self.ndiff[1] + rules.poly_licon_to_diff + size / 2,
                     self.output_pad[1] + rules.met1_space + PAD / 2,
@@ -120,8 +123,8 @@ class Frame:
         self.tracks = [rules.snap_up(first + index * (PAD + rules.met1_space)) for index in range(TRACKS)]
         self.jog = (self.tracks[-1] + size / 2 + rules.li_space, self.tracks[-1] + 3 * size / 2 + rules.li_space)
         self.plicon = max(self.jog[1] + rules.li_space,
-                          self.tracks[-1] + size / 2 + rules.poly_licon_to_pdiff + end)
-        self.pdiff = (self.plicon - (self.nlicon - self.ndiff[0]), self.plicon - (self.nlicon - self.ndiff[0]) + PMOS_WIDTH)
+                          self.tracks[-1] + size / 2 + rules.poly_licon_to_pdiff + inset)
+        self.pdiff = (self.plicon - inset, self.plicon - inset + PMOS_WIDTH)
         self.poly_top = self.pdiff[1] + rules.poly_over_gate
         ntap = max(self.pdiff[1] + rules.diff_space, self.poly_top + rules.poly_to_diff)
         self.ntap = (ntap, ntap + tap)
