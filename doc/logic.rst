@@ -112,8 +112,9 @@ Layout of a gate
 From the bottom, a gate holds the VSS rail on metal 1 over its p+ tap, the
 NMOS diffusion, two rows for the input contacts, an li row that joins the
 output's contacts, the PMOS diffusion in the n-well, and the VDD rail over
-its n+ tap. The rails are 0.54 um high, at 0 and 3.47 um, the same in every
-gate. Each height follows from the kit's rules in ``rove_sense/kits/sky130.toml``.
+its n+ tap. The gate is 3.47 um high, and the rails are 0.54 um high along
+its bottom and top edges, the same in every gate. Each height follows from
+the kit's rules in ``rove_sense/kits/sky130.toml``.
 
 The poly of each gate is 0.15 um wide over the NMOS and widens to the PMOS
 length at its input's contact, so the contact pad never leaves a notch in
@@ -169,10 +170,10 @@ The decoder holds 23 ``logic_inv_1``, four ``logic_nand2_1`` and four
 is 71.63 by 5.74 um, 411.2 um2. Its slowest net is d5_n, which drives seven
 gates and 22 fF of extracted wire from one inverter of drive 1. A trial
 with ``logic_inv_2`` there settled in 11.2 ns instead of 17.6 ns at
-slow_cold. We kept drive 1, because the delay is far inside what the sensor
-needs (see Results), and any added device moves the
-mismatch draws of the DAC's Monte Carlo rows, whose figures
-``doc/dac.rst`` quotes sample by sample. Every port other than VDD and VSS is a metal 2 pin on the top
+slow_cold. We kept drive 1, because the delay is far inside what the
+sensor needs (see Results), and any added device moves the mismatch draws
+of the DAC's Monte Carlo rows, whose figures ``doc/dac.rst`` quotes sample
+by sample. Every port other than VDD and VSS is a metal 2 pin on the top
 edge, and VDD and VSS are the rails.
 
 Benches
@@ -257,8 +258,8 @@ slow_cold the slowest gate output (NOR2 drive 1 rising) was within
 10 percent of its rail 6.8 ns after its input changed, and the slowest
 select line of the decoder 17.6 ns after the step from 63 to 0. Both were
 read from one-off copies of the slow_cold runs above that saved the
-waveforms, at 0.4 ns and 1.6 ns resolution. Both are far inside the 200 ns of CODE setup that the
-sensor interface note asks for.
+waveforms, at 0.4 ns and 1.6 ns resolution. Both are far inside the
+200 ns of CODE setup that the sensor interface note asks for.
 
 Leakage and the supply budget
 -----------------------------
