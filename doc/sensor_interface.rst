@@ -26,7 +26,8 @@ Timing
      - VREP settles within 1 percent 122 ns after a step from code 0 to 32
        at slow_hot with an ideal DAC (``code_settling.sp``), and within 55 to
        127 ns on the DAC's schematic with 0.25 pF on VREP (supply bench of
-       the DAC)
+       the DAC); the extracted decoder's select lines take 17.6 ns of that
+       at slow_cold (``doc/logic.rst``)
    * - array accesses end before CLK rises
      - 0 ns
      - the bypass opens about 2 ns after CLK rises at slow_hot, an estimate
