@@ -85,6 +85,9 @@ end
 * The code is read mid-step, away from the edges.
 tran $&time_step $&stop
 linearize
+echo settle $&settle >> decoder.txt
+echo wave SEL_U1 SELB_U1 SEL_U2 SELB_U2 SEL_U3 SELB_U3 SEL_U4 SELB_U4 SEL_U5 SELB_U5 SEL_U6 SELB_U6 SEL_U7 SELB_U7 SEL_B2 SELB_B2 SEL_B1 SELB_B1 SEL_B0 SELB_B0 >> decoder.txt
+wrdata decoder_wave.txt v(sel_u1) v(selb_u1) v(sel_u2) v(selb_u2) v(sel_u3) v(selb_u3) v(sel_u4) v(selb_u4) v(sel_u5) v(selb_u5) v(sel_u6) v(selb_u6) v(sel_u7) v(selb_u7) v(sel_b2) v(selb_b2) v(sel_b1) v(selb_b1) v(sel_b0) v(selb_b0)
 while step <= 64
   let middle = (step + 0.5)*points
   let sample = (step + 1)*points
@@ -92,6 +95,8 @@ while step <= 64
   foreach position 0 1 2 3 4 5
     let code = code + 2^$position*(v(full_scale)[middle] + v(count$position)[middle])
   end
+  let start = step*settle
+  echo window $&code $&start >> decoder.txt
   set line = "code $&code"
   foreach source u1 u2 u3 u4 u5 u6 u7 b2 b1 b0
     let select = v(sel_$source)[sample]

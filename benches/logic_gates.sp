@@ -91,11 +91,16 @@ end
 * just changed, so that each of its states is recorded once and after an edge.
 tran $&step $&stop
 linearize
+echo settle $&settle >> gates.txt
+echo wave logic_inv_1 logic_inv_2 logic_inv_4 logic_inv_4_driver logic_nand2_1 logic_nand2_2 logic_nor2_1 logic_nor2_2 >> gates.txt
+wrdata gates_wave.txt v(y_inv_1) v(y_inv_2) v(y_inv_4) v(y_inv_4_driver) v(y_nand2_1) v(y_nand2_2) v(y_nor2_1) v(y_nor2_2)
 while state <= 4
   let middle = (state + 0.5)*points
   let sample = (state + 1)*points
   let input_a = v(a_level)[middle]
   let input_b = v(b_level)[middle]
+  let start = state*settle
+  echo window $&input_a $&input_b $&start >> gates.txt
   foreach gate nand2_1 nand2_2 nor2_1 nor2_2
     let output = v(y_$gate)[sample]
     echo output logic_$gate $&input_a $&input_b $&output >> gates.txt

@@ -193,8 +193,10 @@ Benches
        change, and samples every output at the end. It then takes an
        operating point at every input state and records each gate's supply
        current. ``rove_sense/logic_figures.py`` prints ``wrong_outputs``
-       (outputs more than 10 percent of VDD from their rail) and each
-       gate's worst leakage.
+       (outputs more than 10 percent of VDD from their rail), each gate's
+       worst leakage, and ``settle_ns``, the longest time from an input
+       change until an output stays within that band, read from the saved
+       waveforms at 0.4 ns steps.
    * - decoder (``benches/dac_decoder_logic.sp``)
      - dac
      - Runs the decoder with 5 fF on every select line (the gate of a
@@ -202,13 +204,15 @@ Benches
        code, so 0 to 63, 63 to 0 and 31 to 32 are all in it, and samples
        the 20 lines at the end of each code. It then takes an operating
        point at each code for the leakage. The figures are
-       ``wrong_outputs``, counting each line alone, and the worst leakage
-       with its code.
+       ``wrong_outputs``, counting each line alone, the worst leakage with
+       its code, and ``settle_ns`` with its code, as for the gates but at
+       1.6 ns steps.
 
 Our rows ``logic_outputs`` and ``decoder_outputs`` bound the counts of wrong
 outputs at 0, and ``decoder_leakage`` bounds the decoder's leakage at the
 3 uA that the supply budget allows for all the sensor's logic. The stretch
-row ``logic_leakage`` prints the largest gate leakage. The decode row of the
+rows ``logic_leakage``, ``logic_settle`` and ``decoder_settle`` print the
+largest gate leakage and the two settling times. The decode row of the
 whole DAC (``decode``) still stands on the schematic until the DAC is laid
 out.
 
@@ -252,14 +256,24 @@ logic`` and ``signoff sim signoff/dac.toml decoder``:
      - 0
      - 24
      - 0
+   * - slowest gate output (ns)
+     - 3.2
+     - 4.8
+     - 6.8
+     - 2.0
+   * - slowest select line (ns)
+     - 6.4
+     - 11.2
+     - 17.6
+     - 4.8
 
-The fixed settling times leave a wide margin. On the extracted netlists at
-slow_cold the slowest gate output (NOR2 drive 1 rising) was within
-10 percent of its rail 6.8 ns after its input changed, and the slowest
-select line of the decoder 17.6 ns after the step from 63 to 0. Both were
-read from one-off copies of the slow_cold runs above that saved the
-waveforms, at 0.4 ns and 1.6 ns resolution. Both are far inside the
-200 ns of CODE setup that the sensor interface note asks for.
+The fixed settling times of 40 and 80 ns leave a wide margin. The slowest
+gate output is the NOR2 of drive 1 rising (from 11 to 00), through its two
+PMOS of L 1 um in series, and the slowest select line is SEL_U1 or SELB_U1
+on the step from 63 to 0, behind d5_n. Both are far inside the 200 ns of
+CODE setup that the sensor interface note asks for. The settling figures
+agree at the stated resolution with a separate script that read the same
+slow_cold waveforms (6.8 and 17.6 ns).
 
 Leakage and the supply budget
 -----------------------------
@@ -303,5 +317,5 @@ Limits
   beyond its rail is not flagged.
 - Gates are not mirrored, and the channel router knows only pins below the
   channel, with no pins on the far side and no doglegs.
-- The decoder's speed is not a row. The settling figures above come from
-  one run outside CI.
+- The settling figures are printed, not bounded. The count of wrong
+  outputs after the fixed settling times is what gates CI.

@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import itertools
 import os
 import sys
@@ -61,15 +62,67 @@ def supply(record, path, missing):
         raise RecordError(f"{path}: a supply of {record['vdd']} V")
 
 
+def read_timing(record, words, where):
+    """Take the settling time or the names of the wave file's columns into the record."""
+    if words[0] == "settle" and len(words) == 2 and record["settle"] is None:
+        record["settle"] = number(words[1], where)
+        if record["settle"] <= 0:
+            raise RecordError(f"{where}: a settling time of {words[1]} s")
+    elif words[0] == "wave" and len(words) > 1 and record["wave"] is None:
+        if len(set(words[1:])) != len(words) - 1:
+            raise RecordError(f"{where}: a wave column is named twice")
+        record["wave"] = words[1:]
+    else:
+        raise RecordError(f"{where}: can't read '{' '.join(words)}'")
+
+
+def timing(record, path, missing):
+    for name in ("settle", "wave"):
+        if record[name] is None:
+            missing.append(name)
+
+
+def read_wave(path, names):
+    """Times and the columns of a file that ngspice's wrdata writes, a time column before each vector."""
+    times, columns = [], {name: [] for name in names}
+    for number_of_line, line in enumerate(read_lines(path), 1):
+        where = f"{path} line {number_of_line}"
+        values = [number(word, where) for word in line.split()]
+        if len(values) != 2 * len(names) or len(set(values[0::2])) != 1:
+            raise RecordError(f"{where}: not a time and a value for each of {len(names)} waves")
+        if times and values[0] <= times[-1]:
+            raise RecordError(f"{where}: time does not rise")
+        times.append(values[0])
+        for name, value in zip(names, values[1::2]):
+            columns[name].append(value)
+    return times, columns
+
+
+def settling(times, values, start, stop, high, vdd):
+    """Time from start until a wave stays within the band of its rail, over one window."""
+    first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise RecordError(f"the waves hold no window from {start:g} to {stop:g} s")
+    late = [times[index] for index in range(first, last) if wrong_level(values[index], high, vdd)]
+    return max(late) - start if late else 0.0
+
+
 def read_gates(path):
     """The record that the gates bench writes: the supply, then each gate's output and leakage current
     at every input state."""
-    record = {"vdd": None, "output": {}, "leakage": {}}
+    record = {"vdd": None, "output": {}, "leakage": {}, "settle": None, "wave": None, "windows": {}}
     for number_of_line, line in enumerate(read_lines(path), 1):
         words = line.split()
         where = f"{path} line {number_of_line}"
         if words[0] == "vdd" and len(words) == 2 and record["vdd"] is None:
             record["vdd"] = number(words[1], where)
+        elif words[0] in ("settle", "wave"):
+            read_timing(record, words, where)
+        elif words[0] == "window":
+            state = tuple(bit(word, where) for word in words[1:-1])
+            if len(state) != 2 or state in record["windows"]:
+                raise RecordError(f"{where}: can't read '{line}' as the window of a new input state")
+            record["windows"][state] = number(words[-1], where)
         elif words[0] in ("output", "leakage") and len(words) > 2:
             try:
                 inputs, _ = FUNCTIONS[gate_function(words[1])]
@@ -87,6 +140,9 @@ def read_gates(path):
     missing = [f"{kind} of {name} at {spelled(state)}"
                for kind in ("output", "leakage") for name in gates for state in states(name)
                if (name, state) not in record[kind]]
+    missing += [f"the window of {spelled(state)}" for state in itertools.product((0, 1), repeat=2)
+                if state not in record["windows"]]
+    timing(record, path, missing)
     supply(record, path, missing)
     record["gates"] = gates
     return record
@@ -108,16 +164,39 @@ def gate_figures(record):
     }
 
 
+def gate_settling(record, wave_path):
+    """The slowest output of all windows, as (seconds, gate, state)."""
+    times, columns = read_wave(wave_path, record["wave"])
+    unknown = set(record["wave"]) - set(record["gates"])
+    if unknown or set(record["gates"]) - set(record["wave"]):
+        raise RecordError(f"{wave_path}: the waves are not those of the gates")
+    slowest = []
+    for state, start in record["windows"].items():
+        for name in record["gates"]:
+            inputs, _ = FUNCTIONS[gate_function(name)]
+            high = expected(name, state[:inputs])
+            late = settling(times, columns[name], start, start + record["settle"], high, record["vdd"])
+            slowest.append((late, name, state))
+    return max(slowest, key=lambda item: item[0])
+
+
 def read_decoder(path):
     """The record that the decoder bench writes: the supply, the select line pairs sampled at every code
     and the leakage current at every code."""
-    record = {"vdd": None, "codes": {}, "leakage": {}}
+    record = {"vdd": None, "codes": {}, "leakage": {}, "settle": None, "wave": None, "windows": {}}
     names = list(SOURCES)
     for number_of_line, line in enumerate(read_lines(path), 1):
         words = line.split()
         where = f"{path} line {number_of_line}"
         if words[0] == "vdd" and len(words) == 2 and record["vdd"] is None:
             record["vdd"] = number(words[1], where)
+        elif words[0] in ("settle", "wave"):
+            read_timing(record, words, where)
+        elif words[0] == "window":
+            code = code_number(words[1], where) if len(words) == 3 else None
+            if code is None or code in record["windows"]:
+                raise RecordError(f"{where}: can't read '{line}' as the window of a new code")
+            record["windows"][code] = number(words[2], where)
         elif words[0] == "code" and len(words) == 2 + 2 * len(names):
             code = code_number(words[1], where)
             if code in record["codes"]:
@@ -133,6 +212,8 @@ def read_decoder(path):
             raise RecordError(f"{where}: can't read '{line}'")
     missing = [f"code {code}" for code in range(CODES) if code not in record["codes"]]
     missing += [f"the leakage of code {code}" for code in range(CODES) if code not in record["leakage"]]
+    missing += [f"the window of code {code}" for code in range(CODES) if code not in record["windows"]]
+    timing(record, path, missing)
     supply(record, path, missing)
     return record
 
@@ -159,6 +240,23 @@ def decoder_figures(record):
     }
 
 
+def decoder_settling(record, wave_path):
+    """The slowest select line of all windows, as (seconds, line, code)."""
+    lines = [f"{kind}_{name}" for name in SOURCES for kind in ("SEL", "SELB")]
+    if sorted(record["wave"]) != sorted(lines):
+        raise RecordError(f"{wave_path}: the waves are not the 20 select lines")
+    times, columns = read_wave(wave_path, record["wave"])
+    slowest = []
+    for code, start in record["windows"].items():
+        on = set(sources_on(code))
+        for line in lines:
+            kind, name = line.split("_")
+            high = (name in on) == (kind == "SEL")
+            late = settling(times, columns[line], start, start + record["settle"], high, record["vdd"])
+            slowest.append((late, line, code))
+    return max(slowest, key=lambda item: item[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rove_sense.logic_figures",
                                      description="Figures of the logic gate and decoder benches, from their records.")
@@ -167,17 +265,24 @@ def main(argv=None):
     options = parser.parse_args(argv)
     path = options.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{options.bench}.txt"
     try:
+        wave = path.with_name(f"{options.bench}_wave.txt")
         if options.bench == "gates":
             record = read_gates(path)
             wrong, figures = gate_errors(record), gate_figures(record)
+            late, name, state = gate_settling(record, wave)
+            slowest = f"{name} at {spelled(state[:FUNCTIONS[gate_function(name)][0]])}"
         else:
             record = read_decoder(path)
             wrong, figures = decoder_errors(record), decoder_figures(record)
+            late, name, code = decoder_settling(record, wave)
+            slowest, figures["settle_code"] = f"{name} at code {code}", code
+        figures["settle_ns"] = late * 1e9
     except RecordError as problem:
         print(f"FAIL {problem}", file=sys.stderr)
         return 1
     for item in wrong:
         print(f"wrong: {item}")
+    print(f"slowest: {slowest}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

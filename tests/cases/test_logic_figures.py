@@ -8,6 +8,10 @@ from rove_sense.dac_figures import RAIL_FRACTION, RecordError
 
 VDD = 1.2
 NAMES = list(SOURCES)
+SETTLE = 40e-9
+GATE_STATES = [(0, 0), (0, 1), (1, 1), (1, 0)]
+DECODER_STEPS = [63, 0] + list(range(1, 63))
+LINES = [f"{kind}_{name}" for name in NAMES for kind in ("SEL", "SELB")]
 
 
 def gates_text(vdd=VDD, output=None, leakage=None):
@@ -23,7 +27,46 @@ def gates_text(vdd=VDD, output=None, leakage=None):
         for state in logic_figures.states(name):
             level = vdd if logic_figures.expected(name, state) else 0.0
             lines.append(f"output {name} {' '.join(map(str, state))} {output.get((name, state), level):.6g}")
+    lines += [f"settle {SETTLE:g}", "wave " + " ".join(logic_figures.GATES)]
+    lines += [f"window {a} {b} {(index + 1) * SETTLE:g}" for index, (a, b) in enumerate(GATE_STATES)]
     return "\n".join(lines) + "\n"
+
+
+def wave_text(levels, count, late=(), points=20):
+    """A wave file of count windows of SETTLE after a first SETTLE, each column at levels(window, column)
+    from just after its window's start; each (window, column, seconds) of late holds that column on the
+    other rail until that long into the window."""
+    held = {(window, column): seconds for window, column, seconds in late}
+    rows = []
+    for step in range(points * (count + 1) + 1):
+        time = step * SETTLE / points
+        window = (step - 1) // points - 1 if step else -1
+        values = []
+        for column in range(len(levels(-1, None))):
+            level = levels(window, column)
+            if time - (window + 1) * SETTLE < held.get((window, column), -1):
+                level = VDD - level
+            values += [f"{time:.9e}", f"{level:.6g}"]
+        rows.append(" ".join(values))
+    return "\n".join(rows) + "\n"
+
+
+def gate_levels(window, column):
+    names = logic_figures.GATES
+    if column is None:
+        return names
+    name = names[column]
+    state = GATE_STATES[window] if window >= 0 else (1, 1)
+    inputs = len(logic_figures.states(name)[0])
+    return VDD if logic_figures.expected(name, state[:inputs]) else 0.0
+
+
+def decoder_levels(window, column):
+    if column is None:
+        return LINES
+    code = DECODER_STEPS[window] if window >= 0 else 0
+    kind, name = LINES[column].split("_")
+    return VDD if (name in sources_on(code)) == (kind == "SEL") else 0.0
 
 
 def gates(tmp_path, text):
@@ -37,7 +80,7 @@ def decoder_text(vdd=VDD, change=None, leakage=None):
     lines = [f"vdd {vdd}"]
     for code in range(64):
         lines.append(f"leakage {code} {(leakage or {}).get(code, 100e-9):.6g}")
-    for code in [63, 0] + list(range(1, 63)):
+    for code in DECODER_STEPS:
         on = set(sources_on(code))
         words = [f"code {code}"]
         for name in NAMES:
@@ -46,6 +89,8 @@ def decoder_text(vdd=VDD, change=None, leakage=None):
                 select, complement = change(code, name, select, complement)
             words += [f"{select:.6g}", f"{complement:.6g}"]
         lines.append(" ".join(words))
+    lines += [f"settle {SETTLE:g}", "wave " + " ".join(LINES)]
+    lines += [f"window {code} {(index + 1) * SETTLE:g}" for index, code in enumerate(DECODER_STEPS)]
     return "\n".join(lines) + "\n"
 
 
@@ -166,11 +211,14 @@ def test_a_missing_record_fails(tmp_path):
 
 def test_the_record_is_found_in_the_run_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "gates.txt").write_text(gates_text(output={("logic_inv_1", (1,)): 0.5}))
+    (tmp_path / "gates_wave.txt").write_text(wave_text(gate_levels, 4, late=[(2, logic_figures.GATES.index("logic_nor2_1"), 7e-9)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic_figures.main(["gates"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == "wrong: logic_inv_1 at 1 gives 0.5 V"
-    figures = dict(line.split(" = ") for line in printed[1:])
+    assert printed[1] == "slowest: logic_nor2_1 at 11"
+    figures = dict(line.split(" = ") for line in printed[2:])
+    assert float(figures["settle_ns"]) == pytest.approx(6, abs=2.1)
     assert figures["wrong_outputs"] == "1"
     assert {f"leak_{name}_na" for name in logic_figures.GATES} | {"leak_worst_na"} < set(figures)
     assert all(math.isfinite(float(value)) for value in figures.values())
@@ -236,3 +284,86 @@ def test_a_bad_decoder_record_fails(tmp_path, change):
     with pytest.raises(RecordError):
         logic_figures.read_decoder(path)
     assert logic_figures.main(["decoder", str(path)]) == 1
+
+
+# SETTLING
+def settle_files(tmp_path, bench, text, levels, count, late=()):
+    (tmp_path / f"{bench}.txt").write_text(text)
+    wave = tmp_path / f"{bench}_wave.txt"
+    wave.write_text(wave_text(levels, count, late))
+    return tmp_path / f"{bench}.txt", wave
+
+
+def test_waves_on_their_rails_settle_at_the_first_point(tmp_path):
+    record, wave = settle_files(tmp_path, "gates", gates_text(), gate_levels, 4)
+    late, _, _ = logic_figures.gate_settling(logic_figures.read_gates(record), wave)
+    assert late == 0
+
+
+@pytest.mark.parametrize("first, second", [(10e-9, 20e-9), (20e-9, 10e-9)])
+def test_the_slowest_select_line_names_its_code(tmp_path, first, second):
+    """Two lines late in two windows, in both orders; points fall every 2 ns, so a figure may read
+    one point early."""
+    record, wave = settle_files(tmp_path, "decoder", decoder_text(), decoder_levels, 64,
+                                late=[(2, 0, first), (40, 5, second)])
+    late, line, code = logic_figures.decoder_settling(logic_figures.read_decoder(record), wave)
+    expected = ("SEL_U1", DECODER_STEPS[2]) if first > second else ("SELB_U3", DECODER_STEPS[40])
+    assert (line, code) == expected
+    assert late == pytest.approx(max(first, second), abs=2.1e-9)
+
+
+def test_a_line_late_past_its_window_end_reads_the_whole_window(tmp_path):
+    record, wave = settle_files(tmp_path, "decoder", decoder_text(), decoder_levels, 64, late=[(7, 3, 1.0)])
+    late, line, code = logic_figures.decoder_settling(logic_figures.read_decoder(record), wave)
+    assert late == pytest.approx(SETTLE) and (line, code) == ("SELB_U2", DECODER_STEPS[7])
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(" ", "\n", 1),
+    lambda text: text.replace("\n", " 1.0\n", 1),
+    lambda text: text.replace("e-", "x-", 1),
+    lambda text: "\n".join(text.splitlines()[:1] * 2 + text.splitlines()[2:]),
+    lambda text: "",
+    lambda text: "\n".join(text.splitlines()[:5]),
+], ids=["row broken", "extra value", "garbled number", "time does not rise", "empty", "too short"])
+def test_a_bad_wave_file_fails(tmp_path, change):
+    record, wave = settle_files(tmp_path, "gates", gates_text(), gate_levels, 4)
+    wave.write_text(change(wave.read_text()))
+    with pytest.raises(RecordError):
+        logic_figures.gate_settling(logic_figures.read_gates(record), wave)
+    assert logic_figures.main(["gates", str(record)]) == 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("settle 4e-08\n", ""),
+    lambda text: text.replace("settle 4e-08", "settle 0"),
+    lambda text: text + "settle 4e-08\n",
+    lambda text: text.replace("wave logic_inv_1 logic_inv_2", "wave logic_inv_1 logic_inv_1"),
+    lambda text: text.replace("window 0 1 ", "window 0 0 "),
+    lambda text: text.replace("window 0 1 8e-08\n", ""),
+    lambda text: text.replace("window 0 1 ", "window 0 1 1 "),
+], ids=["no settle", "zero settle", "two settles", "wave named twice", "window twice", "window missing",
+        "window of three inputs"])
+def test_a_bad_gates_timing_record_fails(tmp_path, change):
+    path = tmp_path / "gates.txt"
+    path.write_text(change(gates_text()))
+    with pytest.raises(RecordError):
+        logic_figures.read_gates(path)
+
+
+def test_the_waves_must_be_the_gates_own(tmp_path):
+    text = gates_text().replace("wave logic_inv_1 ", "wave logic_inv_9 ")
+    record, wave = settle_files(tmp_path, "gates", text, gate_levels, 4)
+    with pytest.raises(RecordError, match="not those of the gates"):
+        logic_figures.gate_settling(logic_figures.read_gates(record), wave)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("window 12 ", "window 13 ", 1),
+    lambda text: text.replace("window 12 ", "window 64 ", 1),
+    lambda text: text.replace("wave SEL_U1 ", "wave SEL_U8 ", 1),
+])
+def test_a_bad_decoder_timing_record_fails(tmp_path, change):
+    record, wave = settle_files(tmp_path, "decoder", change(decoder_text()), decoder_levels, 64)
+    with pytest.raises(RecordError):
+        logic_figures.decoder_settling(logic_figures.read_decoder(record), wave)
