@@ -76,7 +76,7 @@ def read_timing(record, words, where):
         raise RecordError(f"{where}: can't read '{' '.join(words)}'")
 
 
-def timing(record, path, missing):
+def missing_timing(record, missing):
     for name in ("settle", "wave"):
         if record[name] is None:
             missing.append(name)
@@ -142,7 +142,7 @@ def read_gates(path):
                if (name, state) not in record[kind]]
     missing += [f"the window of {spelled(state)}" for state in itertools.product((0, 1), repeat=2)
                 if state not in record["windows"]]
-    timing(record, path, missing)
+    missing_timing(record, missing)
     supply(record, path, missing)
     record["gates"] = gates
     return record
@@ -213,7 +213,7 @@ def read_decoder(path):
     missing = [f"code {code}" for code in range(CODES) if code not in record["codes"]]
     missing += [f"the leakage of code {code}" for code in range(CODES) if code not in record["leakage"]]
     missing += [f"the window of code {code}" for code in range(CODES) if code not in record["windows"]]
-    timing(record, path, missing)
+    missing_timing(record, missing)
     supply(record, path, missing)
     return record
 
