@@ -62,9 +62,11 @@ def supply(record, path, missing):
         raise RecordError(f"{path}: a supply of {record['vdd']} V")
 
 
-def read_timing(record, words, where):
-    """Take the settling time or the names of the wave file's columns into the record."""
-    if words[0] == "settle" and len(words) == 2 and record["settle"] is None:
+def read_shared(record, words, where):
+    """Take the supply, the settling time or the names of the wave file's columns into the record."""
+    if words[0] == "vdd" and len(words) == 2 and record["vdd"] is None:
+        record["vdd"] = number(words[1], where)
+    elif words[0] == "settle" and len(words) == 2 and record["settle"] is None:
         record["settle"] = number(words[1], where)
         if record["settle"] <= 0:
             raise RecordError(f"{where}: a settling time of {words[1]} s")
@@ -114,10 +116,8 @@ def read_gates(path):
     for number_of_line, line in enumerate(read_lines(path), 1):
         words = line.split()
         where = f"{path} line {number_of_line}"
-        if words[0] == "vdd" and len(words) == 2 and record["vdd"] is None:
-            record["vdd"] = number(words[1], where)
-        elif words[0] in ("settle", "wave"):
-            read_timing(record, words, where)
+        if words[0] in ("vdd", "settle", "wave"):
+            read_shared(record, words, where)
         elif words[0] == "window":
             state = tuple(bit(word, where) for word in words[1:-1])
             if len(state) != 2 or state in record["windows"]:
@@ -188,10 +188,8 @@ def read_decoder(path):
     for number_of_line, line in enumerate(read_lines(path), 1):
         words = line.split()
         where = f"{path} line {number_of_line}"
-        if words[0] == "vdd" and len(words) == 2 and record["vdd"] is None:
-            record["vdd"] = number(words[1], where)
-        elif words[0] in ("settle", "wave"):
-            read_timing(record, words, where)
+        if words[0] in ("vdd", "settle", "wave"):
+            read_shared(record, words, where)
         elif words[0] == "window":
             code = code_number(words[1], where) if len(words) == 3 else None
             if code is None or code in record["windows"]:
