@@ -25,7 +25,7 @@ test: $(VENV)
 	$(PYTHON) -m pytest -q tests/cases
 
 layout-check: layouts
-	$(PYTHON) -m rove_sense.layout_check build/gds
+	$(PYTHON) -m rove_sense.figures.layout_check build/gds
 
 # every configuration runs even when one fails, so the log shows them all
 signoff: layouts
@@ -42,7 +42,7 @@ clean:
 
 # study decks at the four locked corners, outside make check
 studies: $(VENV)
-	$(PYTHON) -m rove_sense.studies
+	$(PYTHON) -m rove_sense.sizing.studies
 
 # VIRTUAL ENVIRONMENT
 .venv/installed: pyproject.toml

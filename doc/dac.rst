@@ -112,7 +112,7 @@ are SELB_x and SEL_x. The decoder holds 23 inverters, 4 NAND2 and 4 NOR2.
 Sizing
 ------
 
-``python3 -m rove_sense.dac_sizing`` chooses the sizes and prints them with
+``python3 -m rove_sense.sizing.dac`` chooses the sizes and prints them with
 the figures below. It reads A_VT of pfet_01v8_lvt from the kit (10.89 mV um).
 The kit's current-factor term for this device is commented out, so it is zero
 in simulation, and the sizing refuses a kit in which it is active. One
@@ -160,7 +160,7 @@ in the netlist equal to the sizing's.
      - PMOS W 0.42 L 1, NMOS W 0.42 L 0.15
      - R6: off-state leakage near 0.02 uA a um at fast_hot
 
-.. list-table:: Sizing figures at the corners, from ``python3 -m rove_sense.dac_sizing``
+.. list-table:: Sizing figures at the corners, from ``python3 -m rove_sense.sizing.dac``
    :header-rows: 1
 
    * - corner
@@ -236,7 +236,7 @@ replica load of every bench is the sensor's own: one sense unit
        the decoder, then measures the output with every source on the dump
        and with each source alone, in the same run and the same mismatch
        sample. It writes ``linearity.txt``, from which
-       ``python3 -m rove_sense.dac_figures linearity`` prints ``dnl_lsb`` and
+       ``python3 -m rove_sense.figures.dac linearity`` prints ``dnl_lsb`` and
        ``inl_lsb`` of the sweep, ``dnl_units_lsb`` of the codes rebuilt from
        the single sources by the decoder's truth table, ``dnl_gap_lsb``, the
        largest code-by-code difference of the two DNL lists, and
@@ -247,7 +247,7 @@ replica load of every bench is the sensor's own: one sense unit
        current through the output's ammeter from 1 kHz to 10 MHz
        (``output_na``).
    * - decode
-     - All 64 codes through ``dac``. ``python3 -m rove_sense.dac_figures decode``
+     - All 64 codes through ``dac``. ``python3 -m rove_sense.figures.dac decode``
        counts select lines more than 10 percent of VDD from the rail that the
        truth table asks for, and codes that add less than half an LSB
        (``decode_errors``).
@@ -262,7 +262,7 @@ replica load of every bench is the sensor's own: one sense unit
 
 DNL and INL use the end-point line, whose LSB is the output at code 63 less
 that at code 0, over 63. The recompute, the DNL and INL and the decode count
-are in ``rove_sense/dac_figures.py``, with tests in
+are in ``rove_sense/figures/dac.py``, with tests in
 ``tests/cases/test_dac_figures.py``.
 
 Results

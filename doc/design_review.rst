@@ -221,7 +221,7 @@ A second review of the plan raised three cases by reading alone. We ran the
 shortest simulation that shows each, with kit transistors at the plan's first
 sizes, since the sensor is not built yet. All three hold. The decks are in
 ``benches/studies/`` and run at the four locked corners with
-``python3 -m rove_sense.studies``, which printed every figure below. The rules
+``python3 -m rove_sense.sizing.studies``, which printed every figure below. The rules
 that follow from them are in the sensor interface note
 (``doc/sensor_interface.rst``), and each case has a row on the pending list.
 

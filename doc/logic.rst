@@ -9,7 +9,7 @@ L 0.5 um in drivers. An off pfet_01v8_lvt of L 0.35 um leaks 0.72 uA a um
 of width at fast_hot, so the shortest PMOS would cost the sensor 25 to 45 uA
 of leakage (R6 of the design review), against about 3 uA at these lengths.
 
-``gate(function, drive, driver)`` in ``rove_sense/gates.py`` returns the
+``gate(function, drive, driver)`` in ``rove_sense/generators/gates.py`` returns the
 layout, the pins and the SPICE subcircuit of one gate from the same call.
 The functions are ``inv``, ``nand2`` and ``nor2``. Drive n puts n fingers of
 W 0.42 um in every device, so a gate grows in width and never in height.
@@ -139,7 +139,7 @@ in the row, because nothing places them yet.
 Routing helpers
 ---------------
 
-``rove_sense/routing.py`` holds what the decoder and, next, the sensor's
+``rove_sense/kernel/routing.py`` holds what the decoder and, next, the sensor's
 logic need:
 
 - ``via(cell, x, y)``: a via from metal 1 to metal 2 with both enclosures.
@@ -157,7 +157,7 @@ connects its ports, and keeps its subcircuit for the SPICE view.
 Decoder
 -------
 
-``dac_decoder()`` in ``rove_sense/decoder.py`` reads the subcircuit
+``dac_decoder()`` in ``rove_sense/blocks/decoder.py`` reads the subcircuit
 ``dac_decoder`` of ``netlist/dac.spice``, makes each gate that it names,
 abuts the gates in one row in a fixed order, and routes the row over a
 channel. The order keeps the binary bits first, then the inverters of D5
@@ -192,7 +192,7 @@ Benches
        through the input states 11, 00, 01, 11, 10 with 40 ns after each
        change, and samples every output at the end. It then takes an
        operating point at every input state and records each gate's supply
-       current. ``rove_sense/logic_figures.py`` prints ``wrong_outputs``
+       current. ``rove_sense/figures/logic.py`` prints ``wrong_outputs``
        (outputs more than 10 percent of VDD from their rail), each gate's
        worst leakage, and ``settle_ns``, the longest time from an input
        change until an output stays within that band, read from the saved

@@ -123,7 +123,7 @@ Hand check of the ratio
 The study deck ``benches/studies/mirror_ratio.sp`` builds the same mirror from
 kit devices, with the same fingers, dummies and order, and moves the output
 drain 0.3 V above and below v(IN). It was run with
-``python3 -m rove_sense.studies benches/studies/mirror_ratio.sp`` at the four
+``python3 -m rove_sense.sizing.studies benches/studies/mirror_ratio.sp`` at the four
 locked corners. It prints the ratio deviation in the bench's definition, and
 gds/Id of one output finger and gm/Id of one input finger from ngspice's
 operating point.

@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from rove_sense import dac_figures
+from rove_sense.figures import dac as dac_figures
 
 
 def main(argv=None):

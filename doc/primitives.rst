@@ -170,7 +170,7 @@ Sense unit
 The sense unit was sized so that four units in parallel give the plan's
 R_sense of about 10 kohm at the typical corner. The study deck
 ``benches/studies/sense_unit_resistance.sp``, run with
-``python3 -m rove_sense.studies benches/studies/sense_unit_resistance.sp``,
+``python3 -m rove_sense.sizing.studies benches/studies/sense_unit_resistance.sp``,
 gives one unit (gate at VDD) at the locked corners:
 
 .. list-table::
@@ -236,7 +236,7 @@ and n+ in an n-well for PMOS.
   are pinned. The gates of a row share a runner in local interconnect, joined
   at the left edge by a metal 1 riser.
 
-The assignment of the DAC (``rove_sense.dac.assignment``) gives each unary
+The assignment of the DAC (``rove_sense.blocks.dac.assignment``) gives each unary
 source four units in one row and four in the row mirrored about the middle,
 on either the outer or the inner four columns, so that every unary source
 and the binary sources B2 and B1 have their centroid at the centre of the
@@ -307,7 +307,7 @@ benches will measure it on the extracted sense_replica.
 Layout check
 ------------
 
-``python3 -m rove_sense.layout_check build/gds`` (``make layout-check``,
+``python3 -m rove_sense.figures.layout_check build/gds`` (``make layout-check``,
 part of ``make check``) reads each GDS on its own, with no knowledge of the
 generator, and extracts transistors and nets with KLayout. A transistor whose
 source and drain are one net is a dummy. A diffusion that holds a dummy and a

@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from . import catalogue
-from .errors import DesignError, RulesError
+from .kernel.errors import DesignError, RulesError
 
 
 def write(cells, gds, spice):

@@ -1,10 +1,10 @@
-from . import dac
-from .decoder import dac_decoder
-from .gates import abutment_row, gate
-from .guard_ring import guard_ring
-from .matched import common_centroid_pair, ratioed_mirror, unit_source_array
-from .mosfet import mosfet
-from .resistor import resistor
+from .blocks import dac
+from .blocks.decoder import dac_decoder
+from .generators.gates import abutment_row, gate
+from .generators.guard_ring import guard_ring
+from .generators.matched import common_centroid_pair, ratioed_mirror, unit_source_array
+from .generators.mosfet import mosfet
+from .generators.resistor import resistor
 
 
 def primitives(kit="sky130"):

@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from rove_sense import DesignError, build
-from rove_sense.mosfet import mosfet
+from rove_sense.generators.mosfet import mosfet
 
 
 def test_build_writes_every_view(tmp_path):

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from rove_sense import dac_figures
-from rove_sense.dac import SOURCES, sources_on
-from rove_sense.dac_figures import RecordError
+from rove_sense.figures import dac as dac_figures
+from rove_sense.blocks.dac import SOURCES, sources_on
+from rove_sense.figures.dac import RecordError
 
 UNIT = 125e-9
 NAMES = list(SOURCES)

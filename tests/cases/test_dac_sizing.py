@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from rove_sense import dac, dac_sizing
-from rove_sense.dac_sizing import CornerFigures, SizingError
+from rove_sense.blocks import dac
+from rove_sense.sizing import dac as dac_sizing
+from rove_sense.sizing.dac import CornerFigures, SizingError
 from spice_text import flatten, read_netlist
 
 NETLIST = Path("netlist/dac.spice")

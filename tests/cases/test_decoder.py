@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from rove_sense import DesignError
-from rove_sense.decoder import NETLIST, ORDER, dac_decoder
-from rove_sense.netlist import read_subcircuits
+from rove_sense.blocks.decoder import NETLIST, ORDER, dac_decoder
+from rove_sense.kernel.netlist import read_subcircuits
 
 from spice_text import read_netlist
 

@@ -6,10 +6,12 @@ from pathlib import Path
 import pytest
 
 from rove_sense import DesignError
-from rove_sense import catalogue, gate_names, logic_figures
-from rove_sense.gate_names import gate_name, parse_gate_name
-from rove_sense.gates import DRIVER_PMOS_LENGTH, FUNCTIONS, STATIC_PMOS_LENGTH, abutment_row, every_pair, gate
-from rove_sense.netlist import read_subcircuits
+from rove_sense import catalogue
+from rove_sense.figures import logic as logic_figures
+from rove_sense.generators import gate_names
+from rove_sense.generators.gate_names import gate_name, parse_gate_name
+from rove_sense.generators.gates import DRIVER_PMOS_LENGTH, FUNCTIONS, STATIC_PMOS_LENGTH, abutment_row, every_pair, gate
+from rove_sense.kernel.netlist import read_subcircuits
 
 from spice_text import parse_subckt, read_netlist
 

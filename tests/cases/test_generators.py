@@ -2,9 +2,9 @@ import gdstk
 import pytest
 
 from rove_sense import DesignError, RulesError
-from rove_sense.guard_ring import guard_ring
-from rove_sense.mosfet import mosfet
-from rove_sense.resistor import resistor
+from rove_sense.generators.guard_ring import guard_ring
+from rove_sense.generators.mosfet import mosfet
+from rove_sense.generators.resistor import resistor
 
 from spice_text import parse_subckt
 

@@ -1,4 +1,4 @@
-from rove_sense.geometry import fit, grow, union
+from rove_sense.kernel.geometry import fit, grow, union
 
 
 def test_union_takes_the_outer_edges_in_either_order():

@@ -2,8 +2,8 @@ import gdstk
 import pytest
 
 from rove_sense import DesignError
-from rove_sense.guard_ring import guard_ring
-from rove_sense.mosfet import mosfet
+from rove_sense.generators.guard_ring import guard_ring
+from rove_sense.generators.mosfet import mosfet
 
 
 def merged(cell, layer):

@@ -1,10 +1,11 @@
 import gdstk
 import pytest
 
-from rove_sense import catalogue, layout_check, load_rules
-from rove_sense.layout_check import CheckError, check_file, main
-from rove_sense.matched import ratioed_mirror, unit_source_array
-from rove_sense.mosfet import mosfet
+from rove_sense import catalogue, load_rules
+from rove_sense.figures import layout_check
+from rove_sense.figures.layout_check import CheckError, check_file, main
+from rove_sense.generators.matched import ratioed_mirror, unit_source_array
+from rove_sense.generators.mosfet import mosfet
 
 RULES = load_rules("sky130")
 RING = "lacks a closed guard ring"

@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from rove_sense import logic_figures
-from rove_sense.dac import SOURCES, sources_on
-from rove_sense.dac_figures import RAIL_FRACTION, RecordError
+from rove_sense.figures import logic as logic_figures
+from rove_sense.blocks.dac import SOURCES, sources_on
+from rove_sense.figures.dac import RAIL_FRACTION, RecordError
 
 VDD = 1.2
 NAMES = list(SOURCES)

@@ -1,7 +1,8 @@
 import pytest
 
-from rove_sense import DesignError, dac
-from rove_sense.matched import common_centroid_pair, ratioed_mirror, unit_source_array
+from rove_sense import DesignError
+from rove_sense.blocks import dac
+from rove_sense.generators.matched import common_centroid_pair, ratioed_mirror, unit_source_array
 
 from spice_text import parse_subckt
 

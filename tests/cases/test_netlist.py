@@ -1,7 +1,7 @@
 import pytest
 
 from rove_sense import DesignError
-from rove_sense.netlist import read_subcircuits
+from rove_sense.kernel.netlist import read_subcircuits
 
 
 def read(tmp_path, text):

@@ -1,7 +1,7 @@
 import pytest
 
 from rove_sense import Cell, DesignError
-from rove_sense.routing import channel, via, wire, wire_width
+from rove_sense.kernel.routing import channel, via, wire, wire_width
 
 
 @pytest.fixture

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from rove_sense import RulesError, load_rules
-from rove_sense.rules import KITS, RULES
+from rove_sense.kernel.rules import KITS, RULES
 
 
 def garbled(tmp_path, old, new, count=1):

@@ -1,6 +1,6 @@
 import pytest
 
-from rove_sense import studies
+from rove_sense.sizing import studies
 
 LIMITS = "signoff/sensor.limits.toml"
 

@@ -1,7 +1,7 @@
-from .cell import Cell
-from .errors import DesignError
-from .geometry import fit, grow, union
-from .taps import contact_row
+from ..kernel.cell import Cell
+from ..kernel.errors import DesignError
+from ..kernel.geometry import fit, grow, union
+from ..kernel.taps import contact_row
 
 WELLS = ("p", "n")
 

@@ -1,12 +1,12 @@
 from dataclasses import dataclass
 
-from .cell import Cell
-from .devices import check_size, device
-from .errors import DesignError
+from ..kernel.cell import Cell
+from ..kernel.devices import check_size, device
+from ..kernel.errors import DesignError
+from ..kernel.geometry import fit
+from ..kernel.rules import load_rules
+from ..kernel.taps import tap_strip
 from .gate_names import gate_name
-from .geometry import fit
-from .rules import load_rules
-from .taps import tap_strip
 
 NMOS = "nfet_01v8_lvt"
 PMOS = "pfet_01v8_lvt"

@@ -5,9 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from .dac import CODES, SOURCES, sources_on
-from .dac_figures import RAIL_FRACTION, RecordError, code_number, number, read_lines
-from .gate_names import parse_gate_name
+from ..blocks.dac import CODES, SOURCES, sources_on
+from ..generators.gate_names import parse_gate_name
+from .dac import RAIL_FRACTION, RecordError, code_number, number, read_lines
 
 GATES = ["logic_inv_1", "logic_inv_2", "logic_inv_4", "logic_nand2_1", "logic_nand2_2", "logic_nor2_1",
          "logic_nor2_2", "logic_inv_4_driver"]
@@ -256,7 +256,7 @@ def decoder_settling(record, wave_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.logic_figures",
+    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.figures.logic",
                                      description="Figures of the logic gate and decoder benches, from their records.")
     parser.add_argument("bench", choices=["gates", "decoder"])
     parser.add_argument("record", nargs="?", type=Path, help="default: BENCH.txt in $SIGNOFF_DIR")

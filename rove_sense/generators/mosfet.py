@@ -1,9 +1,9 @@
-from .cell import Cell
-from .devices import check_size, device
-from .errors import DesignError
-from .geometry import fit, grow, union
-from .rules import load_rules
-from .taps import tap_strip
+from ..kernel.cell import Cell
+from ..kernel.devices import check_size, device
+from ..kernel.errors import DesignError
+from ..kernel.geometry import fit, grow, union
+from ..kernel.rules import load_rules
+from ..kernel.taps import tap_strip
 
 BODIES = ("strip", "none")
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .dac import CODES, SOURCES, sources_on
+from ..blocks.dac import CODES, SOURCES, sources_on
 
 RAIL_FRACTION = 0.1      # a select line within 10 % of its rail
 MIN_STEP_LSB = 0.5       # each code must add at least half a nominal LSB
@@ -187,7 +187,7 @@ def decode_errors(record, unit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.dac_figures",
+    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.figures.dac",
                                      description="Figures of the DAC benches, from the records they write.")
     parser.add_argument("bench", choices=["linearity", "decode"])
     parser.add_argument("record", nargs="?", type=Path, help="default: BENCH.txt in $SIGNOFF_DIR")

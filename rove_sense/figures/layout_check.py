@@ -24,8 +24,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .errors import RulesError
-from .rules import load_rules
+from ..kernel.errors import RulesError
+from ..kernel.rules import load_rules
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # the HEADER record every GDS stream opens with
 CONNECTIONS = (("terminals", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
@@ -203,7 +203,7 @@ def count(number, noun):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.layout_check",
+    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.figures.layout_check",
                                      description="Report matched groups and unit arrays without their rings.")
     parser.add_argument("paths", nargs="+", metavar="PATH", help="a .gds file or a folder of them")
     parser.add_argument("--kit", default="sky130")

@@ -1,14 +1,14 @@
 from pathlib import Path
 
-from .cell import Cell
-from .errors import DesignError
-from .gate_names import parse_gate_name
-from .gates import gate
-from .netlist import read_subcircuits
-from .routing import channel
-from .rules import load_rules
+from ..generators.gate_names import parse_gate_name
+from ..generators.gates import gate
+from ..kernel.cell import Cell
+from ..kernel.errors import DesignError
+from ..kernel.netlist import read_subcircuits
+from ..kernel.routing import channel
+from ..kernel.rules import load_rules
 
-NETLIST = Path(__file__).resolve().parent.parent / "netlist" / "dac.spice"
+NETLIST = Path(__file__).resolve().parents[2] / "netlist" / "dac.spice"
 
 # the binary bits, then the thermometer code with each driver pair beside its gate
 ORDER = [

@@ -7,11 +7,11 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..blocks.dac import SOURCES, UNITS
+from ..kernel.devices import check_size, device
+from ..kernel.errors import DesignError
+from ..kernel.rules import load_rules
 from . import studies
-from .dac import SOURCES, UNITS
-from .devices import check_size, device
-from .errors import DesignError
-from .rules import load_rules
 
 LIMITS = Path("signoff/dac.limits.toml")
 GLOBAL_MODELS = "{pdk_root}/sky130A/libs.tech/combined/continuous/models_global.spice"
@@ -272,7 +272,7 @@ def report(sizing):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.dac_sizing", description="Size the reference DAC.")
+    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.sizing.dac", description="Size the reference DAC.")
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--keep", type=Path, help="folder for the characterisation runs")
     options = parser.parse_args(argv)

@@ -1,10 +1,10 @@
-from .cell import NAME, Cell
-from .devices import check_size, device
-from .errors import DesignError
-from .geometry import fit, grow, union
+from ..kernel.cell import NAME, Cell
+from ..kernel.devices import check_size, device
+from ..kernel.errors import DesignError
+from ..kernel.geometry import fit, grow, union
+from ..kernel.rules import load_rules
 from .guard_ring import guard_ring
 from .mosfet import finish, markers
-from .rules import load_rules
 
 GAP = 0.02  # contacts stay this far past the licon-to-gate rule, as in the mosfet generator
 

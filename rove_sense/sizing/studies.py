@@ -65,7 +65,7 @@ def run(deck, corner_name, folder, limits=LIMITS, pdk_root=None, minutes=10):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.studies", description="Run study decks at the locked corners.")
+    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.sizing.studies", description="Run study decks at the locked corners.")
     parser.add_argument("decks", nargs="*", type=Path)
     parser.add_argument("--corner", action="append", help="one corner (repeatable); all four by default")
     parser.add_argument("--out", type=Path, default=Path("build/studies"))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .errors import RulesError
 
-KITS = Path(__file__).parent / "kits"
+KITS = Path(__file__).resolve().parent.parent / "kits"
 
 LAYERS = (
     "nwell", "diff", "tap", "poly", "poly_resistor", "licon", "li", "li_label", "li_pin", "mcon",

@@ -1,8 +1,8 @@
-from .cell import Cell
-from .errors import DesignError
-from .geometry import fit
+from ..kernel.cell import Cell
+from ..kernel.errors import DesignError
+from ..kernel.geometry import fit
+from ..kernel.rules import load_rules
 from .guard_ring import guard_ring
-from .rules import load_rules
 
 MODELS = {"res_high_po_0p35": 0.35}
 

@@ -4,7 +4,7 @@ rove-sense is a built-in current sensor (BICS) for quiescent-current (IDDQ) scre
 
 Release 0.1 holds the device generators (mosfet, resistor, guard ring) and the matched structures (ratioed mirror, common-centroid pair, unit-source array), each of which returns its layout, its pins and its SPICE subcircuit from one call, seventeen cells at the sizes of the plan, six cells at the edges of what the generators accept, and the layout check that finds a matched structure without its guard ring or dummy ring. doc/primitives.rst describes them, and doc/mirror.rst the mirror bench.
 
-Release 0.2 adds the 6-bit reference DAC at transistor level: its sizing code (`python3 -m rove_sense.dac_sizing`), its netlist netlist/dac.spice, and its linearity, noise, decode and supply benches, whose rows hold on the schematic until the DAC is laid out. doc/dac.rst describes it. The release also adds a generator of static CMOS gates, routing helpers, and the DAC's decoder placed and routed from the gates, with a logic bench on the extracted gates and decoder. doc/logic.rst describes them.
+Release 0.2 adds the 6-bit reference DAC at transistor level: its sizing code (`python3 -m rove_sense.sizing.dac`), its netlist netlist/dac.spice, and its linearity, noise, decode and supply benches, whose rows hold on the schematic until the DAC is laid out. doc/dac.rst describes it. The release also adds a generator of static CMOS gates, routing helpers, and the DAC's decoder placed and routed from the gates, with a logic bench on the extracted gates and decoder. doc/logic.rst describes them.
 
 ## Commands
 
@@ -27,13 +27,25 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 
 ## Studies
 
-Study decks in benches/studies/ answer design questions before a block is built. `make studies` (or `python3 -m rove_sense.studies DECK --corner NAME`) runs each at the four locked corners in its own folder under build/studies/, one ngspice thread each, and prints its figures. A deck that ngspice rejects, or a measure that fails, stops the run with an error. The design review table and doc/ name the study behind each figure they give.
+Study decks in benches/studies/ answer design questions before a block is built. `make studies` (or `python3 -m rove_sense.sizing.studies DECK --corner NAME`) runs each at the four locked corners in its own folder under build/studies/, one ngspice thread each, and prints its figures. A deck that ngspice rejects, or a measure that fails, stops the run with an error. The design review table and doc/ name the study behind each figure they give.
 
 ## Library
 
+The package is grouped by job.
+
+| folder | contents |
+| --- | --- |
+| rove_sense/kernel | cells, geometry, the kit's rules, devices, taps, routing helpers, the netlist reader |
+| rove_sense/generators | mosfet, resistor, guard ring, matched structures, logic gates |
+| rove_sense/blocks | the assembled blocks: the DAC and its decoder |
+| rove_sense/sizing | the DAC's sizing code and the runner of study decks |
+| rove_sense/figures | the readers of bench records and the layout check |
+
+`rove_sense/build.py` writes every cell that `rove_sense/catalogue.py` lists.
+
 ```python
-from rove_sense.mosfet import mosfet
-from rove_sense.guard_ring import guard_ring
+from rove_sense.generators.mosfet import mosfet
+from rove_sense.generators.guard_ring import guard_ring
 
 cell = guard_ring(mosfet("nfet_01v8_lvt", 4, 5, body="none"), "p", name="sink")
 cell.write("build/gds", "build/spice")
