@@ -1,4 +1,5 @@
 from .blocks import dac
+from .blocks.dac_layout import dac_block, dac_core
 from .blocks.decoder import dac_decoder
 from .generators.gates import abutment_row, gate
 from .generators.guard_ring import guard_ring
@@ -64,8 +65,8 @@ def logic(kit="sky130"):
 
 
 def blocks(kit="sky130"):
-    """Blocks placed and routed from the gates, each drawn from its subcircuit in netlist/."""
-    return [dac_decoder(kit=kit)]
+    """Blocks drawn from their subcircuits in netlist/: the DAC's decoder, its core and the whole DAC."""
+    return [dac_decoder(kit=kit), dac_core(kit=kit), dac_block(kit=kit)]
 
 
 def cells(kit="sky130"):

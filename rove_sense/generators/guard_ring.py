@@ -1,3 +1,5 @@
+import math
+
 from ..kernel.cell import Cell
 from ..kernel.errors import DesignError
 from ..kernel.geometry import fit, grow, union
@@ -53,11 +55,16 @@ def guard_ring(inner, well, net="B", name=None, clearance=0.4):
     cell.pin(net, metal)
 
     # LATCH-UP REACH
+    # Taps of the ring's type inside the cell count as well; a diffusion is sampled every half um.
     lines = (x0 + side / 2, y0 + side / 2, x1 - side / 2, y1 - side / 2)  # centres of the ring's contacts
     middle = ((lines[0] + lines[2]) / 2, (lines[1] + lines[3]) / 2)
+    taps = inner_taps(inner, well)
     for box in inner.shapes("diff"):
-        x, y = min(max(middle[0], box[0]), box[2]), min(max(middle[1], box[1]), box[3])
-        reach = min(x - lines[0], lines[2] - x, y - lines[1], lines[3] - y)
+        points = [(min(max(middle[0], box[0]), box[2]), min(max(middle[1], box[1]), box[3]))]
+        if taps:
+            points += [(x, y) for x in samples(box[0], box[2]) for y in samples(box[1], box[3])]
+        reach = max(min(x - lines[0], lines[2] - x, y - lines[1], lines[3] - y, *(distance(x, y, tap) for tap in taps))
+                    for x, y in points)
         if reach >= rules.tap_reach:
             raise DesignError(f"{cell.name}: diffusion lies {reach:.3f} um inside the ring's contacts, past the kit's "
                               f"{rules.tap_reach:g} um; tap it inside the ring too")
@@ -69,3 +76,19 @@ def guard_ring(inner, well, net="B", name=None, clearance=0.4):
         cell.box("hvi", grow((x0, y0, x1, y1), rules.hvi_over_diff))
     cell.devices = list(inner.devices)
     return cell
+
+
+def inner_taps(cell, well):
+    """Tap boxes of a cell under the implant of a ring of the given well."""
+    implants = cell.shapes("nsdm" if well == "n" else "psdm")
+    return [tap for tap in cell.shapes("tap")
+            if any(i[0] <= tap[0] and i[1] <= tap[1] and tap[2] <= i[2] and tap[3] <= i[3] for i in implants)]
+
+
+def samples(low, high, step=0.5):
+    count = max(1, math.ceil((high - low) / step))
+    return [low + (high - low) * index / count for index in range(count + 1)]
+
+
+def distance(x, y, box):
+    return math.hypot(max(box[0] - x, 0, x - box[2]), max(box[1] - y, 0, y - box[3]))

@@ -66,17 +66,22 @@ def _matched(kind, unit_width, l, units, gate_of, common, ports, name, rules):
     return guard_ring(inner, "n" if kind.polarity == "p" else "p", name=name)
 
 
-def unit_source_array(kind, w, l, assignment, name=None, kit="sky130", rules=None):
+def unit_source_array(kind, w, l, assignment, name=None, exits=(), kit="sky130", rules=None):
     """Unit sources of width w and length l, each in its own diffusion, laid out as the assignment says
     and surrounded by a full ring of dummies and a closed guard ring. assignment lists the rows from the
-    bottom up, each naming the output net of every unit, or None for a dummy inside the array. Sources
-    are on S and gates on G, and a dummy's drain is on S too. The drains and sources of each row reach
-    metal 2 buses over the row, which meet one metal 1 riser a net beyond the right edge. Ports are the
+    bottom up, each naming the output net of every unit, or None for a dummy at a row's end. Sources
+    are on S and gates on G. A dummy is off, its drain and gate on S. The drains and sources of each row
+    reach metal 2 buses over the row, which meet one metal 1 riser a net beyond the right edge. An array
+    taller than the ring's latch-up reach gets a well tap across its middle. Each net in exits leaves
+    through the bottom of the ring on a metal 2 stub, whose foot the cell's exits give. Ports are the
     outputs in order of first appearance, then G S B."""
     rules = rules or load_rules(kit)
     kind = device(kind)
     check_size(kind, rules, w, l)
     outputs = check_assignment(assignment)
+    unknown = [net for net in exits if net not in outputs + ["G", "S"]]
+    if unknown:
+        raise DesignError(f"array: {', '.join(map(str, unknown))} can't leave the array, which has no such net")
     grid = [[None] * (len(assignment[0]) + 2)]
     grid += [[None] + list(row) + [None] for row in assignment]
     grid += [[None] * (len(assignment[0]) + 2)]
@@ -103,11 +108,31 @@ def unit_source_array(kind, w, l, assignment, name=None, kit="sky130", rules=Non
         top + rules.li_space - column["li_bottom"],
         top + rules.npc_over_poly_licon + rules.diff_licon_to_npc - column["bottom"]))
 
+    # MIDDLE TAP
+    # The strip sits over the gate contacts of the lower middle row, clear of their poly, li and npc.
+    middle = len(grid) // 2
+    strip = None
+    if len(grid) * pitch / 2 > rules.tap_reach - 2:
+        tap_height = size + 2 * end
+        low = rules.snap_up(max(top + rules.poly_over_licon_end + rules.poly_to_diff, top + rules.poly_licon_to_diff,
+                                top + rules.li_space - end,
+                                top + rules.npc_over_poly_licon + rules.diff_licon_to_npc - end))
+        high = rules.snap_up(max(low + tap_height + (rules.thick_diff_space if kind.thick else rules.diff_space),
+                                 low + end + size + rules.li_space - column["li_bottom"],
+                                 low + tap_height + 2 * rules.implant_over_diff))
+        strip = (low, max(0, high - pitch))
+
+    def base_of(index):
+        return rules.snap(index * pitch + (strip[1] if strip and index >= middle else 0))
+
     # UNITS
     pad_x = -rules.snap_up(size + 2 * rules.met1_over_mcon_end + rules.met1_space)
+    left = pad_x - rules.met1_over_mcon_end
+    narrow, long = via_pad(rules)
     vias = {}  # net: [(x, y)]
+    live_rows = []
     for index, nets in enumerate(row_nets):
-        base = index * pitch
+        base = base_of(index)
         buses = {net: rules.snap(base + column["via_top"] - rank * bus_pitch(rules)) for rank, net in enumerate(nets)}
         cuts = []
         for position, output in enumerate(grid[index]):
@@ -116,40 +141,91 @@ def unit_source_array(kind, w, l, assignment, name=None, kit="sky130", rules=Non
             for column_x, net in ((x + end, "S"), (x + drain_x, output or "S")):
                 draw_column(cell, column_x, column, buses[net], base)
                 vias.setdefault(net, []).append((column_x + size / 2, buses[net]))
-            cuts.append(gate_contact(cell, x + gate_x, l, base + first, base))
-            cell.device(f"{output or 'S'} G S B {kind.model} w={w:g} l={l:g}")
+            cut = gate_contact(cell, x + gate_x, l, base + first, base)
+            cuts.append(cut)
+            if output:
+                cell.device(f"{output} G S B {kind.model} w={w:g} l={l:g}")
+            else:
+                # dummy gate to its own source column
+                cell.rect("li", x + end, base + column["li_top"] - size, x + end + size, base + top)
+                cell.rect("li", x + end, base + first, cut[2] + rules.li_over_licon_end, base + top)
+                cell.device(f"S S S B {kind.model} w={w:g} l={l:g}")
         # one implant over the whole row, since the islands sit closer than the implant spacing
         cell.box("nsdm" if kind.polarity == "n" else "psdm",
                  grow((0, base, (len(grid[index]) - 1) * step + island, base + w), rules.implant_over_diff))
-        cell.rect("li", pad_x - rules.li_over_licon_end, base + first, cuts[-1][2] + rules.li_over_licon_end, base + top)
-        cell.rect("mcon", pad_x, base + first, pad_x + size, base + top)
+        live = [cut for cut, output in zip(cuts, grid[index]) if output]
+        if live:
+            live_rows.append(base + first)
+            cell.rect("li", live[0][0] - rules.li_over_licon_end, base + first, live[-1][2] + rules.li_over_licon_end,
+                      base + top)
+            cell.rect("mcon", live[0][0], base + first, live[0][2], base + top)
+            cell.rect("met1", left, base + first - rules.met1_over_mcon, live[0][2] + rules.met1_over_mcon_end,
+                      base + top + rules.met1_over_mcon)
         cell.rect("npc", cuts[0][0] - rules.npc_over_poly_licon, base + first - rules.npc_over_poly_licon,
                   cuts[-1][2] + rules.npc_over_poly_licon, base + top + rules.npc_over_poly_licon)
 
     # RISERS
-    narrow, long = via_pad(rules)
-    left = pad_x - rules.met1_over_mcon_end
-    rows = [index * pitch + first for index in range(len(grid))]
-    gate = cell.rect("met1", left, rows[0] - (narrow - size) / 2, left + size + 2 * rules.met1_over_mcon_end,
-                     rows[-1] + (narrow + size) / 2)
+    # A riser keeps the metal 2 spacing from the bus ends of the riser before it, so a stub below clears them.
+    stub_y = rules.snap_down(column["via_top"] - narrow / 2 - rules.met2_space - long / 2)
+    feet = {}
+    gate_low = stub_y - long / 2 if "G" in exits else live_rows[0] - (narrow - size) / 2
+    gate = cell.rect("met1", left, gate_low, left + size + 2 * rules.met1_over_mcon_end, live_rows[-1] + (narrow + size) / 2)
     cell.pin("G", gate)
+    feet["G"] = (rules.snap((gate[0] + gate[2]) / 2), stub_y)
     right = (len(grid[0]) - 1) * step + drain_x + size / 2 + narrow / 2 + rules.met1_space + narrow / 2
     for rank, net in enumerate(["S"] + outputs):
-        x = rules.snap_up(right + rank * bus_pitch(rules))
+        x = rules.snap_up(right + rank * riser_pitch(rules))
         heights = sorted({y for _, y in vias[net]})
         for y in heights:
             row = [point for point in vias[net] if point[1] == y]
             bus(cell, min(px for px, _ in row), x, y)
             via(cell, x, y)
-        riser = cell.rect("met1", x - narrow / 2, heights[0] - long / 2, x + narrow / 2, heights[-1] + long / 2)
+        riser = cell.rect("met1", x - narrow / 2, min(heights[0], stub_y if net in exits else heights[0]) - long / 2,
+                          x + narrow / 2, heights[-1] + long / 2)
         cell.pin(net, riser)
+        feet[net] = (x, stub_y)
+    if strip:
+        strip_y = base_of(middle - 1) + strip[0]
+        tap_strip_across(cell, kind, strip_y, right - narrow / 2)
 
     # MARKERS
-    channel = (gate_x, 0, (len(grid[0]) - 1) * step + gate_x + l, (len(grid) - 1) * pitch + w)
-    markers(cell, kind, channel, union(*cell.shapes("diff")))
+    for rows in ((0, middle), (middle, len(grid))) if strip else ((0, len(grid)),):
+        channel = (gate_x, base_of(rows[0]), (len(grid[0]) - 1) * step + gate_x + l, base_of(rows[1] - 1) + w)
+        markers(cell, kind, channel, union(*cell.shapes("diff")))
     finish(cell, kind)
     ring = guard_ring(cell, "n" if kind.polarity == "p" else "p", name=cell.name)
+    if strip:
+        # the tap's li runs on to the ring's sides, so the tap is on B
+        ring_tap = ring.extent("tap")
+        ring.rect("li", ring_tap[0] + end, strip_y + end, ring_tap[2] - end, strip_y + end + size)
+
+    # EXITS
+    floor = ring.extent("tap")[1] - rules.nwell_over_ntap
+    ring.exits = {}
+    for net in exits:
+        x, y = feet[net]
+        via(ring, x, y, metal1=False)
+        ring.rect("met2", x - narrow / 2, floor, x + narrow / 2, y + long / 2)
+        ring.exits[net] = (x, floor)
     return ring
+
+
+def riser_pitch(rules):
+    narrow, long = via_pad(rules)
+    return rules.snap_up(max(bus_pitch(rules), long / 2 + rules.met2_space + narrow / 2))
+
+
+def tap_strip_across(cell, kind, y, right):
+    """A well tap across the array at height y, its contacts in local interconnect."""
+    rules = cell.rules
+    size, end = rules.licon_size, rules.diff_over_licon_end
+    tap = cell.rect("tap", 0, y, right - rules.li_space - size, y + size + 2 * end)
+    cell.box("nsdm" if kind.polarity == "p" else "psdm", grow(tap, rules.implant_over_diff))
+    inner = tap[0] + rules.tap_over_licon_end
+    for offset in fit(tap[2] - rules.tap_over_licon_end - inner, size, rules.licon_space, rules):
+        cell.rect("licon", inner + offset, y + end, inner + offset + size, y + end + size)
+    cell.rect("li", inner - rules.li_over_licon_end, y + end, tap[2] - rules.tap_over_licon_end + rules.li_over_licon_end,
+              y + end + size)
 
 
 def check_assignment(assignment):
@@ -169,6 +245,9 @@ def check_assignment(assignment):
                                   "underscores, and not G, S or B)")
             if net not in outputs:
                 outputs.append(net)
+        live = [index for index, net in enumerate(row) if net is not None]
+        if live and len(live) != live[-1] - live[0] + 1:
+            raise DesignError("array: an inner dummy must stand at a row's end, where the gate line does not pass it")
     if not outputs:
         raise DesignError("array: the assignment holds no unit")
     return outputs

@@ -21,6 +21,7 @@ class Cell:
         self.ports = []
         self.devices = []  # SPICE instance lines without their names
         self.children = {}  # cells placed by instance, whose subcircuits the SPICE view carries
+        self.labels = {}  # net: (layer, box) of nets named for probing, not ports
 
     # SHAPES
     def rect(self, layer, x0, y0, x1, y1):
@@ -54,11 +55,22 @@ class Cell:
             raise DesignError(f"{self.name}: port {port} is pinned twice")
         box = self.box(layer, box)
         self.box(f"{layer}_pin", box)
-        number, texttype = self.rules.layer(f"{layer}_label")
-        self.layout.add(gdstk.Label(port, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2), layer=number, texttype=texttype))
+        self.add_label(port, box, layer)
         self.pins[port] = (layer, box)
         if port not in self.ports:
             self.ports.append(port)
+
+    def label(self, net, box, layer="met1"):
+        """Name a net on metal without making it a port, so that extraction keeps its name."""
+        if net in self.pins or net in self.labels:
+            raise DesignError(f"{self.name}: net {net} is labelled twice")
+        self.add_label(net, box, layer)
+        self.labels[net] = (layer, box)
+
+    def add_label(self, net, box, layer):
+        number, texttype = self.rules.layer(f"{layer}_label")
+        centre = (self.rules.snap((box[0] + box[2]) / 2), self.rules.snap((box[1] + box[3]) / 2))
+        self.layout.add(gdstk.Label(net, centre, layer=number, texttype=texttype))
 
     def device(self, line):
         self.devices.append(line)

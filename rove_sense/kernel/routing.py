@@ -88,3 +88,77 @@ def channel(cell, nets, bottom, exits=()):
             wire(cell, "met2", (x, y), (x, tip))
             cell.pin(net, (x - riser / 2, tip - riser, x + riser / 2, top), "met2")
     return top
+
+
+def crossing(cell, below, above, bottom, left, right, exits=None):
+    """Route nets over a channel from x = left to x = right whose pins lie below its bottom edge and
+    above its top edge: a metal 2 riser from each pin to a metal 1 track that joins the net, the tracks
+    packed by the left-edge rule. below is {net: [(x, y)]}, pins on metal 1 that take a via, or
+    [(x, y, "met2")] for metal 2 that reaches up to the bottom edge; above is
+    {net: [x]}, metal 2 that reaches down to the top edge. exits is {net: "left" or "right"}, a net whose
+    track runs on to that edge, where its pin is left on metal 1. Returns the channel's top edge."""
+    rules = cell.rules
+    exits = exits or {}
+    riser = wire_width(rules, "met2")
+    reach = rules.via_size / 2 + rules.met1_over_via_end
+    pitch = wire_width(rules, "met1") + rules.met1_space
+    nets = sorted(set(below) | set(above))
+
+    # PINS
+    for net, side in exits.items():
+        if side not in ("left", "right") or net not in nets:
+            raise DesignError(f"{cell.name}: net {net} can't leave the channel on {side!r}")
+    points = sorted([(pin[0], net) for net, pins in below.items() for pin in pins] +
+                    [(x, net) for net, xs in above.items() for x in xs])
+    for (first_x, first), (second_x, second) in zip(points, points[1:]):
+        if second_x - first_x < riser + rules.met2_space and first != second:
+            raise DesignError(f"{cell.name}: pins of {first} and {second} stand {second_x - first_x:.3f} um apart, "
+                              "too close for two metal 2 risers")
+    spans = []
+    for net in nets:
+        xs = [pin[0] for pin in below.get(net, [])] + list(above.get(net, []))
+        if len(xs) < 2 and net not in exits:
+            raise DesignError(f"{cell.name}: net {net} has one pin and does not leave the channel")
+        if not left <= min(xs) and max(xs) <= right:
+            raise DesignError(f"{cell.name}: a pin of {net} lies outside the channel")
+        low, high = min(xs), max(xs)
+        if exits.get(net) == "left":
+            low = left + reach
+        if exits.get(net) == "right":
+            high = right - reach
+        spans.append((low, high, net))
+
+    # LEFT-EDGE TRACKS
+    ends, track_of = [], {}
+    for low, high, net in sorted(spans):
+        for index, end in enumerate(ends):
+            if low - reach >= end + rules.met1_space:
+                ends[index] = high + reach
+                track_of[net] = index
+                break
+        else:
+            track_of[net] = len(ends)
+            ends.append(high + reach)
+    first_track = bottom + wire_width(rules, "met1") / 2
+    heights = [rules.snap(first_track + index * pitch) for index in range(len(ends))]
+    top = rules.snap_up(heights[-1] + pitch)
+
+    # WIRES
+    for low, high, net in spans:
+        height = heights[track_of[net]]
+        wire(cell, "met1", (low, height), (high, height))
+        for x, y, *layer in below.get(net, []):
+            if layer != ["met2"]:
+                via(cell, x, y)
+            wire(cell, "met2", (x, y), (x, height))
+            via(cell, x, height)
+        for x in above.get(net, []):
+            wire(cell, "met2", (x, height), (x, top))
+            via(cell, x, height)
+        if net in exits:
+            edge = left if exits[net] == "left" else right
+            width = wire_width(rules, "met1")
+            box = (edge, height - width / 2, edge + width, height + width / 2) if edge == left else \
+                  (edge - width, height - width / 2, edge, height + width / 2)
+            cell.pin(net, box)
+    return top

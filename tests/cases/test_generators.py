@@ -43,11 +43,11 @@ def test_off_grid_size_is_refused():
 def test_every_port_is_labelled_on_metal(every_cell, rules):
     for cell in every_cell:
         found = {layer: labels(cell, rules, f"{layer}_label") for layer in ("met1", "met2")}
-        assert sorted(found["met1"] | found["met2"]) == sorted(cell.ports), cell.name
+        assert sorted(found["met1"] | found["met2"]) == sorted(cell.ports + list(cell.labels)), cell.name
         for layer, pins in found.items():
             for port, origin in pins.items():
                 assert any(inside(origin, box) for box in cell.shapes(layer)), (cell.name, port)
-                assert cell.pins[port][0] == layer
+                assert {**cell.pins, **cell.labels}[port][0] == layer
 
 
 def test_labels_are_in_the_top_cell(every_cell):

@@ -245,7 +245,7 @@ def test_unknown_kit_fails(tmp_path):
 
 # GENERATED CELLS
 def test_catalogue_passes(every_cell, tmp_path):
-    matched = {cell.name for cell in catalogue.matched()}
+    matched = {cell.name for cell in catalogue.matched()} | {"dac_core", "dac"}
     for cell in every_cell:
         cell.write(tmp_path, tmp_path)
         result = check_file(tmp_path / f"{cell.name}.gds", RULES)

@@ -85,26 +85,54 @@ def test_native_pair_keeps_its_length_limit():
 # UNIT ARRAY
 def test_dac_assignment_places_every_source_about_the_centre():
     grid = dac.assignment()
-    for name, units in dac.SOURCES.items():
+    rows, columns = len(grid), len(grid[0])
+    assert columns == dac.COLUMNS
+    for name, units in {**dac.SOURCES, dac.REFERENCE: dac.REFERENCE_UNITS}.items():
         places = [(row, column) for row, line in enumerate(grid) for column, net in enumerate(line) if net == name]
         assert len(places) == units, name
         if units > 1:
-            assert sum(r for r, _ in places) / units == pytest.approx(3.5), name
-            assert sum(c for _, c in places) / units == pytest.approx(3.5), name
-    assert sum(net is None for line in grid for net in line) == 1
+            assert sum(r for r, _ in places) / units == pytest.approx((rows - 1) / 2), name
+            assert sum(c for _, c in places) / units == pytest.approx((columns - 1) / 2), name
+        if units == 8:
+            assert sorted(c for _, c in places) == [0, 0, 1, 1, 2, 2, 3, 3], name
+    assert [line.index(None) for line in grid if None in line] in ([0], [columns - 1])
 
 
-def test_array_rings_its_units_with_dummies():
-    cell = unit_source_array("pfet_01v8_lvt", 0.5, 6, dac.assignment())
+def test_array_rings_its_units_with_dummies_that_are_off():
+    grid = dac.assignment()
+    cell = unit_source_array("pfet_01v8_lvt", 0.5, 6, grid)
     rows = fingers(cell)
-    assert len(rows) == 100
-    assert cell.ports == list(dac.SOURCES) + ["G", "S", "B"]
-    assert sum(row[0] == row[2] == "S" for row in rows) == 100 - 63
+    rows_in, columns_in = len(grid) + 2, len(grid[0]) + 2
+    assert len(rows) == rows_in * columns_in
+    assert cell.ports == list(dict.fromkeys(net for line in grid for net in line if net)) + ["G", "S", "B"]
+    assert sum(row[:3] == ("S", "S", "S") for row in rows) == rows_in * columns_in - 71
     for index, row in enumerate(rows):
-        line, place = divmod(index, 10)
-        if line in (0, 9) or place in (0, 9):
-            assert row[0] == "S", (line, place)
-        assert row[1:3] == ("G", "S")
+        line, place = divmod(index, columns_in)
+        if line in (0, rows_in - 1) or place in (0, columns_in - 1):
+            assert row[:3] == ("S", "S", "S"), (line, place)
+        elif row[0] != "S":
+            assert row[1:3] == ("G", "S")
+
+
+def test_tall_array_has_a_well_tap_across_its_middle():
+    cell = unit_source_array("pfet_01v8_lvt", 1, 16, dac.assignment(), exits=["G", "S"])
+    ring = cell.extent("tap")
+    inner = [tap for tap in cell.shapes("tap") if ring[0] < tap[0] and tap[2] < ring[2] and ring[1] < tap[1] and tap[3] < ring[3]]
+    assert len(inner) == 1
+    middle = (inner[0][1] + inner[0][3]) / 2
+    assert middle == pytest.approx((ring[1] + ring[3]) / 2, abs=1.0)
+    assert set(cell.exits) == {"G", "S"}
+    assert all(y == pytest.approx(ring[1] - 0.18) for _, y in cell.exits.values())
+
+
+def test_array_refuses_an_inner_dummy_between_units():
+    with pytest.raises(DesignError, match="row's end"):
+        unit_source_array("pfet_01v8_lvt", 0.5, 6, [["A", None, "A"]])
+
+
+def test_array_refuses_an_exit_of_no_net():
+    with pytest.raises(DesignError, match="no such net"):
+        unit_source_array("pfet_01v8_lvt", 0.5, 6, [["A", "A"]], exits=["Q"])
 
 
 @pytest.mark.parametrize("assignment, words", [
