@@ -71,6 +71,13 @@ vmeter out_dac out 0
 xreplica out vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=6
 xreplica_clamp out out 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15
 
+* REFERENCE SWITCH COPY
+* A copy of xref_switch at its terminal voltages gives the threshold, because the core's own
+* devices are renamed once it is extracted. Over mismatch the copy draws a threshold of its own.
+bcopy_source copy_source 0 v = v(xcore.ref)
+bcopy_drain copy_drain 0 v = v(xcore.pb)
+xswitch_copy copy_drain 0 copy_source vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+
 .control
 set num_threads=1
 echo iref 1e-06 > linearity.txt
@@ -94,6 +101,15 @@ while code < 64
   let current = i(vmeter)
   let level = v(out)
   echo code $&code $&current $&level >> linearity.txt
+  if (code = 32) | (code = 63)
+    let threshold = @m.xswitch_copy.msky130_fd_pr__pfet_01v8_lvt[vth]
+    echo switch $&code $&v(xcore.ref) $&v(xcore.pb) $&threshold >> linearity.txt
+  end
+  if code = 63
+    let unit_vsg_mv = (v(vdd) - v(xcore.pb))*1000
+    let switch_source_mv = v(xcore.c_u1)*1000
+    print unit_vsg_mv switch_source_mv
+  end
   let code = code + 1
 end
 

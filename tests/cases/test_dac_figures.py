@@ -16,13 +16,17 @@ def source_currents(**errors_lsb):
     return {name: (units + errors_lsb.get(name, 0.0)) * UNIT for name, units in SOURCES.items()}
 
 
-def linearity_text(sources, off=0.0, codes=None, extra=""):
+SWITCH = "switch 32 0.551655 0.454452 0.418076\nswitch 63 0.551655 0.454452 0.418076"
+
+
+def linearity_text(sources, off=0.0, codes=None, extra="", switch=SWITCH):
     """A record as the linearity bench writes it, with the sweep summed from the sources."""
     codes = codes if codes is not None else range(64)
     lines = ["iref 1e-06"]
     for code in codes:
         current = off + sum(sources[name] - off for name in sources_on(code))
         lines.append(f"code {code} {current:.9e} {current * 46000:.6g}")
+    lines.append(switch)
     lines.append(f"off {off:.6g}")
     lines += [f"source {name.lower()} {current:.9e}" for name, current in sources.items()]
     return "\n".join(lines) + "\n" + extra
@@ -131,9 +135,16 @@ def test_rebuilt_codes_add_each_source_once_over_the_dump_leakage():
     lambda text: text.replace("code 9 ", "code 9 inf ", 1),
     lambda text: text.replace("code 20 ", "code 20 1e-6x ", 1),
     lambda text: "",
+    lambda text: text.replace("switch 63 ", "switch 62 "),
+    lambda text: text.replace("switch 63 ", "switch 32 "),
+    lambda text: text.replace("switch 32 0.551655 ", "switch 32 "),
+    lambda text: text.replace("switch 32 0.551655 ", "switch 32 0.551655 0.1 "),
+    lambda text: text.replace("switch 32 0.551655 ", "switch 32 nan "),
+    lambda text: text.replace("0.454452 0.418076\nswitch 63", "0.454452 0\nswitch 63"),
 ], ids=["code past 63", "duplicated code", "garbled word", "missing code", "unknown source", "missing source",
         "repeated source", "zero iref", "no iref", "nan off", "nan current", "infinite current", "garbled number",
-        "empty"])
+        "empty", "switch at 63 missing", "switch twice", "switch short a word", "switch with a word more",
+        "nan switch", "zero threshold"])
 def test_a_bad_record_fails(tmp_path, change):
     path = tmp_path / "linearity.txt"
     path.write_text(change(linearity_text(source_currents())))
@@ -152,8 +163,43 @@ def test_the_figures_print_as_name_and_number(tmp_path, capsys):
     path.write_text(linearity_text(source_currents(B2=-0.1)))
     assert dac_figures.main(["linearity", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert {"dnl_lsb", "inl_lsb", "dnl_units_lsb", "dnl_gap_lsb", "gain_error_pct"} <= set(printed)
+    assert {"dnl_lsb", "inl_lsb", "dnl_units_lsb", "dnl_gap_lsb", "gain_error_pct", "ref_switch_margin_mv"} <= set(printed)
     assert all(math.isfinite(float(value)) for value in printed.values())
+
+
+# REFERENCE SWITCH
+def switch_lines(code_32, code_63, first=32):
+    readings = {32: code_32, 63: code_63}
+    order = (32, 63) if first == 32 else (63, 32)
+    return "\n".join(f"switch {code} {' '.join(map(str, readings[code]))}" for code in order)
+
+
+def test_the_switch_margin_is_vsd_less_the_overdrive():
+    # Vsd 0.1 V, Vsg 0.55 V and |Vth| 0.42 V leave 0.1 - 0.13 = -0.03 V
+    assert dac_figures.switch_margin(0.55, 0.45, 0.42) == pytest.approx(-0.03)
+    assert dac_figures.switch_margin(0.55, 0.45, -0.42) == pytest.approx(-0.03)
+
+
+@pytest.mark.parametrize("first", [32, 63])
+@pytest.mark.parametrize("worse", [32, 63])
+def test_the_smaller_margin_of_the_two_codes_is_taken(tmp_path, first, worse):
+    readings = {32: (0.55, 0.40, 0.42), 63: (0.55, 0.40, 0.42)}
+    readings[worse] = (0.55, 0.41, 0.42)
+    result = figures(tmp_path, linearity_text(source_currents(), switch=switch_lines(readings[32], readings[63], first)))
+    assert result["ref_switch_margin_mv"] == pytest.approx(10.0)
+    assert result["ref_switch_margin_code"] == worse
+
+
+def own_row(row):
+    rows = tomllib.loads(Path("signoff/dac.toml").read_text())
+    return next(spec for spec in rows["spec"] if spec["name"] == row)
+
+
+@pytest.mark.parametrize("drain, saturated", [(0.41999, True), (0.42001, False)])
+def test_a_drain_just_past_the_threshold_leaves_saturation(tmp_path, drain, saturated):
+    reading = (0.55, drain, 0.42)
+    result = figures(tmp_path, linearity_text(source_currents(), switch=switch_lines(reading, reading)))
+    assert (result["ref_switch_margin_mv"] >= own_row("ref_switch_saturated")["min"]) is saturated
 
 
 # DECODE
