@@ -292,8 +292,13 @@ def test_a_moved_code_lands_on_its_side_of_the_limit(tmp_path, row, figure, code
     assert (result[figure] > locked_max(row)) is (side > 1)
 
 
+# gain error from the four unary sources of code 32, each off by the same share
+@pytest.mark.parametrize("row", ["gain", "gain_mc", "gain_aim"])
+@pytest.mark.parametrize("bound", ["min", "max"])
 @pytest.mark.parametrize("side", [0.999, 1.001])
-def test_gain_error_lands_on_its_side_of_two_percent(tmp_path, side):
-    share = 0.02 * side
+def test_gain_error_lands_on_its_side_of_each_row(tmp_path, row, bound, side):
+    spec = own_row(row)
+    share = spec[bound] / 100 * side
     result = figures(tmp_path, linearity_text(source_currents(**{f"U{index}": 8 * share for index in range(1, 5)})))
-    assert (result["gain_error_pct"] > 2.0) is (side > 1)
+    assert result["gain_error_pct"] == pytest.approx(spec[bound] * side, rel=1e-6)
+    assert (spec["min"] <= result["gain_error_pct"] <= spec["max"]) is (side < 1)
