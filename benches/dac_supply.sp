@@ -36,21 +36,10 @@ cout out 0 0.25p   $ follower gate and wiring on VREP
 .control
 set num_threads=1
 
-* WAKE-UP AT CODE 63, THEN THE STEP FROM CODE 0 TO 32
-* Gear integration, because the trapezoidal rule rings in the ammeter's current from step to step.
-option method=gear
-tran 2n 30u
-meas tran out_woken find i(vmeter) at=20u
-let distance = abs(i(vmeter) - out_woken)
-let band = 0.01*out_woken
-meas tran wake_at when distance=band cross=last from=1u to=20u
-let wake_us = (wake_at - 1u)*1e6
-meas tran out_stepped find v(out) at=30u
-let distance = abs(v(out) - out_stepped)
-let band = 0.01*out_stepped
-meas tran step_at when distance=band cross=last from=25u to=30u
-let vrep_settle_ns = (step_at - 25u)*1e9
-print wake_us vrep_settle_ns
+* OUTPUT THAT THE WAKE-UP SETTLES TO
+* A vector made before the first analysis stays in the constant plot, so the transient can
+* read the operating point at code 63.
+let woken = 0
 
 * SUPPLY AT CODES 63 AND 0, TE HIGH
 alter vte_level dc = 1
@@ -61,13 +50,12 @@ alter vc3 dc = 1
 alter vc4 dc = 1
 alter vc5 dc = 1
 op
+let woken = i(vmeter)
 let supply_te_high_code63_ua = -i(vdd)*1e6
 let out_code63_ua = i(vmeter)*1e6
 let iref_ua = i(viref)*1e6
 let iref_pin_mv = v(iref)*1000
-let unit_vsg_mv = (v(vdd) - v(xdut.xcore.pb))*1000
-let switch_source_mv = v(xdut.xcore.c_u1)*1000
-print supply_te_high_code63_ua out_code63_ua iref_ua iref_pin_mv unit_vsg_mv switch_source_mv
+print supply_te_high_code63_ua out_code63_ua iref_ua iref_pin_mv
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -92,5 +80,25 @@ alter vc5 dc = 1
 op
 let supply_te_low_code63_ua = -i(vdd)*1e6
 print supply_te_low_code63_ua
+
+* WAKE-UP AT CODE 63, THEN THE STEP FROM CODE 0 TO 32
+* Gear integration, because the trapezoidal rule rings in the ammeter's current from step to step.
+option method=gear
+tran 2n 30u
+let distance = abs(i(vmeter) - woken)
+let band = 0.01*woken
+meas tran wake_at when distance=band cross=last from=1u to=20u
+meas tran wake_end find distance at=20u
+meas tran out_woken find i(vmeter) at=20u
+* An output outside the band at 20 us would make the last crossing the one out of it, so it
+* reads as the whole window of 19 us, which fails the row.
+let wake_us = wake_end lt band ? (wake_at - 1u)*1e6 : 19
+let wake_gap_pct = 100*(out_woken - woken)/woken
+meas tran out_stepped find v(out) at=30u
+let distance = abs(v(out) - out_stepped)
+let band = 0.01*out_stepped
+meas tran step_at when distance=band cross=last from=25u to=30u
+let vrep_settle_ns = (step_at - 25u)*1e9
+print wake_us wake_gap_pct vrep_settle_ns
 .endc
 .end
