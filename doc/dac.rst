@@ -240,12 +240,18 @@ replica load of every bench is the sensor's own: one sense unit
        ``inl_lsb`` of the sweep, ``dnl_units_lsb`` of the codes rebuilt from
        the single sources by the decoder's truth table, ``dnl_gap_lsb``, the
        largest code-by-code difference of the two DNL lists, and
-       ``gain_error_pct`` at code 32 against 32 IREF/8.
+       ``gain_error_pct`` at code 32 against 32 IREF/8. At codes 32 and 63
+       it also records the reference switch's source (``ref``) and drain
+       (``pb``), and the threshold of a copy of the switch that the bench
+       holds at the same voltages, since the extracted core's devices can't
+       be read by name. The smaller saturation margin, Vsd less Vsg - |Vth|,
+       is ``ref_switch_margin_mv``. At code 63 the deck prints the unit Vsg
+       and the unary switch's drain node, for comparison with the sizing.
    * - noise
-     - Code 32. The replica sets the output voltage, then a 1 ohm path to a
-       source at that voltage takes the output, and ``.noise`` reads the
-       current through the output's ammeter from 1 kHz to 10 MHz
-       (``output_na``).
+     - Code 32, then code 63. At each code the replica sets the output
+       voltage, then a 1 ohm path to a source at that voltage takes the
+       output, and ``.noise`` reads the current through the output's ammeter
+       from 1 kHz to 10 MHz (``output_na`` and ``output_top_na``).
    * - decode
      - All 64 codes through ``dac``. ``python3 -m rove_sense.figures.dac decode``
        counts select lines more than 10 percent of VDD from the rail that the
@@ -253,12 +259,13 @@ replica load of every bench is the sensor's own: one sense unit
        (``decode_errors``).
    * - supply
      - The VDD current at codes 0 and 63 with TE high and low, the wake-up
-       from TE rising to the code-63 output within 1 percent (``wake_us``),
-       and the replica voltage within 1 percent after CODE steps from 0 to
-       32 with 0.25 pF on VREP (``vrep_settle_ns``). IREF comes from a
-       source that falls to zero below about 50 mV, so the pin can settle
-       with TE low. The bench also prints the IREF pin, the unit Vsg and the
-       unary switch's drain node, for comparison with the sizing.
+       from TE rising until the code-63 output stays within 1 percent of its
+       operating point (``wake_us``), and the replica voltage within
+       1 percent after CODE steps from 0 to 32 with 0.25 pF on VREP
+       (``vrep_settle_ns``). An output still outside the band at the end of
+       the 19 us window reads as 19 us. IREF comes from a source that falls
+       to zero below about 50 mV, so the pin can settle with TE low. The
+       bench also prints the IREF pin.
 
 DNL and INL use the end-point line, whose LSB is the output at code 63 less
 that at code 0, over 63. The recompute, the DNL and INL and the decode count
@@ -521,10 +528,10 @@ at the four corners, so the sizing's sigma is conservative by that factor.
 The 200 units agree with the samples of the bench at every corner (1.39,
 1.19, 1.77 and 1.11 percent).
 
-**Sizing figures.** The supply bench reads the unit Vsg, the unary switch's
-drain node and the IREF pin at code 63 with the whole DAC. At slow_cold they
-are 913.7 mV, 707.8 mV and 162.8 mV, against 914, 708 and 163 mV from the
-sizing's single devices, and the other corners agree within 1 percent for
+**Sizing figures.** At code 63 the linearity bench reads the unit Vsg and the
+unary switch's drain node, and the supply bench the IREF pin with the whole
+DAC. At slow_cold they are 913.7 mV, 707.8 mV and 162.8 mV, against 914, 708
+and 163 mV from the sizing's single devices, and the other corners agree within 1 percent for
 the first two. The sizing puts the IREF pin up to 42 mV higher at fast_hot,
 because it takes the series switch's drop with the pin at 0.15 V, where the
 switch has more gate drive.
