@@ -10,11 +10,10 @@ pfet_01v8_lvt of W 1 um and L 16 um, mirrored from IREF through a reference
 of eight units, so a unit carries IREF/8. A pair of PMOS switches steers each
 source either to OUT or to the dump, which is VSS.
 
-This release holds the DAC at transistor level in ``netlist/dac.spice``,
-with its decoder laid out from our own gates (``doc/logic.rst``). The layout
-of the core and of the whole DAC comes in the next release, and until then
-every row of ``signoff/dac.toml`` that runs the whole DAC stands on the
-schematic.
+The DAC is held at transistor level in ``netlist/dac.spice`` and laid out
+from our own generators as three cells: ``dac_decoder`` (``doc/logic.rst``),
+``dac_core`` and the whole ``dac``. Each is clean in DRC, LVS and extraction,
+and every row of ``signoff/dac.toml`` is judged on the extracted netlists.
 
 Ports
 -----
@@ -214,6 +213,132 @@ with OUT at 0 V and at the top of the output range. Headroom is VDD less the
 switch node at the top and less the unit's vdsat. The expected worst DNL is 0.249 LSB. The unit is
 16 um2, against 3 um2 in the plan's first sizing, which expected a sigma of
 about 3 percent from its unit, where the aim needs about 2.
+
+Layout
+------
+
+``rove_sense/blocks/dac_layout.py`` draws ``dac_core`` and ``dac`` from their
+subcircuits. LVS holds both to ``netlist/dac.spice``, with pins and device
+sizes. The whole DAC is 108.4 um wide and 62.0 um tall (6,715 um2, 1.75 to 1),
+against the plan's 4,500 um2. The unit array with its rings takes 4,576 um2
+of it, because the dummy ring of an 18 x 4 array of units 17.8 um long holds
+49 of its 120 positions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - part
+     - placement
+   * - unit array
+     - 18 rows of 4 units (W 1 L 16), the eight reference units among them,
+       inside a ring of dummies and an n+ guard ring. An n+ tap runs across
+       the middle of the array, since its height puts the middle rows
+       further than 15 um from the ring. Each row's drains and sources reach
+       metal 2 buses over the row, which meet one metal 1 riser a net at the
+       right edge, and every net leaves through the bottom of the ring on a
+       metal 2 stub.
+   * - steering pairs
+     - a row below the array, each pair in its own diffusion between the
+       decoder's two drivers of its select lines, so the select lines rise
+       almost straight; then the reference switch and the pull-up, all in
+       one n-well with its own guard ring, and the series switch in a p+
+       ring of its own
+   * - channel
+     - between the array and the pairs, on metal 1 tracks and metal 2
+       risers packed by the left-edge rule; IREF and VDD leave on the core's
+       left edge, OUT and DUMP on its right
+   * - decoder
+     - at the bottom, with a second channel that takes the select lines up
+       to the pairs and D0 to D5 and TE to the left edge
+
+Every dummy is off. Its drain, gate and source are on VDD, its gate tied in
+local interconnect to its own source column, so LVS drops it and its gate
+adds nothing to the unit gate net. The live units' gate line runs in local
+interconnect from the first live unit of a row to the last, and a metal 1
+strip over the end dummy joins it to the gate riser. The one spare position
+stands at a row's end for the same reason. The risers stand 0.43 um apart,
+so a metal 2 stub clears the bus end of the riser before it by the kit's
+0.14 um.
+
+The pins are on the block's edge on metal: D0 to D5, TE, IREF, VDD and VSS on
+the left, OUT on the right. DUMP joins VSS inside ``dac``. The core labels
+``pb``, ``ref`` and ``c_u1`` and the whole DAC labels the select lines, the
+only inner nets that the benches read.
+
+Placement
+---------
+
+``rove_sense/blocks/placement.py`` deals the positions of the 71 units in
+point-symmetric pairs and then exchanges pairs while that brings the first
+and second moments of every source along both axes closer to the array's.
+Every source of eight, the reference included, has two units in each column.
+The grid below is printed by ``rove_sense.blocks.dac.assignment()``, top row
+first.
+
+::
+
+    U4   U5   U1   U2
+    U7   U3   U6   B2
+    REF  U3   U6   REF
+    U5   B1   U2   U1
+    U4   U7   U7   U7
+    U6   REF  REF  U3
+    B0   U4   U4   U1
+    U2   U5   U2   U5
+    U3   B2   U1   U6
+    U6   U1   B2   U3
+    U5   U2   U5   U2
+    U1   U4   U4   --
+    U3   REF  REF  U6
+    U7   U7   U7   U4
+    U1   U2   B1   U5
+    REF  U6   U3   REF
+    B2   U6   U3   U7
+    U2   U1   U5   U4
+
+``python3 -m rove_sense.figures.gradient`` prints the systematic DNL and INL of the
+placement, in the table below, under a threshold profile along each axis that moves the unit
+current by 1 percent at the array's edge, linear (-1 to +1 percent) or
+quadratic (0 at the centre). Every unit current is divided by the mean of the
+reference's units, as the mirror does. ``tests/cases/test_dac_placement.py``
+bounds each figure at 0.03 LSB and shows that the placement of release 0.2,
+with its reference outside the array, fails the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - profile
+     - DNL (LSB)
+     - INL (LSB)
+     - gain at code 32
+     - release 0.2 DNL / INL
+   * - linear along x
+     - 0.010
+     - 0.010
+     - 0.000 %
+     - 0.002 / 0.001
+   * - linear along y
+     - 0.003
+     - 0.003
+     - 0.000 %
+     - 0.002 / 0.001
+   * - quadratic along x
+     - 0.013
+     - 0.009
+     - 0.000 %
+     - 0.048 / 0.026
+   * - quadratic along y
+     - 0.004
+     - 0.004
+     - -0.003 %
+     - 0.074 / 0.102
+
+The largest term is B0 and B1 against the quadratic profile along x, because
+a single unit must sit on an outer or an inner column. The figures of
+release 0.2 take its reference as exact, so they hold the DNL and INL only.
+The 0.074 and 0.102 LSB under the quadratic row profile agree with the
+third design review's own figures for that placement.
 
 Benches
 -------

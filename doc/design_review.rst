@@ -18,11 +18,12 @@ common-centroid pairs, clean in drc, lvs and pex, but no mismatch run uses
 them yet. Every other test or run in the table comes with a later release and
 is not yet built.
 
-Release 0.2 adds the DAC at transistor level (``doc/dac.rst``), with its
-rows on the schematic. It builds the DAC's part of R6 and R13, and its
-wake-up after TE rises changes the rule of R2. It also adds the gate
-generator with its PMOS lengths of R6, and the DAC's decoder laid out from
-it (``doc/logic.rst``).
+Release 0.2 adds the DAC at transistor level (``doc/dac.rst``). It builds
+the DAC's part of R6 and R13, and its wake-up after TE rises changes the rule
+of R2. It also adds the gate generator with its PMOS lengths of R6, and the
+DAC's decoder laid out from it (``doc/logic.rst``). The DAC is then laid out
+whole and signed off on its extracted netlists, which answers R18 to R22 of
+the third review below.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +296,76 @@ stage, which with two stages matches the 0.91 ns simulated. The follower
 gain was taken twice in the same deck, from the slope of a .dc sweep of a
 third follower's gate and by .ac at each code, and the two give 0.56 and
 0.57 at code 16 at slow_cold.
+
+Third review
+------------
+
+With the DAC built at transistor level and its decoder laid out, a third
+review read the DAC for its layout and extraction. R15 to R17 concern the
+sensor and the tile and are answered with them. The DAC's findings are below,
+each with the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 7 24 24 24
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R18
+     - The unit array's dummies sit on the unit gate net
+     - serious
+     - ``dac_core`` drawn with the unit-source array of release 0.1: its 37
+       dummies are S G S B with G on pb, so LVS against the core's
+       subcircuit finds an extra device, and their 102 to 105 fF each slow
+       the wake-up from 5.4 to 6.5 us to 8.7 to 10.7 us.
+     - Every dummy is off, its drain, gate and source on VDD, its gate tied
+       in local interconnect to its own source column. The gate line of the
+       live units skips the end dummies, and a spare position stands only at
+       a row's end.
+     - LVS of ``dac_core`` and ``dac`` (pass), the unit test
+       ``test_array_rings_its_units_with_dummies_that_are_off``, and the
+       ``wake`` row on the extracted DAC.
+   * - R19
+     - The reference has no place in the matched array
+     - serious
+     - The eight reference units drawn beside the 175 um wide array, about
+       100 um from its centroid: a 1 percent gradient to the edge gives
+       -2.4 percent of gain, and the gain row ran without samples.
+     - The reference's units sit inside the dummy ring, placed like a unary
+       source, two in each column and in mirrored pairs of rows.
+     - ``gain`` and ``gain_mc`` (30 samples at every corner) on the
+       extracted DAC, and the gain figure of the gradient test, at most
+       0.003 percent.
+   * - R20
+     - The placement cancels linear gradients only
+     - serious
+     - Each unary source in one pair of rows: a quadratic profile of
+       1 percent at the outer rows gives 0.074 LSB of DNL and 0.10 LSB of
+       INL.
+     - Every source spread over rows and columns, balanced in its first and
+       second moments along both axes. The array is 18 rows of 4, so the
+       whole DAC is 1.75 times as wide as it is tall.
+     - ``tests/cases/test_dac_placement.py``: DNL and INL under 0.03 LSB for
+       the linear and quadratic profiles along each axis (at most 0.013
+       LSB), and the old placement failing that bound.
+   * - R21
+     - The array's drains cannot be routed out as drawn
+     - serious
+     - Metal 2 risers lifted by the channel router pass a neighbouring bus
+       end at 0.11 um, against m2.2 of 0.14 um.
+     - The array's risers stand 0.43 um apart, so a stub clears the bus end
+       of the riser before it, and every net leaves the array on its own
+       metal 2 stub through the bottom of the ring.
+     - DRC of ``dac_core`` and ``dac`` in KLayout and Magic (pass).
+   * - R22
+     - The wake-up had no bound
+     - minor
+     - Any change that slows the DAC's wake-up past the 8 us rule passes
+       sign-off, since the wake row was stretch.
+     - ``wake`` is a bound row of 8 us at every corner, with the aim of half
+       as a stretch row.
+     - ``wake`` on the extracted DAC.

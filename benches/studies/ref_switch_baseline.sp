@@ -159,7 +159,7 @@ foreach group ref u1 u2 u3 u4 u5 u6 u7
       end
     end
   end
-  echo figure unit_margin63_$group $&worst_group
+  echo unit_margin63_$group = $&worst_group
   if worst_group < worst_unit
     let worst_unit = worst_group
   end

@@ -167,7 +167,7 @@ echo d_u1_63 = $&d_u1_63
 let worst_cascode = 10
 foreach source u1 u2 u3 u4 u5 u6 u7 b2 b1 b0
   let margin = @m.xcore.xcas_{$source}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcore.xcas_{$source}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  echo figure cascode_margin63_$source $&margin
+  echo cascode_margin63_$source = $&margin
   if margin < worst_cascode
     let worst_cascode = margin
   end
@@ -188,7 +188,7 @@ foreach group ref u1 u2 u3 u4 u5 u6 u7
       end
     end
   end
-  echo figure unit_margin63_$group $&worst_group
+  echo unit_margin63_$group = $&worst_group
   if worst_group < worst_unit
     let worst_unit = worst_group
   end

@@ -100,3 +100,17 @@ def gradient_figures(grid, profile, counts=None, reference_error=None, edge_erro
         "inl_lsb": abs(worst_inl), "inl_code": inl_code,
         "gain_error_pct": 100 * (curve[MIDSCALE] / MIDSCALE - 1),
     }
+
+
+def main():
+    from ..blocks.dac import assignment
+    grid = assignment()
+    for profile in profiles():
+        figures = gradient_figures(grid, profile)
+        print(f"{profile}: dnl_lsb = {figures['dnl_lsb']:.4f} inl_lsb = {figures['inl_lsb']:.4f} "
+              f"gain_error_pct = {figures['gain_error_pct']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -119,7 +119,7 @@ def crossing(cell, below, above, bottom, left, right, exits=None):
         xs = [pin[0] for pin in below.get(net, [])] + list(above.get(net, []))
         if len(xs) < 2 and net not in exits:
             raise DesignError(f"{cell.name}: net {net} has one pin and does not leave the channel")
-        if not left <= min(xs) and max(xs) <= right:
+        if not (left <= min(xs) and max(xs) <= right):
             raise DesignError(f"{cell.name}: a pin of {net} lies outside the channel")
         low, high = min(xs), max(xs)
         if exits.get(net) == "left":

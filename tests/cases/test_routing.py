@@ -1,7 +1,7 @@
 import pytest
 
 from rove_sense import Cell, DesignError
-from rove_sense.kernel.routing import channel, via, wire, wire_width
+from rove_sense.kernel.routing import channel, crossing, via, wire, wire_width
 
 
 @pytest.fixture
@@ -82,3 +82,36 @@ def test_risers_just_too_close_are_refused(rules):
 def test_an_exit_without_a_pin_is_refused(cell):
     with pytest.raises(DesignError, match="no pin"):
         channel(cell, {"a": [(0, 0), (4, 0)]}, 1.0, exits=["out"])
+
+
+# CROSSING CHANNEL
+def test_crossing_joins_pins_below_and_above_on_packed_tracks(cell, rules):
+    below = {"A": [(1.0, 0.0)], "B": [(6.0, 0.0)]}
+    above = {"A": [3.0], "B": [8.0]}
+    top = crossing(cell, below, above, 0.5, 0.0, 10.0)
+    tracks = [box for box in cell.shapes("met1") if box[2] - box[0] > 1.5]
+    assert len({round(box[1], 3) for box in tracks}) == 1  # A and B do not overlap, so they share a track
+    assert top == pytest.approx(0.5 + wire_width(rules, "met1") / 2 + wire_width(rules, "met1") + rules.met1_space)
+    risers = [box for box in cell.shapes("met2") if box[3] >= top]
+    assert sorted(round((box[0] + box[2]) / 2, 3) for box in risers) == [3.0, 8.0]
+
+
+def test_crossing_stacks_overlapping_nets_and_leaves_exits_at_the_edges(cell, rules):
+    below = {"A": [(1.0, 0.0)], "B": [(2.0, 0.0)]}
+    above = {"A": [5.0], "B": [6.0]}
+    top = crossing(cell, below, above, 0.5, 0.0, 10.0, exits={"A": "left", "B": "right"})
+    assert top == pytest.approx(0.5 + wire_width(rules, "met1") / 2 + 2 * (wire_width(rules, "met1") + rules.met1_space))
+    assert cell.pins["A"][1][0] == 0.0 and cell.pins["B"][1][2] == 10.0
+
+
+@pytest.mark.parametrize("below, above, exits, words", [
+    ({"A": [(1.0, 0.0)]}, {"B": [1.2]}, {}, "too close"),
+    ({"B": [(1.2, 0.0)]}, {"A": [1.0]}, {}, "too close"),
+    ({"A": [(1.0, 0.0)]}, {}, {}, "one pin"),
+    ({"A": [(1.0, 0.0)]}, {"A": [12.0]}, {}, "outside"),
+    ({"A": [(1.0, 0.0)]}, {"A": [2.0]}, {"A": "up"}, "can't leave"),
+    ({"A": [(1.0, 0.0)]}, {"A": [2.0]}, {"Q": "left"}, "can't leave"),
+])
+def test_crossing_refuses_what_it_cannot_route(cell, below, above, exits, words):
+    with pytest.raises(DesignError, match=words):
+        crossing(cell, below, above, 0.5, 0.0, 10.0, exits=exits)

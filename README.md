@@ -4,7 +4,7 @@ rove-sense is a built-in current sensor (BICS) for quiescent-current (IDDQ) scre
 
 Release 0.1 holds the device generators (mosfet, resistor, guard ring) and the matched structures (ratioed mirror, common-centroid pair, unit-source array), each of which returns its layout, its pins and its SPICE subcircuit from one call, seventeen cells at the sizes of the plan, six cells at the edges of what the generators accept, and the layout check that finds a matched structure without its guard ring or dummy ring. doc/primitives.rst describes them, and doc/mirror.rst the mirror bench.
 
-Release 0.2 adds the 6-bit reference DAC at transistor level: its sizing code (`python3 -m rove_sense.sizing.dac`), its netlist netlist/dac.spice, and its linearity, noise, decode and supply benches, whose rows hold on the schematic until the DAC is laid out. doc/dac.rst describes it. The release also adds a generator of static CMOS gates, routing helpers, and the DAC's decoder placed and routed from the gates, with a logic bench on the extracted gates and decoder. doc/logic.rst describes them.
+Release 0.2 adds the 6-bit reference DAC: its sizing code (`python3 -m rove_sense.sizing.dac`), its netlist netlist/dac.spice, a generator of static CMOS gates, routing helpers, and the DAC laid out whole from the generators: the decoder, the core with its unit array and steering pairs, and the two as one cell. Its linearity, noise, decode, supply and logic benches run on the extracted netlists. doc/dac.rst and doc/logic.rst describe them.
 
 ## Commands
 
@@ -22,7 +22,7 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 | configuration | cells | state |
 | --- | --- | --- |
 | signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, sink_mirror, tail_mirror, sense_replica, comparator_pair, follower_pair, dac_array, six limit_ cells, eight logic_ gates and the abutment row logic_row | drc, lvs, pex, the mirror and logic benches and four planted faults |
-| signoff/dac.toml | dac_decoder (laid out), dac and dac_core (schematic only) | drc, lvs and pex of the decoder and its logic bench on the extraction; the linearity, noise, decode and supply benches on the schematic; the layout rows of the whole DAC are pending |
+| signoff/dac.toml | dac_decoder, dac_core and dac | drc, lvs and pex of the three, every row on the extracted netlists at four corners and over 30 samples where it carries them, and the planted fault of one unary source doubled; the reference switch is not saturated at three corners, which stays on the pending list |
 | sensor, tile | | not built yet |
 
 ## Studies
@@ -58,9 +58,10 @@ cell.write("build/gds", "build/spice")
 | `guard_ring(cell, well)` | closed p+ ring (well "p") or n+ ring in an n-well (well "n") | the cell's ports and the ring's net |
 | `ratioed_mirror(kind, w, l, ratio)` | 1:ratio mirror of unit devices in one row, dummies, guard ring | IN OUT S B (IN OUT G S B without the diode) |
 | `common_centroid_pair(kind, w, l, units, common)` | two devices in ABBA order, dummies, guard ring | DA DB GA GB S B, or SA SB GA GB D B |
-| `unit_source_array(kind, w, l, assignment)` | unit sources on a grid with a full dummy ring, buses and risers to each output, guard ring | the outputs, G S B |
+| `unit_source_array(kind, w, l, assignment, exits)` | unit sources on a grid with a full ring of dummies that are off, buses and risers to each output, a well tap across the middle of a tall array, guard ring, and the nets in exits out through the bottom on metal 2 | the outputs, G S B |
 | `gate(function, drive, driver)` | static inv, nand2 or nor2 of nfet_01v8_lvt and pfet_01v8_lvt (PMOS L 1 um, or 0.5 um for a driver), fixed height, own taps | A (B) Y VDD VSS |
 | `abutment_row(gates)` | the gates in an order where every ordered pair abuts once | each gate's pins numbered, VDD VSS |
 | `dac_decoder()` | the decoder subcircuit of netlist/dac.spice, its gates in one row under a routing channel | the subcircuit's ports, on metal 2 at the top |
+| `dac_core()`, `dac_block()` | the DAC's core and the whole DAC, drawn from netlist/dac.spice | the subcircuits' ports, on the block's edges |
 
 For mosfet, W is the total width, split evenly over the fingers. A mirror's w is one unit's width and a pair's w one device's, drawn as two fingers a unit. Sizes are in um on the 5 nm grid. The generators refuse a pfet_01v8_lvt shorter than 0.35 um, an nfet_03v3_nvt outside 0.5 to 0.9 um (its model bins), any size under the kit's minimum, a finger or a ringed device too large for its taps to meet the latch-up rules, a resistor body under 0.51 um, an unknown device and an unknown kit. A gate's drive is its number of fingers, so every gate has the same height. A refused cell writes nothing. The layers and rules are in rove_sense/kits/sky130.toml, each with the rule of the kit's Magic technology file or KLayout deck that it comes from.
