@@ -400,9 +400,10 @@ are in ``rove_sense/figures/dac.py``, with tests in
 Results
 -------
 
-The figures below come from ``signoff run signoff/dac.toml`` on the
-schematic, as CI runs it. Every row is met on the schematic at the four
-corners. The rows wait for the layout in ``signoff/pending``.
+The figures below come from ``signoff sim signoff/dac.toml linearity noise supply decode --corner typical,slow_hot,slow_cold,fast_hot -j 7``
+on the extracted netlists, which gave the same worst figures as
+``signoff run signoff/dac.toml``. Every bound row is met at the four corners
+but ``ref_switch_saturated``, which stays on ``signoff/pending`` (Open items).
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +416,7 @@ corners. The rows wait for the layout in ``signoff/pending``.
      - row
    * - dnl_lsb
      - 0.0027
-     - 0.0048
+     - 0.0047
      - 0.0162
      - 0.0022
      - 0.5 at most
@@ -429,7 +430,7 @@ corners. The rows wait for the layout in ``signoff/pending``.
      - 0.0012
      - 0.0027
      - 0.0127
-     - 0.0016
+     - 0.0017
      - 0.1 at most
    * - inl_lsb
      - 0.0098
@@ -439,22 +440,34 @@ corners. The rows wait for the layout in ``signoff/pending``.
      - 1.0 at most, stretch
    * - gain_error_pct
      - 0.057
-     - 0.034
+     - 0.036
      - 0.004
-     - 0.546
-     - within 2, own row
+     - 0.549
+     - within 2, own row; aim 1
+   * - ref_switch_margin_mv
+     - -36
+     - -43
+     - 458
+     - -702
+     - 0 at least, own row, open
    * - decode_errors
      - 0
      - 0
      - 0
      - 0
      - 0, own row
-   * - output_na
-     - 2.06
-     - 2.21
-     - 1.96
-     - 2.18
+   * - output_na, code 32
+     - 2.09
+     - 2.25
+     - 1.98
+     - 2.22
      - printed
+   * - output_top_na, code 63
+     - 3.02
+     - 3.23
+     - 2.89
+     - 3.18
+     - 4.5 at most, own row; aim 2.25
    * - VDD current, TE high, code 0 / 63 (uA)
      - 8.88 / 8.88
      - 8.88 / 8.87
@@ -462,62 +475,62 @@ corners. The rows wait for the layout in ``signoff/pending``.
      - 9.07 / 9.03
      - printed
    * - VDD current, TE low, code 0 / 63 (nA)
-     - 0.27 / 0.25
-     - 2.7 / 2.4
+     - 0.26 / 0.25
+     - 3.1 / 2.9
      - 0.13 / 0.13
      - 169 / 141
      - printed
    * - wake_us
-     - 5.8
-     - 6.5
-     - 5.4
-     - 6.4
-     - printed
+     - 6.39
+     - 7.05
+     - 5.96
+     - 7.00
+     - 8 at most, own row; aim 4
    * - vrep_settle_ns
-     - 55
-     - 127
-     - 58
-     - 61
+     - 76
+     - 192
+     - 79
+     - 96
      - printed
 
-At the top codes at slow_cold the on switches leave saturation and the
-drain nodes follow OUT, which gives the INL its bow of 0.055 LSB and the
-sweep and the rebuilt codes their gap of 0.013 LSB, since a source alone sees
-a lower OUT than in the sweep. With TE high the DAC draws its 7.875 uA and
-the 1 uA of IREF, 8.875 uA, whichever way the current is steered. With TE low it draws leakage
-only, 0.17 uA at fast_hot. At code 0, 17 PMOS devices of the decoder are off
-with the full supply across them, and at W 0.42 L 1 and the plan's 0.02 uA a
-um they account for about 150 nA of it.
+Extraction adds 1.49 pF of wiring to the core (``dac_core.wiring_fF``). The
+wake-up grows from 5.4 to 6.5 us on the
+schematic to 6.0 to 7.1 us, inside the 8 us of the interface note but not
+the aim of 4 us. A CODE step from 0 to 32 now settles VREP within 192 ns at
+slow_hot, against 127 ns on the schematic, which leaves 8 ns of the 200 ns
+CODE setup of the interface note. The gain, DNL and noise figures move by
+less than 2 percent of their own value.
 
-The output noise of 1.96 to 2.21 nA is under half the 4.5 nA at the DAC's
+At the top codes at slow_cold the on switches leave saturation and the drain
+nodes follow OUT, which gives the INL its bow of 0.055 LSB and the sweep and
+the rebuilt codes their gap of 0.013 LSB, since a source alone sees a lower
+OUT than in the sweep. With TE high the DAC draws its 7.875 uA and the 1 uA
+of IREF, 8.875 uA, whichever way the current is steered. With TE low it draws
+leakage only, 0.17 uA at fast_hot, most of it the decoder's PMOS devices.
+
+The output noise is largest at the top code, where all 63 units and the
+reference mirror's gain of 63/8 add, and stays under the 4.5 nA at the DAC's
 output that the sensor's noise budget allows (18 nA at VGND for the DAC and
-its mirror, over N = 4). The reference mirror's share, in rms, is a third of
-the direct sources', because the unit gates' 5.9 pF with the reference's gm sets
-a pole near 180 kHz.
+its mirror, over N = 4).
 
-The wake-up of 5.4 to 6.5 us is the 5.9 pF of the unit gates pulled down
-from VDD by IREF, then settling with the reference's gm. At typical, slewing
-the whole Vsg of 0.745 V at 1 uA would take 4.4 us, and slewing followed by a
-full exponential approach to 1 percent with C over the reference's gm
-(0.90 us) 8.5 us, which brackets the simulated 5.8 us. The wake-up is longer
-than the 1.5 us of the plan, so the sensor interface note now asks for TE
-high at least 8 us before the first window. A CODE step settles VREP within
-127 ns at slow_hot, against 122 ns with an ideal DAC in the code-settling
-study, and inside the 200 ns that the interface note asks for.
+The reference switch is in its linear region at every corner but slow_cold.
+Its gate is at VSS, so it saturates only while pb stays under its |Vth|, and
+pb is VDD less the unit's Vsg, 0.79 V against a |Vth| of 0.08 V at fast_hot.
+The reference units then see about 0.4 V less drain voltage than the steered
+ones, which is the gain error of 0.55 percent at fast_hot.
 
 Mismatch
 --------
 
 The locked rows ``dnl_mc`` and ``dnl_units_mc`` run 30 samples at the
-typical corner. Our rows ``dnl_mc_corners`` and ``dnl_units_mc_corners`` hold
-the same bound over 30 samples at all four corners, and the stretch row
-``dnl_aim`` holds the sizing's aim of 0.25 LSB there. All of them run in CI.
-The DNL columns below come from ``signoff run signoff/dac.toml``, and the INL
-and gain columns from
-``signoff sim signoff/dac.toml linearity --corner typical,slow_hot,slow_cold,fast_hot --samples 30 --schematic -j 4``,
-which draws the same samples and gave the same DNL figures. The samples are
-the same draws at every corner, so the worst sample is the same at typical
-and slow_cold.
+typical corner. Our rows ``dnl_mc_corners``, ``dnl_units_mc_corners`` and
+``gain_mc`` hold their bounds over 30 samples at all four corners, and the
+stretch row ``dnl_aim`` holds the sizing's aim of 0.25 LSB there. All of them
+run in CI on the extracted netlists. The figures below come from the run
+named under Results. The samples are the same draws at every corner, so the
+worst sample is the same at three of them. The new placement moves every
+unit against the draws of release 0.2, so its samples are not comparable one
+by one.
 
 .. list-table::
    :header-rows: 1
@@ -526,57 +539,50 @@ and slow_cold.
      - worst dnl_lsb of 30
      - worst dnl_units_lsb
      - worst inl_lsb
+     - gain error, least / greatest
      - gain error, sigma
-     - unit sigma from the samples
-     - unit sigma of the sizing
    * - typical
-     - 0.144 (sample 21)
-     - 0.144
-     - 0.143
-     - 0.49 %
-     - 1.39 %
-     - 1.77 %
+     - 0.138 (sample 11)
+     - 0.138
+     - 0.200
+     - -1.02 / 1.03 %
+     - 0.43 %
    * - slow_hot
-     - 0.123
-     - 0.125
-     - 0.164
-     - 0.42 %
-     - 1.19 %
-     - 1.51 %
+     - 0.117 (sample 11)
+     - 0.119
+     - 0.205
+     - -0.89 / 0.87 %
+     - 0.37 %
    * - slow_cold
-     - 0.187 (sample 21)
-     - 0.188
-     - 0.206
-     - 0.62 %
-     - 1.75 %
-     - 2.15 %
+     - 0.175 (sample 11)
+     - 0.176
+     - 0.276
+     - -1.37 / 1.26 %
+     - 0.55 %
    * - fast_hot
-     - 0.114
-     - 0.115
-     - 0.128
-     - 0.39 %
-     - 1.11 %
-     - 1.45 %
+     - 0.110 (sample 11)
+     - 0.111
+     - 0.169
+     - -0.31 / 1.31 %
+     - 0.34 %
 
-The worst DNL over the 30 samples and the four corners is 0.187 LSB, at
-code 24 of sample 21 at slow_cold, against the aim of 0.25 LSB and the row's
-0.5. The unit sigma from the samples is taken from the seven unary sources of
-each sample, each against the sample's mean, times the square root of 8 and
-of 7/6, from the ``linearity.txt`` records of the ``signoff sim`` run. The gain error's sigma stays under the 1.2 percent of the trip
-budget.
+The worst DNL over the 30 samples and the four corners is 0.175 LSB, at
+code 8 of sample 11 at slow_cold, against the aim of 0.25 LSB and the row's
+0.5. The gain error's sigma stays under the 1.2 percent of the trip budget,
+and its worst sample, 1.37 percent at slow_cold, inside the row's 2.
 
 .. figure:: dac_linearity.png
 
    DNL and INL against code at typical and slow_cold without mismatch, and
-   slow_cold sample 21, the worst of the mismatch runs. The dashed lines are
-   the aim of 0.25 LSB. Made by
+   slow_cold sample 11, the worst of the mismatch runs, on the extracted
+   netlists. The dashed lines are the aim of 0.25 LSB. Made by
    ``PYTHONPATH=. python3 doc/plot_dac_linearity.py`` from the
-   ``linearity.txt`` records of the mismatch run above.
+   ``linearity.txt`` records of the run named under Results.
 
 Crossings
 ---------
 
-The crossings ran once, outside CI, with
+The crossings ran once on the schematic of release 0.2, outside CI, with
 ``signoff sim signoff/dac.toml linearity decode supply noise --corner fast_hot --at vdd=1.08 --samples 0 --schematic``
 and the same with ``--corner slow_cold --at vdd=1.32``. Every row holds.
 
@@ -616,6 +622,29 @@ and the same with ``--corner slow_cold --at vdd=1.32``. Every row holds.
 
 Hand checks
 -----------
+
+**Planted fault.** With U3 doubled, the step at code 24 is nine unit
+currents, and the end-point LSB is the full scale of 71 units over 63 codes,
+so the DNL there is 9 x 63 / 71 - 1 = 6.99 LSB. The fault run of
+``signoff run signoff/dac.toml`` reads 6.97 to 6.98 LSB at the four corners.
+A DNL with the step's sign swapped would read -10.0 LSB, and an LSB off by a
+factor of two 3.0 or 15.0.
+
+**Output noise at the top code.** The sums of the code-32 check below, taken
+for 63 units direct and for the reference mirror's noise scaled by
+(63/8) squared times 8, give 3.030, 3.236, 2.947 and 3.190 nA at typical,
+slow_hot, slow_cold and fast_hot, against 3.035, 3.225, 2.907 and 3.189 nA
+from the noise bench on the schematic (``output_top_na``).
+
+**Reference switch margin.** The bench reads the switch's |Vth| from a copy
+held at the voltages of ``ref`` and ``pb``. On the schematic the copy gave
+the same Vth, vdsat and drain current as the switch itself at the four
+corners, read from the switch by name in a run with extra probes, and the
+model's own vdsat puts the switch in its linear region at the same three
+corners (Vsd 97, 112 and 13 mV against vdsat 168, 200 and 629 mV).
+
+The checks below were made on the schematic of release 0.2, with its
+placement.
 
 **Recomputed DNL.** Slow_cold sample 21 of the mismatch run has its worst
 step at code 24, where U3 replaces B2, B1 and B0. Its record gives
@@ -664,14 +693,25 @@ switch has more gate drive.
 Open items
 ----------
 
-- The layout, its DRC, LVS and extraction, and the rows on the extracted
-  netlist, listed in ``signoff/pending``. The planted fault of one unary
-  source doubled, caught by ``dnl``, comes with the layout.
-- The cell ``dac_array`` of the primitives now uses the sized unit, W 1 L 16,
-  and measures 3,836 um2, against the plan's 2,500 um2 for the DAC with its
-  dummy ring. Its placement has not been simulated with gradients.
-- The wake-up after TE rises is 5.4 to 6.5 us, not the plan's 1.5 us. The
-  sensor interface note is changed to match, and the sensor's benches must
-  wait 8 us.
+- The reference switch is not saturated at typical, slow_hot and fast_hot,
+  and the row ``ref_switch_saturated`` stays on ``signoff/pending``. The
+  studies ``ref_switch_gate_on_pb``, ``ref_switch_cascode`` and
+  ``ref_switch_cascode_own_well`` in ``benches/studies/`` record three
+  attempts. The switch's gate on pb saturates it but moves the gain by
+  +1.5 to +3.8 percent. A cascode with its gate on pb in every source and in
+  the reference saturates the reference at every corner with the gain within
+  -0.41 to +0.21 percent, but leaves the units 91 mV over vdsat at
+  slow_cold, under the sizing's 0.1 V aim, the cascodes 18 to 24 mV, and
+  adds about 1 pF to the unit gate net, whose wake-up is already 7.1 us. It
+  is not adopted in this release.
+- The whole DAC is 6,715 um2, against the plan's 4,500 um2, mostly for the
+  dummy ring of the 18 x 4 array.
+- The wake-up is 6.0 to 7.1 us on the extracted DAC, inside the interface
+  note's 8 us, and the aim of 4 us is missed.
+- A CODE step settles VREP within 192 ns at slow_hot, 8 ns inside the
+  200 ns CODE setup of the interface note.
+- The gradient test holds linear and quadratic profiles along each axis,
+  not a mixed xy profile.
+- The crossings were not run again on the extracted netlists.
 - The IREF pin sits at 0.16 V at slow_cold. The chip's bias generator must
   keep its sink saturated there, which no bench of ours can show.

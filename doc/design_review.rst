@@ -282,7 +282,7 @@ that follow from them are in the sensor interface note
      - ``code_settling.sp`` at the four corners (run). The DAC's own step
        from code 0 to 32 settles VREP within 55 to 127 ns (stretch row
        ``code_step`` of the dac supply bench, release 0.2, on the
-       schematic). A CODE-step bench on the built sensor and a test of the X
+       schematic), and within 76 to 192 ns on the extracted DAC. A CODE-step bench on the built sensor and a test of the X
        on FLAG (releases 0.3 and 0.4), not yet built, listed as pending.
 
 Each kind of figure was compared once with a hand estimate. One sense unit

@@ -289,17 +289,18 @@ needs a finer spread is still open.
      - 16.9
    * - dac_array
      - pfet_01v8_lvt
-     - 63 units of W 1 L 16 in 8 x 8, dummy ring to 10 x 10
+     - 71 units of W 1 L 16 (63 sources and the reference's 8) in 18 x 4,
+       dummy ring to 20 x 6, n+ tap across the middle
      - unit sources of the DAC (125 nA a unit)
-     - 3835.9
-     - 1179.0
+     - 4616.1
+     - 1449.1
 
 The areas and wiring capacitances are the figures ``area_um2`` and
 ``wiring_fF`` of ``make check`` on the commit that added the matched
 structures, in which all six passed drc, lvs and pex and the primitives
-configuration ended SIGNOFF PASS. The row of dac_array is from the run on the
-commit of release 0.2 that gave it the sized unit, which also ended SIGNOFF
-PASS. The sense units are drawn as two fingers of W 0.5 um, where the
+configuration ended SIGNOFF PASS. The row of dac_array is from
+``signoff run signoff/primitives.toml`` on the commit that drew the DAC
+whole, whose drc, lvs and pex passed. The sense units are drawn as two fingers of W 0.5 um, where the
 first cells used one finger of W 1 um, so R_sense from the sense unit study
 holds only to the narrow-width shift of the threshold. The sensor's trip
 benches will measure it on the extracted sense_replica.

@@ -197,7 +197,10 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     # CHANNEL
     left, right = 0.0, None
     array_box = array.layout.bounding_box()
-    offset_x = rules.snap(-array_box[0][0])
+    # the array's exits stand right of every column of the pairs, whatever the array's width
+    last_column = max(pin[0] for pins in below.values() for pin in pins)
+    first_exit = min(x for net, (x, _) in array.exits.items() if net != "G")
+    offset_x = rules.snap(max(-array_box[0][0], last_column + 1 - first_exit))
     right = rules.snap(array_box[1][0] + offset_x)
     for net, (foot_x, _) in array.exits.items():
         above.setdefault(exit_net[net], []).append(rules.snap(foot_x + offset_x))
