@@ -55,19 +55,10 @@ def channel(cell, nets, bottom, exits=()):
             raise DesignError(f"{cell.name}: net {net} leaves the channel but has no pin")
 
     # LEFT-EDGE TRACKS
-    spans = sorted((min(x for x, _ in pins), max(x for x, _ in pins), net) for net, pins in nets.items() if len(pins) > 1)
-    ends, track_of = [], {}
-    for left, right, net in spans:
-        for index, end in enumerate(ends):
-            if left - reach >= end + rules.met1_space:
-                ends[index] = right + reach
-                track_of[net] = index
-                break
-        else:
-            track_of[net] = len(ends)
-            ends.append(right + reach)
+    spans = [(min(x for x, _ in pins), max(x for x, _ in pins), net) for net, pins in nets.items() if len(pins) > 1]
+    track_of, count = left_edge(spans, reach, rules.met1_space)
     first_track = bottom + wire_width(rules, "met1") / 2
-    heights = [rules.snap(first_track + index * pitch) for index in range(len(ends))]
+    heights = [rules.snap(first_track + index * pitch) for index in range(count)]
     top = rules.snap_up((heights[-1] if heights else bottom) + pitch)
 
     # WIRES
@@ -129,18 +120,9 @@ def crossing(cell, below, above, bottom, left, right, exits=None):
         spans.append((low, high, net))
 
     # LEFT-EDGE TRACKS
-    ends, track_of = [], {}
-    for low, high, net in sorted(spans):
-        for index, end in enumerate(ends):
-            if low - reach >= end + rules.met1_space:
-                ends[index] = high + reach
-                track_of[net] = index
-                break
-        else:
-            track_of[net] = len(ends)
-            ends.append(high + reach)
+    track_of, count = left_edge(spans, reach, rules.met1_space)
     first_track = bottom + wire_width(rules, "met1") / 2
-    heights = [rules.snap(first_track + index * pitch) for index in range(len(ends))]
+    heights = [rules.snap(first_track + index * pitch) for index in range(count)]
     top = rules.snap_up(heights[-1] + pitch)
 
     # WIRES
@@ -162,3 +144,19 @@ def crossing(cell, below, above, bottom, left, right, exits=None):
                   (edge - width, height - width / 2, edge, height + width / 2)
             cell.pin(net, box)
     return top
+
+
+def left_edge(spans, reach, space):
+    """Tracks for spans (left, right, net) by the left-edge rule, a wire reaching past each end of its
+    span: ({net: track}, number of tracks)."""
+    ends, track_of = [], {}
+    for left, right, net in sorted(spans):
+        for index, end in enumerate(ends):
+            if left - reach >= end + space:
+                ends[index] = right + reach
+                track_of[net] = index
+                break
+        else:
+            track_of[net] = len(ends)
+            ends.append(right + reach)
+    return track_of, len(ends)
