@@ -6,7 +6,7 @@ from ..generators.mosfet import markers
 from ..kernel.cell import Cell
 from ..kernel.devices import check_size, device
 from ..kernel.errors import DesignError
-from ..kernel.geometry import grow, union
+from ..kernel.geometry import grow
 from ..kernel.netlist import read_subcircuits
 from ..kernel.routing import crossing, wire, wire_width
 from ..kernel.routing import via as route_via
@@ -121,7 +121,8 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     group = Cell(f"{name}_switches", rules)
     below, stubs = {}, []
     x = None
-    for source, width in [(name, SWITCH_WIDTHS[name]) for name in ("B0", "B1", "B2", *[f"U{i}" for i in range(1, 8)])]:
+    for source in ("B0", "B1", "B2", *[f"U{index}" for index in range(1, 8)]):
+        width = SWITCH_WIDTHS[source]
         suffix = source.upper()
         middle = (targets[f"SELB_{suffix}"] + targets[f"SEL_{suffix}"]) / 2
         left = rules.snap(middle - pair_width(rules) / 2)
@@ -148,7 +149,6 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     cell.place(switches, 0, 0)
     cell.devices += switches.devices
     ring = switches.extent("tap")
-    ring_metal = switches.pins["VDD"][1]
     top_metal = max(box[3] for box in switches.shapes("met1") if box[1] > ring[3] - 1)
     below.setdefault("VDD", []).append((rules.snap(ring[2] - 2), rules.snap(top_metal - narrow / 2)))
 
@@ -166,7 +166,7 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     series_ring = (series_ring[0] + shift, series_ring[1], series_ring[2] + shift, series_ring[3])
 
     # TE AND VSS BELOW THE ROW
-    floor = rules.snap_down(min(ring[1], series_ringed.extent("tap")[1] + 0) - rules.nwell_over_ntap - rules.met1_space
+    floor = rules.snap_down(min(ring[1], series_ringed.extent("tap")[1]) - rules.nwell_over_ntap - rules.met1_space
                             - wire_width(rules, "met1"))
     pad = pad_half(rules)
     cell.rect("met1", pull_up_gate - pad, gate_y + rules.licon_size / 2 - pad, series_gate + pad,
@@ -195,7 +195,7 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     exit_net = {"G": "pb", "S": "VDD", **{source: net_of(source) for source in outputs}}
 
     # CHANNEL
-    left, right = 0.0, None
+    left = 0.0
     array_box = array.layout.bounding_box()
     # the array's exits stand right of every column of the pairs, whatever the array's width
     last_column = max(pin[0] for pins in below.values() for pin in pins)

@@ -40,7 +40,6 @@ def test_core_labels_the_nets_that_the_benches_read(core, whole):
 
 
 def test_the_array_tap_counts_for_the_latch_up_reach(core):
-    ring = core.extent("tap")
     assert len(inner_taps(core, "n")) > len(inner_taps(core, "p"))
     assert distance(0, 0, (1, 1, 2, 2)) == pytest.approx(2 ** 0.5)
     assert distance(1.5, 0, (1, 1, 2, 2)) == pytest.approx(1)
