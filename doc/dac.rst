@@ -64,9 +64,10 @@ cascode. At VDD 1.08 V and 0.55 V on OUT at code 63 (slow_cold) there is
 0.21 V to stay saturated.
 
 The reference is eight units, diode-connected through a copy of the unary on
-switch with its gate at VSS. The reference units therefore sit at the same
-drain voltage as the steered units wherever the switch is saturated, and the
-gain error at code 32 stays within 0.55 percent at the four corners. An
+switch with its gate at VSS. The reference units would sit at the same
+drain voltage as the steered units if the switch were saturated, but it is
+saturated only at slow_cold (Results), and the gain error at code 32 reaches
+0.55 percent at fast_hot. An
 nfet_01v8_lvt series switch with its gate on TE connects the reference to the
 IREF pin, and a pfet_01v8_lvt of L 4 um with its gate on TE pulls the unit
 gates to VDD while TE is low. Its long channel keeps its leakage into the
@@ -220,7 +221,7 @@ Layout
 ``rove_sense/blocks/dac_layout.py`` draws ``dac_core`` and ``dac`` from their
 subcircuits. LVS holds both to ``netlist/dac.spice``, with pins and device
 sizes. The whole DAC is 108.4 um wide and 62.0 um tall (6,715 um2, 1.75 to 1),
-against the plan's 4,500 um2. The unit array with its rings takes 4,576 um2
+against the plan's 4,500 um2. The unit array with its rings takes 4,616 um2
 of it, because the dummy ring of an 18 x 4 array of units 17.8 um long holds
 49 of its 120 positions.
 
@@ -582,9 +583,10 @@ and its worst sample, 1.37 percent at slow_cold, inside the row's 2.
 Crossings
 ---------
 
-The crossings ran once on the schematic of release 0.2, outside CI, with
-``signoff sim signoff/dac.toml linearity decode supply noise --corner fast_hot --at vdd=1.08 --samples 0 --schematic``
-and the same with ``--corner slow_cold --at vdd=1.32``. Every row holds.
+The crossings ran once on the extracted netlists, outside CI, with
+``signoff sim signoff/dac.toml linearity decode supply noise --corner fast_hot --at vdd=1.08 --samples 0 -j 4``
+and the same with ``--corner slow_cold --at vdd=1.32``. Every bound row holds
+but ``ref_switch_saturated`` at the ff crossing, as at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -596,7 +598,7 @@ and the same with ``--corner slow_cold --at vdd=1.32``. Every row holds.
      - 0.0029
      - 0.0018
    * - dnl_gap_lsb
-     - 0.0022
+     - 0.0023
      - 0.0003
    * - inl_lsb
      - 0.041
@@ -604,21 +606,24 @@ and the same with ``--corner slow_cold --at vdd=1.32``. Every row holds.
    * - gain_error_pct
      - 0.38
      - 0.02
+   * - ref_switch_margin_mv
+     - -464
+     - 252
    * - decode_errors
      - 0
      - 0
-   * - output_na
-     - 2.17
-     - 1.99
+   * - output_na, code 32 / 63
+     - 2.22 / 3.16
+     - 2.01 / 2.95
    * - output at code 63
      - 384 mV
      - 211 mV
    * - wake_us
-     - 6.4
-     - 5.3
+     - 7.0
+     - 5.9
    * - vrep_settle_ns
-     - 85
-     - 34
+     - 157
+     - 45
 
 Hand checks
 -----------
@@ -712,6 +717,5 @@ Open items
   200 ns CODE setup of the interface note.
 - The gradient test holds linear and quadratic profiles along each axis,
   not a mixed xy profile.
-- The crossings were not run again on the extracted netlists.
 - The IREF pin sits at 0.16 V at slow_cold. The chip's bias generator must
   keep its sink saturated there, which no bench of ours can show.
