@@ -184,14 +184,18 @@ def read_decode(path):
             record["codes"][code] = (values[0], lines)
         else:
             raise RecordError(f"{where}: can't read '{line}'")
-    missing = [str(code) for code in range(CODES) if code not in record["codes"]]
+    supply([str(code) for code in range(CODES) if code not in record["codes"]], record, path)
+    return record
+
+
+def supply(missing, record, path):
+    """Refuse a record that lacks any of missing or its supply, or whose supply is not positive."""
     if record["vdd"] is None:
         missing.append("vdd")
     if missing:
         raise RecordError(f"{path} lacks {', '.join(missing)}")
     if record["vdd"] <= 0:
         raise RecordError(f"{path}: a supply of {record['vdd']} V")
-    return record
 
 
 def decode_errors(record, unit):

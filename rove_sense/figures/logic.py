@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..blocks.dac import CODES, SOURCES, sources_on
 from ..generators.gate_names import parse_gate_name
-from .dac import RAIL_FRACTION, RecordError, code_number, number, read_lines
+from .dac import RAIL_FRACTION, RecordError, code_number, number, read_lines, supply
 
 GATES = ["logic_inv_1", "logic_inv_2", "logic_inv_4", "logic_nand2_1", "logic_nand2_2", "logic_nor2_1",
          "logic_nor2_2", "logic_inv_4_driver"]
@@ -51,15 +51,6 @@ def bit(text, where):
     if text not in ("0", "1"):
         raise RecordError(f"{where}: '{text}' is not an input level")
     return int(text)
-
-
-def supply(record, path, missing):
-    if record["vdd"] is None:
-        missing.append("vdd")
-    if missing:
-        raise RecordError(f"{path} lacks {', '.join(missing)}")
-    if record["vdd"] <= 0:
-        raise RecordError(f"{path}: a supply of {record['vdd']} V")
 
 
 def read_shared(record, words, where):
@@ -143,7 +134,7 @@ def read_gates(path):
     missing += [f"the window of {spelled(state)}" for state in itertools.product((0, 1), repeat=2)
                 if state not in record["windows"]]
     missing_timing(record, missing)
-    supply(record, path, missing)
+    supply(missing, record, path)
     record["gates"] = gates
     return record
 
@@ -212,7 +203,7 @@ def read_decoder(path):
     missing += [f"the leakage of code {code}" for code in range(CODES) if code not in record["leakage"]]
     missing += [f"the window of code {code}" for code in range(CODES) if code not in record["windows"]]
     missing_timing(record, missing)
-    supply(record, path, missing)
+    supply(missing, record, path)
     return record
 
 
