@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from rove_sense import DesignError
+from rove_sense import Cell, DesignError
 from rove_sense.generators.guard_ring import guard_ring
 from rove_sense.generators.mosfet import mosfet
 
@@ -71,3 +71,38 @@ def test_ring_net_must_be_free():
 def test_unknown_well_is_refused():
     with pytest.raises(DesignError, match="well"):
         guard_ring(mosfet("nfet_01v8_lvt", 2, 1, body="none"), "x")
+
+
+# TAPS INSIDE THE RING
+def tall_island(rules, tap_implant=None, height=40.0, width=70.0):
+    """Two p+ diffusions too large for the ring's reach alone, with a tap across the middle between
+    them under the given implant, or none."""
+    cell = Cell("tall", rules)
+    cell.rect("diff", 0, 0, width, height / 2 - 1)
+    cell.rect("diff", 0, height / 2 + 1, width, height)
+    if tap_implant:
+        cell.rect("tap", 0, height / 2 - 0.15, width, height / 2 + 0.15)
+        cell.rect(tap_implant, -0.2, height / 2 - 0.4, width + 0.2, height / 2 + 0.4)
+    return cell
+
+
+def test_a_tall_diffusion_needs_a_tap_inside_the_ring(rules):
+    with pytest.raises(DesignError, match="tap it inside the ring"):
+        guard_ring(tall_island(rules), "n")
+
+
+def test_a_tap_of_the_ring_type_inside_the_ring_counts(rules):
+    ring = guard_ring(tall_island(rules, "nsdm"), "n")
+    assert "B" in ring.pins
+
+
+def test_a_tap_of_the_other_type_does_not_count(rules):
+    with pytest.raises(DesignError, match="tap it inside the ring"):
+        guard_ring(tall_island(rules, "psdm"), "n")
+
+
+def test_a_tap_just_within_reach_counts_and_one_just_past_does_not(rules):
+    # the deepest point lies about a quarter of the height from both the tap and the ring
+    guard_ring(tall_island(rules, "nsdm", height=59.0), "n")
+    with pytest.raises(DesignError, match="tap it inside the ring"):
+        guard_ring(tall_island(rules, "nsdm", height=60.0), "n")
