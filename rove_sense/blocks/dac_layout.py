@@ -16,11 +16,6 @@ from .decoder import dac_decoder
 
 NETLIST = Path(__file__).resolve().parents[2] / "netlist" / "dac.spice"
 DECODER_X = 2.0       # the decoder's left edge in the DAC, leaving room for the supply strap
-SWITCH_LENGTH = 0.35
-SWITCH_WIDTHS = {**{f"U{index}": 1.0 for index in range(1, 8)}, "B2": 0.5, "B1": 0.42, "B0": 0.42}
-REFERENCE_SWITCH_WIDTH = 1.0
-PULL_UP = (0.42, 4.0)  # pfet_01v8_lvt W, L
-SERIES = (1.0, 0.15)   # nfet_01v8_lvt W, L
 PROBES = ("pb", "ref", "c_u1")  # inner nets that the benches read, labelled in the core
 
 
@@ -103,10 +98,17 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     if name not in subcircuits:
         raise DesignError(f"{netlist} has no subcircuit {name}")
     pmos, nmos = device("pfet_01v8_lvt"), device("nfet_01v8_lvt")
-    for width in (*SWITCH_WIDTHS.values(), REFERENCE_SWITCH_WIDTH):
-        check_size(pmos, rules, width, SWITCH_LENGTH)
-    check_size(pmos, rules, *PULL_UP)
-    check_size(nmos, rules, *SERIES)
+    # SIZES FROM THE NETLIST
+    core = subcircuits[name]
+    sources = ("B0", "B1", "B2", *[f"U{index}" for index in range(1, 8)])
+    pairs = {source: core.sizes(f"xon_{source.lower()}") for source in sources}
+    for source in sources:
+        if core.sizes(f"xoff_{source.lower()}") != pairs[source]:
+            raise DesignError(f"{name}: the two switches of {source} differ in size")
+    reference_switch, pull_up, series_switch = (core.sizes(f"x{part}") for part in ("ref_switch", "pull_up", "series"))
+    for kind, (width, length) in [*((pmos, size) for size in pairs.values()), (pmos, reference_switch),
+                                  (pmos, pull_up), (nmos, series_switch)]:
+        check_size(kind, rules, width, length)
     decoder = dac_decoder(netlist, rules=rules)
     targets = {net: (box[0] + box[2]) / 2 + decoder_x for net, (_, box) in decoder.pins.items()}
 
@@ -114,33 +116,33 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     cell.ports = list(subcircuits[name].ports)
     narrow = wire_width(rules, "met2")
     gate_y = gate_row_y(rules, pmos)
-    pin_y = rules.snap(max(SWITCH_WIDTHS.values()) + rules.poly_over_gate + rules.met1_space + narrow / 2)
+    pin_y = rules.snap(max(width for width, _ in pairs.values()) + rules.poly_over_gate + rules.met1_space + narrow / 2)
 
     # STEERING PAIRS
     # Each pair sits between its decoder drivers, so the select lines rise almost straight.
     group = Cell(f"{name}_switches", rules)
     below, stubs = {}, []
     x = None
-    for source in ("B0", "B1", "B2", *[f"U{index}" for index in range(1, 8)]):
-        width = SWITCH_WIDTHS[source]
+    for source in sources:
+        width, length = pairs[source]
         suffix = source.upper()
         middle = (targets[f"SELB_{suffix}"] + targets[f"SEL_{suffix}"]) / 2
-        left = rules.snap(middle - pair_width(rules) / 2)
+        left = rules.snap(middle - pair_width(rules, length) / 2)
         if x is not None and left < x + rules.diff_space:
             raise DesignError(f"{name}: the pair of {source} would overlap its neighbour")
-        columns, contacts, x = island(group, pmos, left, width, SWITCH_LENGTH, ["OUT", net_of(source), "DUMP"],
+        columns, contacts, x = island(group, pmos, left, width, length, ["OUT", net_of(source), "DUMP"],
                                       [f"SELB_{suffix}", f"SEL_{suffix}"], {net_of(source)}, pin_y, gate_y)
         for net, column_x in columns:
             below.setdefault(net, []).append((column_x, pin_y))
         stubs += contacts
 
     # REFERENCE SWITCH AND PULL-UP
-    columns, contacts, x = island(group, pmos, rules.snap_up(x + 2), REFERENCE_SWITCH_WIDTH, SWITCH_LENGTH,
-                                  ["pb", "ref"], ["VSS"], {"ref"}, pin_y, gate_y)
+    columns, contacts, x = island(group, pmos, rules.snap_up(x + 2), *reference_switch, ["pb", "ref"], ["VSS"],
+                                  {"ref"}, pin_y, gate_y)
     for net, column_x in columns:
         below.setdefault(net, []).append((column_x, pin_y))
     reference_gate = contacts[0][1]
-    columns, contacts, x = island(group, pmos, rules.snap_up(x + 1), *PULL_UP, ["pb", "VDD"], ["TE"], {"VDD"},
+    columns, contacts, x = island(group, pmos, rules.snap_up(x + 1), *pull_up, ["pb", "VDD"], ["TE"], {"VDD"},
                                   pin_y, gate_y)
     for net, column_x in columns:
         below.setdefault(net, []).append((column_x, pin_y))
@@ -154,7 +156,7 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
 
     # SERIES SWITCH
     series = Cell(f"{name}_series", rules)
-    columns, contacts, _ = island(series, nmos, 0, *SERIES, ["pb", "IREF"], ["TE"], {"IREF"}, pin_y, gate_y)
+    columns, contacts, _ = island(series, nmos, 0, *series_switch, ["pb", "IREF"], ["TE"], {"IREF"}, pin_y, gate_y)
     series_ringed = guard_ring(series, "p", net="VSS")
     shift = rules.snap_up(ring[2] + rules.nwell_over_ntap + rules.ptap_to_nwell - series_ringed.extent("tap")[0])
     cell.place(series_ringed, shift, 0)
@@ -224,9 +226,9 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     return cell
 
 
-def pair_width(rules):
+def pair_width(rules, length):
     size, end = rules.licon_size, rules.diff_over_licon_end
-    return 2 * end + 3 * size + 2 * (2 * (rules.licon_to_gate + 0.02) + SWITCH_LENGTH)
+    return 2 * end + 3 * size + 2 * (2 * (rules.licon_to_gate + 0.02) + length)
 
 
 # WHOLE DAC
