@@ -71,12 +71,14 @@ vmeter out_dac out 0
 xreplica out vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=6
 xreplica_clamp out out 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15
 
-* REFERENCE SWITCH COPY
-* A copy of xref_switch at its terminal voltages gives the threshold, because the core's own
-* devices are renamed once it is extracted. Over mismatch the copy draws a threshold of its own.
-bcopy_source copy_source 0 v = v(xcore.ref)
-bcopy_drain copy_drain 0 v = v(xcore.pb)
-xswitch_copy copy_drain 0 copy_source vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+* COPIES OF A CASCODE FINGER AND A UNIT OF U1
+* Copies at the terminal voltages of U1's cascode and units give their vdsat, because the core's own
+* devices are renamed once it is extracted. Over mismatch each copy draws a threshold of its own.
+bcopy_cascode_source copy_cascode_source 0 v = v(xcore.d_u1)
+bcopy_cascode_drain copy_cascode_drain 0 v = v(xcore.c_u1)
+bcopy_gate copy_gate 0 v = v(xcore.pb)
+xcascode_copy copy_cascode_drain copy_gate copy_cascode_source vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
+xunit_copy copy_cascode_source copy_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=16
 
 .control
 set num_threads=1
@@ -102,8 +104,12 @@ while code < 64
   let level = v(out)
   echo code $&code $&current $&level >> linearity.txt
   if (code = 32) | (code = 63)
-    let threshold = @m.xswitch_copy.msky130_fd_pr__pfet_01v8_lvt[vth]
-    echo switch $&code $&v(xcore.ref) $&v(xcore.pb) $&threshold >> linearity.txt
+    let cascode_vsd = v(xcore.d_u1) - v(xcore.c_u1)
+    let cascode_vdsat = abs(@m.xcascode_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo cascode $&code $&cascode_vsd $&cascode_vdsat >> linearity.txt
+    let unit_vsd = v(vdd) - v(xcore.d_u1)
+    let unit_vdsat = abs(@m.xunit_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    echo unit $&code $&unit_vsd $&unit_vdsat >> linearity.txt
   end
   if code = 63
     let unit_vsg_mv = (v(vdd) - v(xcore.pb))*1000

@@ -16,11 +16,17 @@ from .decoder import dac_decoder
 
 NETLIST = Path(__file__).resolve().parents[2] / "netlist" / "dac.spice"
 DECODER_X = 2.0       # the decoder's left edge in the DAC, leaving room for the supply strap
-PROBES = ("pb", "ref", "c_u1")  # inner nets that the benches read, labelled in the core
+PROBES = ("pb", "ref", "c_u1", "d_u1")  # inner nets that the benches read, labelled in the core
 
 
 def net_of(source):
-    return "ref" if source == dac.REFERENCE else f"c_{source.lower()}"
+    """The node of a source's units, or of the reference's."""
+    return "ref" if source == dac.REFERENCE else f"d_{source.lower()}"
+
+
+def switch_node(source):
+    """The node between a source's cascode and its switches."""
+    return f"c_{source.lower()}"
 
 
 # ISLANDS
@@ -90,8 +96,8 @@ def gate_row_y(rules, kind):
 def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130", rules=None):
     """The DAC's core as drawn from its subcircuit in the DAC's netlist: the unit array with the reference
     inside its dummy ring, the steering pairs in a row below it, each under the decoder's drivers of its
-    select lines when the decoder stands decoder_x to the right, the reference switch, the pull-up and
-    the series switch, routed over one channel. The select lines and TE leave on metal 2 at the bottom
+    select lines when the decoder stands decoder_x to the right, with every source's cascode beside its
+    pair, the reference's cascode, the pull-up and the series switch, routed over one channel. The select lines and TE leave on metal 2 at the bottom
     edge, where VSS runs on metal 1; IREF and VDD leave on the left edge and OUT and DUMP on the right."""
     rules = rules or load_rules(kit)
     subcircuits = read_subcircuits(netlist)
@@ -105,8 +111,10 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     for source in sources:
         if core.sizes(f"xoff_{source.lower()}") != pairs[source]:
             raise DesignError(f"{name}: the two switches of {source} differ in size")
-    reference_switch, pull_up, series_switch = (core.sizes(f"x{part}") for part in ("ref_switch", "pull_up", "series"))
-    for kind, (width, length) in [*((pmos, size) for size in pairs.values()), (pmos, reference_switch),
+    cascodes = {source: cascode(core, f"xcas_{source.lower()}_") for source in sources}
+    cascodes[dac.REFERENCE] = cascode(core, "xref_cascode_")
+    pull_up, series_switch = (core.sizes(f"x{part}") for part in ("pull_up", "series"))
+    for kind, (width, length) in [*((pmos, size) for size in pairs.values()), *((pmos, size) for size, _ in cascodes.values()),
                                   (pmos, pull_up), (nmos, series_switch)]:
         check_size(kind, rules, width, length)
     decoder = dac_decoder(netlist, rules=rules)
@@ -116,12 +124,33 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     cell.ports = list(subcircuits[name].ports)
     narrow = wire_width(rules, "met2")
     gate_y = gate_row_y(rules, pmos)
-    pin_y = rules.snap(max(width for width, _ in pairs.values()) + rules.poly_over_gate + rules.met1_space + narrow / 2)
+    tallest = max(width for width, _ in [*pairs.values(), *(size for size, _ in cascodes.values())])
+    pin_y = rules.snap(tallest + rules.poly_over_gate + rules.met1_space + narrow / 2)
+    pad = pad_half(rules)
+    pad_y = gate_y + rules.licon_size / 2
+    riser_pitch = wire_width(rules, "met2") + rules.met2_space + 0.01  # a grid step over, against rounding
 
-    # STEERING PAIRS
-    # Each pair sits between its decoder drivers, so the select lines rise almost straight.
+    # STEERING PAIRS AND CASCODES
+    # Each pair sits between its decoder drivers, so the select lines rise almost straight, and its
+    # cascode stands right of it. A cascode's gates join on metal 1 and rise to the channel on metal 2.
     group = Cell(f"{name}_switches", rules)
-    below, stubs = {}, []
+    below, stubs, risers = {}, [], []
+
+    def place_cascode(source, left):
+        (width, length), count = cascodes[source]
+        drain = "pb" if source == dac.REFERENCE else switch_node(source)
+        columns = [net_of(source) if index % 2 == 0 else drain for index in range(count + 1)]
+        found, contacts, right = island(group, pmos, left, width, length, columns, ["pb"] * count, {net_of(source)},
+                                        pin_y, gate_y)
+        for net, column_x in found:
+            below.setdefault(net, []).append((column_x, pin_y))
+        # the riser stands right of the last column, a riser's pitch from it and from the next island's first
+        riser_x = rules.snap_up(found[-1][1] + riser_pitch)
+        group.rect("met1", contacts[0][1] - pad, pad_y - pad, riser_x + pad, pad_y + pad)
+        risers.append(riser_x)
+        return max(right, rules.snap_up(riser_x + riser_pitch - rules.diff_space - rules.diff_over_licon_end
+                                        - rules.licon_size / 2))
+
     x = None
     for source in sources:
         width, length = pairs[source]
@@ -130,23 +159,24 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
         left = rules.snap(middle - pair_width(rules, length) / 2)
         if x is not None and left < x + rules.diff_space:
             raise DesignError(f"{name}: the pair of {source} would overlap its neighbour")
-        columns, contacts, x = island(group, pmos, left, width, length, ["OUT", net_of(source), "DUMP"],
-                                      [f"SELB_{suffix}", f"SEL_{suffix}"], {net_of(source)}, pin_y, gate_y)
+        columns, contacts, x = island(group, pmos, left, width, length, ["OUT", switch_node(source), "DUMP"],
+                                      [f"SELB_{suffix}", f"SEL_{suffix}"], {switch_node(source)}, pin_y, gate_y)
         for net, column_x in columns:
             below.setdefault(net, []).append((column_x, pin_y))
         stubs += contacts
+        x = place_cascode(source, rules.snap_up(x + rules.diff_space))
 
-    # REFERENCE SWITCH AND PULL-UP
-    columns, contacts, x = island(group, pmos, rules.snap_up(x + 2), *reference_switch, ["pb", "ref"], ["VSS"],
-                                  {"ref"}, pin_y, gate_y)
-    for net, column_x in columns:
-        below.setdefault(net, []).append((column_x, pin_y))
-    reference_gate = contacts[0][1]
+    # REFERENCE CASCODE AND PULL-UP
+    x = place_cascode(dac.REFERENCE, rules.snap_up(x + 1))
     columns, contacts, x = island(group, pmos, rules.snap_up(x + 1), *pull_up, ["pb", "VDD"], ["TE"], {"VDD"},
                                   pin_y, gate_y)
     for net, column_x in columns:
         below.setdefault(net, []).append((column_x, pin_y))
     pull_up_gate = contacts[0][1]
+    for riser_x in risers:
+        below["pb"].append((riser_x, pad_y, "met2"))
+    # one p+ implant over the row, since islands of unequal height would leave notches under psdm.1
+    group.box("psdm", group.extent("psdm"))
     switches = guard_ring(group, "n", net="VDD")
     cell.place(switches, 0, 0)
     cell.devices += switches.devices
@@ -170,23 +200,18 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     # TE AND VSS BELOW THE ROW
     floor = rules.snap_down(min(ring[1], series_ringed.extent("tap")[1]) - rules.nwell_over_ntap - rules.met1_space
                             - wire_width(rules, "met1"))
-    pad = pad_half(rules)
-    cell.rect("met1", pull_up_gate - pad, gate_y + rules.licon_size / 2 - pad, series_gate + pad,
-              gate_y + rules.licon_size / 2 + pad)
-    bar = cell.rect("met1", reference_gate - pad, floor, series_ring[2], floor + wire_width(rules, "met1"))
+    cell.rect("met1", pull_up_gate - pad, pad_y - pad, series_gate + pad, pad_y + pad)
+    bar = cell.rect("met1", pull_up_gate - pad, floor, series_ring[2], floor + wire_width(rules, "met1"))
     cell.rect("met1", series_ring[0], floor, series_ring[2], series_ring[3])
     cell.pin("VSS", (bar[0], bar[1], rules.snap(series_gate - narrow / 2 - rules.met2_space), bar[3]))
     cell.vss_bar = bar
-    for net, stub_x in stubs + [("VSS", reference_gate), ("TE", series_gate)]:
-        centre_y = gate_y + rules.licon_size / 2
-        via(cell, stub_x, centre_y, metal1=False)
-        foot = floor + rules.via_size / 2 + rules.met2_over_via_end if net == "VSS" else floor
+    for riser_x in risers:
+        via(cell, riser_x, pad_y, metal1=False)
+    for net, stub_x in stubs + [("TE", series_gate)]:
+        via(cell, stub_x, pad_y, metal1=False)
         box = cell.rect("met2", stub_x - narrow / 2, floor, stub_x + narrow / 2,
-                        centre_y + rules.via_size / 2 + rules.met2_over_via_end)
-        if net == "VSS":
-            via(cell, stub_x, foot)
-        else:
-            cell.pin(net, (box[0], floor, box[2], floor + narrow), "met2")
+                        pad_y + rules.via_size / 2 + rules.met2_over_via_end)
+        cell.pin(net, (box[0], floor, box[2], floor + narrow), "met2")
 
     # UNIT ARRAY
     grid = dac.assignment()
@@ -219,11 +244,27 @@ def dac_core(netlist=NETLIST, name="dac_core", decoder_x=DECODER_X, kit="sky130"
     via(cell, supply_x, rules.snap((ring_bottom[1] + ring_bottom[3]) / 2 + offset_y))
 
     # PROBES
+    for net in PROBES:
+        if net.startswith("c_"):
+            column_x = below[net][0][0]
+            cell.label(net, (column_x - narrow / 2, pin_y - narrow, column_x + narrow / 2, pin_y), "met1")
     for source, net in exit_net.items():
         if net in PROBES:
             foot_x = rules.snap(array.exits[source][0] + offset_x)
             cell.label(net, (foot_x - narrow / 2, top, foot_x + narrow / 2, top + narrow), "met2")
     return cell
+
+
+def cascode(subcircuit, prefix):
+    """(w, l) of a cascode's fingers, the devices whose names start with prefix, and their count. The
+    fingers must all be of one size."""
+    names = [name for name, _, _ in subcircuit.instances if name.startswith(prefix)]
+    if not names:
+        raise DesignError(f"{subcircuit.name} has no instance {prefix}*")
+    sizes = {subcircuit.sizes(name) for name in names}
+    if len(sizes) != 1:
+        raise DesignError(f"{subcircuit.name}: the fingers {prefix}* differ in size")
+    return sizes.pop(), len(names)
 
 
 def pair_width(rules, length):

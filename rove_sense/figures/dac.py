@@ -8,7 +8,8 @@ from ..blocks.dac import CODES, SOURCES, sources_on
 
 RAIL_FRACTION = 0.1      # a select line within 10 % of its rail
 MIN_STEP_LSB = 0.5       # each code must add at least half a nominal LSB
-SWITCH_CODES = (32, 63)  # codes at which the bench reads the reference switch
+MARGIN_CODES = (32, 63)  # codes at which the bench reads the saturation of U1's cascode and units
+STACK = ("cascode", "unit")  # the devices of a source that the bench reads there
 
 
 class RecordError(ValueError):
@@ -37,9 +38,9 @@ def code_number(text, what):
 
 def read_linearity(path):
     """The record that the linearity bench writes: IREF, the output current and voltage of every code
-    through the decoder, the reference switch's source, drain and threshold at codes 32 and 63, the
+    through the decoder, the Vsd and vdsat of U1's cascode and of its units at codes 32 and 63, the
     output with every source on the dump, and each source alone."""
-    record = {"iref": None, "codes": {}, "switch": {}, "off": None, "sources": {}}
+    record = {"iref": None, "codes": {}, "cascode": {}, "unit": {}, "off": None, "sources": {}}
     for number_of_line, line in enumerate(read_lines(path), 1):
         words = line.split()
         where = f"{path} line {number_of_line}"
@@ -50,13 +51,13 @@ def read_linearity(path):
             if code in record["codes"]:
                 raise RecordError(f"{where}: code {code} appears twice")
             record["codes"][code] = (number(words[2], where), number(words[3], where))
-        elif words[0] == "switch" and len(words) == 5:
+        elif words[0] in STACK and len(words) == 4:
             code = code_number(words[1], where)
-            if code in record["switch"]:
-                raise RecordError(f"{where}: the switch at code {code} appears twice")
-            record["switch"][code] = tuple(number(word, where) for word in words[2:])
-            if record["switch"][code][2] == 0:
-                raise RecordError(f"{where}: a switch threshold of 0 V")
+            if code in record[words[0]]:
+                raise RecordError(f"{where}: the {words[0]} at code {code} appears twice")
+            record[words[0]][code] = tuple(number(word, where) for word in words[2:])
+            if record[words[0]][code][1] <= 0:
+                raise RecordError(f"{where}: a vdsat of {words[3]} V")
         elif words[0] == "off" and len(words) == 2 and record["off"] is None:
             record["off"] = number(words[1], where)
         elif words[0] == "source" and len(words) == 3:
@@ -67,7 +68,7 @@ def read_linearity(path):
         else:
             raise RecordError(f"{where}: can't read '{line}'")
     missing = [str(code) for code in range(CODES) if code not in record["codes"]]
-    missing += [f"switch {code}" for code in SWITCH_CODES if code not in record["switch"]]
+    missing += [f"{part} {code}" for part in STACK for code in MARGIN_CODES if code not in record[part]]
     missing += [name for name in SOURCES if name not in record["sources"]]
     missing += [name for name in ("iref", "off") if record[name] is None]
     if missing:
@@ -128,16 +129,11 @@ def gap(first, second):
     return largest([a - b for a, b in zip(first, second)])
 
 
-def switch_margin(source, drain, threshold):
-    """Saturation margin of a PMOS with its gate at 0 V, Vsd less (Vsg - |Vth|), in V."""
-    return (source - drain) - (source - abs(threshold))
-
-
-def smallest_margin(switch):
-    """The smallest saturation margin of the reference switch over the codes read, and its code."""
-    if not switch:
-        raise RecordError("no reading of the reference switch")
-    margins = {code: switch_margin(*voltages) for code, voltages in switch.items()}
+def smallest_margin(readings, part):
+    """The smallest saturation margin, Vsd less vdsat, over the codes read, and its code."""
+    if not readings:
+        raise RecordError(f"no reading of the {part}")
+    margins = {code: vsd - vdsat for code, (vsd, vdsat) in readings.items()}
     code = min(margins, key=margins.get)
     return margins[code], code
 
@@ -151,7 +147,8 @@ def linearity_figures(record):
     worst_units, units_index = largest(dnl_units)
     worst_gap, gap_index = gap(dnl_sweep, dnl_units)
     unit = record["iref"] / 8
-    margin, margin_code = smallest_margin(record["switch"])
+    cascode, cascode_code = smallest_margin(record["cascode"], "cascode")
+    unit_margin, unit_code = smallest_margin(record["unit"], "unit")
     return {
         "dnl_lsb": abs(worst_dnl), "dnl_code": dnl_index + 1,
         "inl_lsb": abs(worst_inl), "inl_code": inl_code,
@@ -160,7 +157,8 @@ def linearity_figures(record):
         "gain_error_pct": 100 * (sweep[32] / (32 * unit) - 1),
         "full_scale_ua": sweep[-1] * 1e6,
         "top_level_mv": record["codes"][CODES - 1][1] * 1e3,
-        "ref_switch_margin_mv": margin * 1e3, "ref_switch_margin_code": margin_code,
+        "cascode_margin_mv": cascode * 1e3, "cascode_margin_code": cascode_code,
+        "unit_margin_mv": unit_margin * 1e3, "unit_margin_code": unit_code,
         **{f"source_{name.lower()}_lsb": current / unit for name, current in record["sources"].items()},
     }
 

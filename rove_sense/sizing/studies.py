@@ -10,6 +10,7 @@ from pathlib import Path
 LIMITS = Path("signoff/sensor.limits.toml")
 MODELS = "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*[a-z][\w ]*=\s*-?[\d.]+(e[-+]?\d+)?(\s|$)", re.I)
+PROGRESS = re.compile(r"^\s*Doing analysis at TEMP")  # ngspice's note before each analysis at a set .temp
 TROUBLE = re.compile(r"^.*(error|failed|could not find|not found|not available).*$", re.I | re.M)
 
 
@@ -90,7 +91,7 @@ def main(argv=None):
                 continue
             print(f"{deck.stem} {corner}")
             for line in output.splitlines():
-                if FIGURE.match(line):
+                if FIGURE.match(line) and not PROGRESS.match(line):
                     print(f"  {line.strip()}")
     return 1 if failed else 0
 

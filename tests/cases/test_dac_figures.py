@@ -16,10 +16,11 @@ def source_currents(**errors_lsb):
     return {name: (units + errors_lsb.get(name, 0.0)) * UNIT for name, units in SOURCES.items()}
 
 
-SWITCH = "switch 32 0.551655 0.454452 0.418076\nswitch 63 0.551655 0.454452 0.418076"
+STACK = ("cascode 32 0.265 0.061\ncascode 63 0.118 0.061\n"
+         "unit 32 0.231 0.128\nunit 63 0.231 0.128")
 
 
-def linearity_text(sources, off=0.0, codes=None, extra="", switch=SWITCH):
+def linearity_text(sources, off=0.0, codes=None, extra="", switch=STACK):
     """A record as the linearity bench writes it, with the sweep summed from the sources."""
     codes = codes if codes is not None else range(64)
     lines = ["iref 1e-06"]
@@ -135,16 +136,19 @@ def test_rebuilt_codes_add_each_source_once_over_the_dump_leakage():
     lambda text: text.replace("code 9 ", "code 9 inf ", 1),
     lambda text: text.replace("code 20 ", "code 20 1e-6x ", 1),
     lambda text: "",
-    lambda text: text.replace("switch 63 ", "switch 62 "),
-    lambda text: text.replace("switch 63 ", "switch 32 "),
-    lambda text: text.replace("switch 32 0.551655 ", "switch 32 "),
-    lambda text: text.replace("switch 32 0.551655 ", "switch 32 0.551655 0.1 "),
-    lambda text: text.replace("switch 32 0.551655 ", "switch 32 nan "),
-    lambda text: text.replace("0.454452 0.418076\nswitch 63", "0.454452 0\nswitch 63"),
+    lambda text: text.replace("cascode 63 ", "cascode 62 "),
+    lambda text: text.replace("cascode 63 ", "cascode 32 "),
+    lambda text: text.replace("unit 63 ", "unit 32 "),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("unit 63")),
+    lambda text: text.replace("cascode 32 0.265 ", "cascode 32 "),
+    lambda text: text.replace("cascode 32 0.265 ", "cascode 32 0.265 0.1 "),
+    lambda text: text.replace("cascode 32 0.265 ", "cascode 32 nan "),
+    lambda text: text.replace("unit 63 0.231 0.128", "unit 63 0.231 0"),
+    lambda text: text.replace("cascode 63 0.118 0.061", "cascode 63 0.118 -0.061"),
 ], ids=["code past 63", "duplicated code", "garbled word", "missing code", "unknown source", "missing source",
         "repeated source", "zero iref", "no iref", "nan off", "nan current", "infinite current", "garbled number",
-        "empty", "switch at 63 missing", "switch twice", "switch short a word", "switch with a word more",
-        "nan switch", "zero threshold"])
+        "empty", "cascode at 63 missing", "cascode twice", "unit twice", "unit at 63 missing",
+        "cascode short a word", "cascode with a word more", "nan cascode", "zero vdsat", "negative vdsat"])
 def test_a_bad_record_fails(tmp_path, change):
     path = tmp_path / "linearity.txt"
     path.write_text(change(linearity_text(source_currents())))
@@ -163,31 +167,31 @@ def test_the_figures_print_as_name_and_number(tmp_path, capsys):
     path.write_text(linearity_text(source_currents(B2=-0.1)))
     assert dac_figures.main(["linearity", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert {"dnl_lsb", "inl_lsb", "dnl_units_lsb", "dnl_gap_lsb", "gain_error_pct", "ref_switch_margin_mv"} <= set(printed)
+    assert {"dnl_lsb", "inl_lsb", "dnl_units_lsb", "dnl_gap_lsb", "gain_error_pct", "cascode_margin_mv", "unit_margin_mv"} <= set(printed)
     assert all(math.isfinite(float(value)) for value in printed.values())
 
 
-# REFERENCE SWITCH
-def switch_lines(code_32, code_63, first=32):
+# CASCODE AND UNITS
+def stack_lines(part, code_32, code_63, first=32, other=(0.3, 0.1)):
+    """Readings of one part at codes 32 and 63 in either order, and of the other part at both."""
     readings = {32: code_32, 63: code_63}
     order = (32, 63) if first == 32 else (63, 32)
-    return "\n".join(f"switch {code} {' '.join(map(str, readings[code]))}" for code in order)
+    lines = [f"{part} {code} {' '.join(map(str, readings[code]))}" for code in order]
+    rest = "unit" if part == "cascode" else "cascode"
+    lines += [f"{rest} {code} {' '.join(map(str, other))}" for code in (32, 63)]
+    return "\n".join(lines)
 
 
-def test_the_switch_margin_is_vsd_less_the_overdrive():
-    # Vsd 0.1 V, Vsg 0.55 V and |Vth| 0.42 V leave 0.1 - 0.13 = -0.03 V
-    assert dac_figures.switch_margin(0.55, 0.45, 0.42) == pytest.approx(-0.03)
-    assert dac_figures.switch_margin(0.55, 0.45, -0.42) == pytest.approx(-0.03)
-
-
+@pytest.mark.parametrize("part", ["cascode", "unit"])
 @pytest.mark.parametrize("first", [32, 63])
 @pytest.mark.parametrize("worse", [32, 63])
-def test_the_smaller_margin_of_the_two_codes_is_taken(tmp_path, first, worse):
-    readings = {32: (0.55, 0.40, 0.42), 63: (0.55, 0.40, 0.42)}
-    readings[worse] = (0.55, 0.41, 0.42)
-    result = figures(tmp_path, linearity_text(source_currents(), switch=switch_lines(readings[32], readings[63], first)))
-    assert result["ref_switch_margin_mv"] == pytest.approx(10.0)
-    assert result["ref_switch_margin_code"] == worse
+def test_the_smaller_margin_of_the_two_codes_is_taken(tmp_path, part, first, worse):
+    readings = {32: (0.15, 0.1), 63: (0.15, 0.1)}
+    readings[worse] = (0.13, 0.12)
+    result = figures(tmp_path, linearity_text(source_currents(), switch=stack_lines(part, readings[32], readings[63], first)))
+    assert result[f"{part}_margin_mv"] == pytest.approx(10.0)
+    assert result[f"{part}_margin_code"] == worse
+    assert result[f"{'unit' if part == 'cascode' else 'cascode'}_margin_mv"] == pytest.approx(200.0)
 
 
 def own_row(row):
@@ -195,11 +199,14 @@ def own_row(row):
     return next(spec for spec in rows["spec"] if spec["name"] == row)
 
 
-@pytest.mark.parametrize("drain, saturated", [(0.41999, True), (0.42001, False)])
-def test_a_drain_just_past_the_threshold_leaves_saturation(tmp_path, drain, saturated):
-    reading = (0.55, drain, 0.42)
-    result = figures(tmp_path, linearity_text(source_currents(), switch=switch_lines(reading, reading)))
-    assert (result["ref_switch_margin_mv"] >= own_row("ref_switch_saturated")["min"]) is saturated
+@pytest.mark.parametrize("row, part", [("cascode_saturated", "cascode"), ("cascode_aim", "cascode"),
+                                       ("units_saturated", "unit"), ("units_aim", "unit")])
+@pytest.mark.parametrize("past, passes", [(-0.00001, True), (0.00001, False)])
+def test_a_margin_just_past_its_row_fails_it(tmp_path, row, part, past, passes):
+    vsd = 0.2
+    reading = (vsd, vsd - own_row(row)["min"] / 1e3 + past)
+    result = figures(tmp_path, linearity_text(source_currents(), switch=stack_lines(part, reading, reading)))
+    assert (result[f"{part}_margin_mv"] >= own_row(row)["min"]) is passes
 
 
 # DECODE

@@ -7,7 +7,7 @@ import pytest
 
 from rove_sense.blocks import dac
 from rove_sense.sizing import dac as dac_sizing
-from rove_sense.sizing.dac import CornerFigures, SizingError
+from rove_sense.sizing.dac import CornerFigures, SizingError, StackFigures
 from spice_text import flatten, read_netlist
 
 NETLIST = Path("netlist/dac.spice")
@@ -38,8 +38,16 @@ def test_unit_sources_have_the_chosen_size_and_count(sizing, core):
     for _, nets, model, _ in units:
         assert model == PFET
         counts[nets[0]] = counts.get(nets[0], 0) + 1
-    assert counts == {**{f"c_{name.lower()}": units for name, units in dac.SOURCES.items()},
+    assert counts == {**{f"d_{name.lower()}": units for name, units in dac.SOURCES.items()},
                       "ref": sizing.reference_units}
+
+
+def test_cascodes_have_the_chosen_fingers(sizing, core):
+    for name in [*dac.SOURCES, "REF"]:
+        drain, source = ("pb", "ref") if name == "REF" else (f"c_{name.lower()}", f"d_{name.lower()}")
+        fingers = [params for _, nets, model, params in core if nets[:3] == [drain, "pb", source] and model == PFET]
+        assert sorted(size_of(params) for params in fingers) == \
+            sorted((width, sizing.cascode_length) for width in sizing.cascode_fingers[name]), name
 
 
 def test_steering_switches_have_the_chosen_sizes(sizing, core):
@@ -50,12 +58,11 @@ def test_steering_switches_have_the_chosen_sizes(sizing, core):
             assert model == PFET and size_of(params) == (sizing.switch_widths[name], sizing.switch_length), name
 
 
-def test_reference_switch_series_switch_and_pull_up_have_the_chosen_sizes(sizing, core):
+def test_series_switch_and_pull_up_have_the_chosen_sizes(sizing, core):
     def one(drain, gate, source, model):
         found = [params for _, nets, kind, params in core if nets[:3] == [drain, gate, source] and kind == model]
         assert len(found) == 1, (drain, gate, source)
         return size_of(found[0])
-    assert one("pb", "VSS", "ref", PFET) == (sizing.switch_widths["U1"], sizing.switch_length)
     assert one("pb", "TE", "IREF", NFET) == sizing.series_switch
     assert one("pb", "TE", "VDD", PFET) == sizing.pull_up
 
@@ -78,17 +85,16 @@ def test_the_netlist_has_no_multiplier():
 def test_the_sizing_meets_its_aims(sizing):
     assert sizing.worst_dnl <= dac_sizing.DNL_AIM
     assert min(sizing.iref_pin.values()) >= dac_sizing.IREF_COMPLIANCE
-    assert min(sizing.headroom.values()) >= dac_sizing.SATURATION_MARGIN
+    assert min(stack.unit_margin for stack in sizing.stack.values()) >= dac_sizing.SATURATION_MARGIN
+    assert min(stack.cascode_margin for stack in sizing.stack.values()) >= dac_sizing.CASCODE_MARGIN
     assert "expected worst DNL" in dac_sizing.report(sizing)
 
 
 # THE CHOICE ON MADE-UP FIGURES
-def corner(vdd=1.2, gm_over_id=6.0, vsg=0.7, vdsat=0.2, switch=0.5, drop=0.0):
+def corner(vdd=1.2, gm_over_id=6.0, vsg=0.7, vdsat=0.2, drop=0.0):
     data = CornerFigures(vdd=vdd, output_top=0.4, series_drop=drop)
     for size in dac_sizing.unit_candidates():
         data.unit_vsg[size], data.unit_gm_over_id[size], data.unit_vdsat[size] = vsg, gm_over_id, vdsat
-    for width in dac_sizing.SWITCH_WIDTHS:
-        data.switch_source[width] = data.switch_source_low[width] = switch
     return data
 
 
@@ -131,14 +137,73 @@ def test_an_iref_pin_just_under_its_compliance_is_refused(vsg, passes):
             dac_sizing.choose({"typical": data}, 0.01089)
 
 
-def test_the_narrowest_switch_with_headroom_is_taken():
-    data = corner(gm_over_id=1.0, vdd=1.0, vdsat=0.2)
-    widths = dac_sizing.SWITCH_WIDTHS
-    for width, level in zip(widths, (0.75, 0.701, 0.699, 0.6)):
-        data.switch_source[width] = level
-    chosen = dac_sizing.choose({"typical": data}, 0.01089)
-    assert chosen.switch_widths["U1"] == widths[2]
-    assert chosen.switch_widths["B0"] == max(dac_sizing.MIN_WIDTH, widths[2] / 8)
+def stacks(unit=0.2, cascode=0.2):
+    return {candidate: StackFigures(unit, cascode, 0.0) for candidate in dac_sizing.stack_candidates()}
+
+
+def unit_sizing():
+    return dac_sizing.choose({"typical": corner(gm_over_id=1.0)}, 0.01089)
+
+
+def test_the_least_cascode_area_then_the_narrowest_switch_wins():
+    chosen = dac_sizing.choose_stack(unit_sizing(), {"typical": stacks()})
+    finger, length = min(dac_sizing.CASCODE_FINGER_WIDTHS), min(dac_sizing.CASCODE_LENGTHS)
+    assert chosen.cascode_fingers["U1"] == [finger] * dac_sizing.CASCODE_FINGERS
+    assert chosen.cascode_length == length
+    assert chosen.switch_widths["U1"] == min(dac_sizing.SWITCH_WIDTHS)
+    assert chosen.switch_widths["B0"] == max(dac_sizing.MIN_WIDTH, min(dac_sizing.SWITCH_WIDTHS) / 8)
+    assert chosen.cascode_fingers["B0"] == [max(dac_sizing.MIN_WIDTH, finger / 2)]
+
+
+@pytest.mark.parametrize("field, over, passes", [("unit", 1.001, True), ("unit", 0.999, False),
+                                                 ("cascode", 1.001, True), ("cascode", 0.999, False)])
+def test_a_candidate_just_past_a_margin_is_refused(field, over, passes):
+    figures = stacks()
+    smallest = (min(dac_sizing.CASCODE_FINGER_WIDTHS), min(dac_sizing.CASCODE_LENGTHS), min(dac_sizing.SWITCH_WIDTHS))
+    aim = dac_sizing.SATURATION_MARGIN if field == "unit" else dac_sizing.CASCODE_MARGIN
+    figures[smallest] = StackFigures(aim * over if field == "unit" else 0.2, aim * over if field == "cascode" else 0.2, 0)
+    chosen = dac_sizing.choose_stack(unit_sizing(), {"typical": figures})
+    picked = (chosen.cascode_fingers["U1"][0], chosen.cascode_length, chosen.switch_widths["U1"])
+    assert (picked == smallest) is passes
+
+
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_the_worst_corner_decides_the_cascode_in_either_order(order):
+    smallest = (min(dac_sizing.CASCODE_FINGER_WIDTHS), min(dac_sizing.CASCODE_LENGTHS), min(dac_sizing.SWITCH_WIDTHS))
+    cold = stacks()
+    cold[smallest] = StackFigures(0.2, dac_sizing.CASCODE_MARGIN / 2, 0)
+    figures = {"hot": stacks(), "cold": cold}
+    chosen = dac_sizing.choose_stack(unit_sizing(), {name: figures[name] for name in order})
+    assert (chosen.cascode_fingers["U1"][0], chosen.cascode_length, chosen.switch_widths["U1"]) != smallest
+    assert min(stack.cascode_margin for stack in chosen.stack.values()) >= dac_sizing.CASCODE_MARGIN
+
+
+def test_no_cascode_that_fits_is_an_error():
+    with pytest.raises(SizingError, match="no cascode"):
+        dac_sizing.choose_stack(unit_sizing(), {"typical": stacks(unit=0.05)})
+
+
+def test_a_missing_candidate_or_corner_is_an_error():
+    figures = stacks()
+    figures.pop(dac_sizing.stack_candidates()[-1])
+    with pytest.raises(SizingError, match="lacks candidate"):
+        dac_sizing.choose_stack(unit_sizing(), {"typical": figures})
+    with pytest.raises(SizingError, match="no corner"):
+        dac_sizing.choose_stack(unit_sizing(), {})
+
+
+def test_the_stack_figures_are_read_and_a_missing_or_nan_one_refused():
+    figures = {}
+    for index in range(len(dac_sizing.stack_candidates())):
+        figures.update({f"unit_margin_{index}": 0.12, f"cascode_margin_{index}": 0.07, f"stack_gain_{index}": -0.1})
+    first = dac_sizing.read_stacks(figures)[dac_sizing.stack_candidates()[0]]
+    assert (first.unit_margin, first.cascode_margin, first.gain_pct) == (0.12, 0.07, -0.1)
+    figures["cascode_margin_2"] = float("nan")
+    with pytest.raises(SizingError, match="nan"):
+        dac_sizing.read_stacks(figures)
+    figures.pop("unit_margin_0")
+    with pytest.raises(SizingError, match="unit_margin_0"):
+        dac_sizing.read_stacks(figures)
 
 
 @pytest.mark.parametrize("name, size", [("PULL_UP", (0.42, 0.3)), ("SERIES_SWITCH", (0.4, 0.15))])
@@ -206,8 +271,6 @@ def test_a_nan_figure_is_refused():
     figures = {}
     for index in range(len(dac_sizing.unit_candidates())):
         figures.update({f"vsg_{index}": 0.7, f"gmid_{index}": 6.0, f"vdsat_{index}": 0.2})
-    for index in range(len(dac_sizing.SWITCH_WIDTHS)):
-        figures.update({f"switch_{index}": 0.5, f"switch_low_{index}": 0.4})
     figures.update(output_top=0.4, series_drop=0.01)
     assert dac_sizing.read_corner(figures, 1.2).output_top == 0.4
     figures["vdsat_3"] = float("nan")

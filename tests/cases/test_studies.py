@@ -93,6 +93,15 @@ def test_garbled_limits_fail(tmp_path):
         studies.corners(limits)
 
 
+def test_the_command_prints_figures_and_not_the_progress_notes(tmp_path, monkeypatch, capsys):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER.replace("op\n", "op\nop\n"))
+    assert studies.main([str(deck), "--corner", "slow_hot", "--out", str(tmp_path / "runs")]) == 0
+    printed = capsys.readouterr().out
+    assert "half = " in printed and "Doing analysis" not in printed
+    assert "Doing analysis" in (tmp_path / "runs" / "divider" / "slow_hot" / "output.txt").read_text()
+
+
 def test_command_with_no_deck_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()
