@@ -7,8 +7,9 @@ It is a 6-bit current-steering DAC. The three MSBs, decoded to a thermometer
 code, turn on up to seven unary sources of eight units, and the three LSBs
 turn on binary sources of four, two and one units. Every unit is a
 pfet_01v8_lvt of W 1 um and L 16 um, mirrored from IREF through a reference
-of eight units, so a unit carries IREF/8. A pair of PMOS switches steers each
-source either to OUT or to the dump, which is VSS.
+of eight units, so a unit carries IREF/8. Each source feeds a cascode, and a
+pair of PMOS switches behind it steers the source either to OUT or to the
+dump, which is VSS.
 
 The DAC is held at transistor level in ``netlist/dac.spice`` and laid out
 from our own generators as three cells: ``dac_decoder`` (``doc/logic.rst``),
@@ -52,26 +53,34 @@ the reference and the power-down, with the dump as its own port DUMP, which
 Circuit
 -------
 
-Each source's units share one drain node, which feeds two switches of
-pfet_01v8_lvt L 0.35 um. The on switch, gate SELB_x, leads to OUT, and the
-dump switch, gate SEL_x, to DUMP. With its gate at 0 V, a switch that carries
-a source's current holds the drain node at its own Vsg, 0.29 to 0.71 V over
-the corners. Below the top of the output range the switch is saturated, so
-it is the cascode of the source, and the units see the same drain voltage
-whether their current goes to OUT or to the dump. There is no separate
-cascode. At VDD 1.08 V and 0.55 V on OUT at code 63 (slow_cold) there is
-0.53 V across a source, of which the switch takes 0.16 V and the unit needs
-0.21 V to stay saturated.
+Each source's units share one drain node, ``d_x``, which feeds a cascode of
+pfet_01v8_lvt L 0.4 um with its gate on pb, the unit gate line. The
+cascode's drain, ``c_x``, feeds two switches of pfet_01v8_lvt L 0.35 um. The
+on switch, gate SELB_x, leads to OUT, and the dump switch, gate SEL_x, to
+DUMP. The reference is eight units whose drain ``ref`` reaches pb through a
+diode-connected copy of the unary cascode. The drains of the reference and of
+every source therefore stand at pb plus one cascode Vsg, whether a source's
+current goes to OUT or to the dump and whatever the voltage on OUT, and the
+reference's cascode, its gate on its drain, is saturated by construction.
+The units keep Vsg less one cascode Vsg across them, 101 to 153 mV above
+their vdsat at the four corners, and the cascodes 69 to 402 mV, the smaller
+of codes 32 and 63 (Results).
 
-The reference is eight units, diode-connected through a copy of the unary on
-switch with its gate at VSS. The reference units would sit at the same
-drain voltage as the steered units if the switch were saturated, but it is
-saturated only at slow_cold (Results), and the gain error at code 32 reaches
-0.55 percent at fast_hot. An
-nfet_01v8_lvt series switch with its gate on TE connects the reference to the
-IREF pin, and a pfet_01v8_lvt of L 4 um with its gate on TE pulls the unit
-gates to VDD while TE is low. Its long channel keeps its leakage into the
+An nfet_01v8_lvt series switch with its gate on TE connects pb to the IREF
+pin, and a pfet_01v8_lvt of L 4 um with its gate on TE pulls the unit gates
+to VDD while TE is low. Its long channel keeps its leakage into the
 reference at fast_hot small against IREF.
+
+Release 0.2 had no cascode. There the on switch, saturated below the top of
+the output range, served as the cascode, and the reference reached pb
+through a copy of the on switch with its gate at VSS. That copy stood in its
+linear region at every corner but slow_cold, since its drain pb sits above
+its |Vth|, so the reference units saw about 0.4 V less drain voltage than
+the steered ones, which gave 0.55 percent of gain error at fast_hot. The
+three attempts at that switch are the studies ``ref_switch_gate_on_pb``,
+``ref_switch_cascode`` and ``ref_switch_cascode_own_well`` in
+``benches/studies/``; the second is the circuit adopted here, with its
+cascode and switches sized by the sizing code.
 
 The decoder is static CMOS of lvt devices, every PMOS W 0.42 L 1 um and every
 NMOS W 0.42 L 0.15 um, as R6 of the design review asks. With c2 to c0 for D5
@@ -115,21 +124,31 @@ Sizing
 ``python3 -m rove_sense.sizing.dac`` chooses the sizes and prints them with
 the figures below. It reads A_VT of pfet_01v8_lvt from the kit (10.89 mV um).
 The kit's current-factor term for this device is commented out, so it is zero
-in simulation, and the sizing refuses a kit in which it is active. One
-ngspice operating point a corner gives Vsg, gm/Id and vdsat of 70 candidate
-units at 125 nA (W 0.42 to 2 um, L 8 to 20 um, all in one model bin), the
-replica's voltage at code 63, the drain node of four candidate switches and
-the drop of the series switch.
+in simulation, and the sizing refuses a kit in which it is active. It runs
+two decks, one ngspice operating point a corner each. The first gives Vsg,
+gm/Id and vdsat of 70 candidate units at 125 nA (W 0.42 to 2 um, L 8 to
+20 um, all in one model bin), the replica's voltage at code 63 and the drop
+of the series switch. The second puts 48 candidate cascodes and switches on
+the chosen unit: four fingers of W 2, 3, 4 or 6 um and L 0.35, 0.4 or
+0.45 um, inside the kit's model bin of 0.35 to 0.5 um, with unary switches of
+W 1, 2, 3 or 4 um. Each candidate is a source of eight units through its
+cascode and on switch into the replica at code 63, beside a reference of
+eight units through its diode-connected cascode, and the deck reads the
+margins of the units and of the cascode, Vsd less vdsat, and the source's
+current against the reference's.
 
-The unit is the one of least gate area that meets three aims at every
-corner. Its expected worst DNL, three times the DNL sigma of the code 31 to 32
-transition, which switches 15 units, must be 0.25 LSB at most. The IREF pin
-must stay at 0.15 V or more. The unit must keep 0.1 V above its vdsat at the
-top of the output range, with the narrowest unary switch that allows it. The
-binary switches are scaled from the unary one, and none is narrower than
-0.42 um. Three times sigma stands for the largest of 30 samples, each with
-seven major transitions. ``tests/cases/test_dac_sizing.py`` holds the sizes
-in the netlist equal to the sizing's.
+The unit is the one of least gate area whose expected worst DNL, three times
+the DNL sigma of the code 31 to 32 transition, which switches 15 units, is
+0.25 LSB at most at every corner, with the IREF pin at 0.15 V or more. Three
+times sigma stands for the largest of 30 samples, each with seven major
+transitions. The cascode is then the one of least gate area, and the switch
+the narrowest, that leave the units 100 mV and the cascode 50 mV above their
+vdsat at every corner. B2 has two cascode fingers, B1 one and B0 one of half
+the width, so that every source runs at the same current density, and the
+binary switches are scaled from the unary one, none narrower than 0.42 um.
+If no cascode fits a unit, the next unit by area is tried.
+``tests/cases/test_dac_sizing.py`` holds the sizes in the netlist equal to
+the sizing's.
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +160,22 @@ in the netlist equal to the sizing's.
      - pfet_01v8_lvt W 1.0 L 16
      - least area with a DNL sigma of 0.083 LSB at slow_cold and the IREF pin
        at 0.163 V there
+   * - unary cascodes
+     - pfet_01v8_lvt 4 x W 6.0 L 0.4, gate on pb
+     - least area that leaves the units 103 mV and the cascode 68 mV at
+       slow_cold
+   * - B2, B1, B0 cascodes
+     - 2 x W 6, 1 x W 6, 1 x W 3, L 0.4
+     - the unary cascode's current density
    * - unary switches
-     - pfet_01v8_lvt W 1.0 L 0.35
-     - narrowest of W 1, 2, 4 and 8 that leaves the unit 0.1 V of headroom
+     - pfet_01v8_lvt W 3.0 L 0.35
+     - narrowest of W 1, 2, 3 and 4 that leaves both margins with the
+       cascode above; W 2 leaves the units just under 100 mV at slow_cold
    * - B2, B1, B0 switches
-     - W 0.5, 0.42, 0.42, L 0.35
+     - W 1.5, 0.75, 0.42, L 0.35
      - unary width scaled by the source's share, 0.42 at least
    * - reference
-     - eight units and a unary switch
+     - eight units and a diode-connected copy of the unary cascode
      - same drain voltage as the steered units
    * - series switch
      - nfet_01v8_lvt W 1.0 L 0.15
@@ -169,58 +196,67 @@ in the netlist equal to the sizing's.
      - unit Vsg
      - unit sigma
      - DNL sigma, 31 to 32
-     - switch node, OUT at 0 V / at the top
-     - headroom
      - IREF pin
+     - unit margin, code 63
+     - cascode margin, code 63
+     - source against reference
    * - typical
      - 1.2 V
      - 0.363 V
      - 0.745 V
      - 1.77 %
      - 0.069 LSB
-     - 0.494 / 0.526 V
-     - 0.409 V
      - 0.453 V
+     - 139 mV
+     - 274 mV
+     - -0.008 %
    * - slow_hot
      - 1.08 V
      - 0.492 V
      - 0.696 V
      - 1.51 %
      - 0.058 LSB
-     - 0.442 / 0.555 V
-     - 0.208 V
      - 0.380 V
+     - 104 mV
+     - 71 mV
+     - -0.121 %
    * - slow_cold
      - 1.08 V
      - 0.548 V
      - 0.914 V
      - 2.15 %
      - 0.083 LSB
-     - 0.669 / 0.708 V
-     - 0.162 V
      - 0.163 V
+     - 103 mV
+     - 68 mV
+     - -0.359 %
    * - fast_hot
      - 1.32 V
      - 0.336 V
      - 0.535 V
      - 1.45 %
      - 0.056 LSB
-     - 0.289 / 0.397 V
-     - 0.587 V
      - 0.784 V
+     - 151 mV
+     - 403 mV
+     - +0.285 %
 
-The switch node is the drain node of the unary source, held by its on switch,
-with OUT at 0 V and at the top of the output range. Headroom is VDD less the
-switch node at the top and less the unit's vdsat. The expected worst DNL is 0.249 LSB. The unit is
-16 um2, against 3 um2 in the plan's first sizing, which expected a sigma of
-about 3 percent from its unit, where the aim needs about 2.
+The expected worst DNL is 0.249 LSB. The unit is 16 um2, against 3 um2 in
+the plan's first sizing, which expected a sigma of about 3 percent from its
+unit, where the aim needs about 2. The cascode's length is the lever between
+the two margins. With fingers of W 6 um and a switch of W 3 um, the second
+deck (kept by ``python3 -m rove_sense.sizing.dac --keep build/sizing``) gives
+the units 132 mV and the cascode 38 mV at slow_cold at L 0.35 um, 103 and
+68 mV at L 0.4 um, and 80 and 91 mV at L 0.45 um. The switch's width sets
+what the two share, since with OUT at the top the on switch holds its source
+near 0.65 V at slow_cold.
 
 Layout
 ------
 
 ``rove_sense/blocks/dac_layout.py`` draws ``dac_core`` and ``dac`` from their
 subcircuits. LVS holds both to ``netlist/dac.spice``, with pins and device
-sizes. The whole DAC is 108.4 um wide and 62.0 um tall (6,715 um2, 1.75 to 1),
+sizes. The whole DAC is 108.4 um wide and 67.0 um tall (7,257 um2, 1.62 to 1),
 against the plan's 4,500 um2. The unit array with its rings takes 4,616 um2
 of it, because the dummy ring of an 18 x 4 array of units 17.8 um long holds
 49 of its 120 positions.
@@ -239,12 +275,14 @@ of it, because the dummy ring of an 18 x 4 array of units 17.8 um long holds
        metal 2 buses over the row, which meet one metal 1 riser a net at the
        right edge, and every net leaves through the bottom of the ring on a
        metal 2 stub.
-   * - steering pairs
+   * - steering pairs and cascodes
      - a row below the array, each pair in its own diffusion between the
        decoder's two drivers of its select lines, so the select lines rise
-       almost straight; then the reference switch and the pull-up, all in
-       one n-well with its own guard ring, and the series switch in a p+
-       ring of its own
+       almost straight, and each source's cascode in a diffusion of its own
+       right of its pair, its gates joined on metal 1 and taken up to the
+       channel on a metal 2 riser; then the reference's cascode and the
+       pull-up, all in one n-well with its own guard ring under one p+
+       implant, and the series switch in a p+ ring of its own
    * - channel
      - between the array and the pairs, on metal 1 tracks and metal 2
        risers packed by the left-edge rule; IREF and VDD leave on the core's
@@ -264,8 +302,10 @@ so a metal 2 stub clears the bus end of the riser before it by the kit's
 
 The pins are on the block's edge on metal: D0 to D5, TE, IREF, VDD and VSS on
 the left, OUT on the right. DUMP joins VSS inside ``dac``. The core labels
-``pb``, ``ref`` and ``c_u1`` and the whole DAC labels the select lines, the
-only inner nets that the benches read.
+``pb``, ``ref``, ``d_u1`` and ``c_u1`` and the whole DAC labels the select
+lines, the only inner nets that the benches read. The cascodes add 542 um2
+to the whole DAC, 5 um of height, since the row now stands as tall as a
+cascode's finger of W 6 um.
 
 Placement
 ---------
@@ -367,12 +407,14 @@ replica load of every bench is the sensor's own: one sense unit
        the single sources by the decoder's truth table, ``dnl_gap_lsb``, the
        largest code-by-code difference of the two DNL lists, and
        ``gain_error_pct`` at code 32 against 32 IREF/8. At codes 32 and 63
-       it also records the reference switch's source (``ref``) and drain
-       (``pb``), and the threshold of a copy of the switch that the bench
-       holds at the same voltages, since the extracted core's devices can't
-       be read by name. The smaller saturation margin, Vsd less Vsg - |Vth|,
-       is ``ref_switch_margin_mv``. At code 63 the deck prints the unit Vsg
-       and the unary switch's drain node, for comparison with the sizing.
+       it also records the Vsd of U1's cascode (``d_u1`` less ``c_u1``) and
+       of its units (VDD less ``d_u1``), with the vdsat of a copy of one
+       cascode finger and of one unit that the bench holds at the same
+       voltages, since the extracted core's devices can't be read by name.
+       The smaller margins over the two codes, Vsd less vdsat, are
+       ``cascode_margin_mv`` and ``unit_margin_mv``. At code 63 the deck
+       prints the unit Vsg and the switch node ``c_u1``, for comparison with
+       the sizing.
    * - noise
      - Code 32, then code 63. At each code the replica sets the output
        voltage, then a 1 ohm path to a source at that voltage takes the
@@ -401,10 +443,12 @@ are in ``rove_sense/figures/dac.py``, with tests in
 Results
 -------
 
-The figures below come from ``signoff sim signoff/dac.toml linearity noise supply decode --corner typical,slow_hot,slow_cold,fast_hot -j 7``
-on the extracted netlists, which gave the same worst figures as
-``signoff run signoff/dac.toml``. Every bound row is met at the four corners
-but ``ref_switch_saturated``, which stays on ``signoff/pending`` (Open items).
+The figures below come from ``signoff run signoff/dac.toml`` on the
+extracted netlists, read from each bench's record at each corner in
+``build/signoff/dac/spec/``. Every bound row is met at the four corners, and
+so are the stretch rows ``gain_aim``, ``cascode_aim`` and ``units_aim``;
+``wake_aim`` and ``output_noise_top_aim`` are missed. Over the samples
+``gain_mc`` is missed at one value (Mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -416,41 +460,47 @@ but ``ref_switch_saturated``, which stays on ``signoff/pending`` (Open items).
      - fast_hot
      - row
    * - dnl_lsb
-     - 0.0027
-     - 0.0047
-     - 0.0162
+     - 0.0021
+     - 0.0033
+     - 0.0076
      - 0.0022
      - 0.5 at most
    * - dnl_units_lsb
-     - 0.0026
-     - 0.0021
-     - 0.0042
-     - 0.0025
+     - 0.0016
+     - 0.0018
+     - 0.0024
+     - 0.0018
      - 0.5 at most
    * - dnl_gap_lsb
-     - 0.0012
-     - 0.0027
-     - 0.0127
-     - 0.0017
+     - 0.0007
+     - 0.0015
+     - 0.0056
+     - 0.0006
      - 0.1 at most
    * - inl_lsb
-     - 0.0098
-     - 0.0537
-     - 0.0553
-     - 0.0205
+     - 0.0056
+     - 0.0324
+     - 0.0282
+     - 0.0102
      - 1.0 at most, stretch
    * - gain_error_pct
-     - 0.057
-     - 0.036
-     - 0.004
-     - 0.549
+     - 0.007
+     - -0.015
+     - -0.278
+     - 0.230
      - within 2, own row; aim 1
-   * - ref_switch_margin_mv
-     - -36
-     - -43
-     - 458
-     - -702
-     - 0 at least, own row, open
+   * - cascode_margin_mv
+     - 275
+     - 71
+     - 69
+     - 402
+     - 0 at least, own row; aim 50
+   * - unit_margin_mv
+     - 139
+     - 103
+     - 101
+     - 153
+     - 0 at least, own row; aim 100
    * - decode_errors
      - 0
      - 0
@@ -458,67 +508,68 @@ but ``ref_switch_saturated``, which stays on ``signoff/pending`` (Open items).
      - 0
      - 0, own row
    * - output_na, code 32
-     - 2.09
-     - 2.25
-     - 1.98
-     - 2.22
+     - 2.02
+     - 2.19
+     - 1.92
+     - 2.15
      - printed
    * - output_top_na, code 63
-     - 3.02
-     - 3.23
-     - 2.89
-     - 3.18
+     - 2.94
+     - 3.15
+     - 2.84
+     - 3.10
      - 4.5 at most, own row; aim 2.25
    * - VDD current, TE high, code 0 / 63 (uA)
-     - 8.88 / 8.88
      - 8.88 / 8.87
-     - 8.88 / 8.86
-     - 9.07 / 9.03
+     - 8.88 / 8.87
+     - 8.85 / 8.85
+     - 9.04 / 9.01
      - printed
    * - VDD current, TE low, code 0 / 63 (nA)
-     - 0.26 / 0.25
-     - 3.1 / 2.9
-     - 0.13 / 0.13
+     - 0.25 / 0.24
+     - 3.3 / 3.1
+     - 0.10 / 0.10
      - 169 / 141
      - printed
+   * - IREF pin (mV)
+     - 442
+     - 359
+     - 163
+     - 742
+     - printed
    * - wake_us
-     - 6.39
-     - 7.05
-     - 5.96
-     - 7.00
+     - 6.60
+     - 7.27
+     - 6.22
+     - 7.15
      - 8 at most, own row; aim 4
    * - vrep_settle_ns
-     - 76
-     - 192
-     - 79
-     - 96
+     - 70
+     - 182
+     - 77
+     - 80
      - printed
 
-Extraction adds 1.49 pF of wiring to the core (``dac_core.wiring_fF``). The
-wake-up grows from 5.4 to 6.5 us on the
-schematic to 6.0 to 7.1 us, inside the 8 us of the interface note but not
-the aim of 4 us. A CODE step from 0 to 32 now settles VREP within 192 ns at
-slow_hot, against 127 ns on the schematic, which leaves 8 ns of the 200 ns
-CODE setup of the interface note. The gain, DNL and noise figures move by
-less than 2 percent of their own value.
+Extraction adds 1.66 pF of wiring to the core (``dac_core.wiring_fF``,
+1.49 pF in release 0.2). The wake-up is 6.2 to 7.3 us, inside the 8 us of
+the interface note but not the aim of 4 us; the cascodes' gates add about
+0.2 us to release 0.2's 6.0 to 7.1 us. A CODE step from 0 to 32 settles
+VREP within 182 ns at slow_hot, which leaves 18 ns of the 200 ns CODE setup
+of the interface note.
 
-At the top codes at slow_cold the on switches leave saturation and the drain
-nodes follow OUT, which gives the INL its bow of 0.055 LSB and the sweep and
-the rebuilt codes their gap of 0.013 LSB, since a source alone sees a lower
-OUT than in the sweep. With TE high the DAC draws its 7.875 uA and the 1 uA
-of IREF, 8.875 uA, whichever way the current is steered. With TE low it draws
-leakage only, 0.17 uA at fast_hot, most of it the decoder's PMOS devices.
+The cascodes hold the units' drains while OUT rises, so the INL at
+slow_cold, 0.055 LSB in release 0.2 from the on switches leaving saturation
+at the top codes, is 0.028 LSB. The gain error at code 32 is -0.28 to
++0.23 percent, against 0.004 to 0.549 percent in release 0.2, since the
+reference's units now stand at the drain voltage of the steered ones. With
+TE high the DAC draws its 7.875 uA and the 1 uA of IREF, 8.875 uA, whichever
+way the current is steered. With TE low it draws leakage only, 0.17 uA at
+fast_hot, most of it the decoder's PMOS devices.
 
 The output noise is largest at the top code, where all 63 units and the
 reference mirror's gain of 63/8 add, and stays under the 4.5 nA at the DAC's
 output that the sensor's noise budget allows (18 nA at VGND for the DAC and
 its mirror, over N = 4).
-
-The reference switch is in its linear region at every corner but slow_cold.
-Its gate is at VSS, so it saturates only while pb stays under its |Vth|, and
-pb is VDD less the unit's Vsg, 0.79 V against a |Vth| of 0.08 V at fast_hot.
-The reference units then see about 0.4 V less drain voltage than the steered
-ones, which is the gain error of 0.55 percent at fast_hot.
 
 Mismatch
 --------
@@ -528,10 +579,10 @@ typical corner. Our rows ``dnl_mc_corners``, ``dnl_units_mc_corners`` and
 ``gain_mc`` hold their bounds over 30 samples at all four corners, and the
 stretch row ``dnl_aim`` holds the sizing's aim of 0.25 LSB there. All of them
 run in CI on the extracted netlists. The figures below come from the run
-named under Results. The samples are the same draws at every corner, so the
-worst sample is the same at three of them. The new placement moves every
-unit against the draws of release 0.2, so its samples are not comparable one
-by one.
+named under Results, read from each sample's record. The samples are the
+same draws at every corner, so the worst sample is the same at every corner.
+The cascodes change the extracted netlist's devices and their order, so the
+samples are not comparable one by one with those of release 0.2.
 
 .. list-table::
    :header-rows: 1
@@ -542,40 +593,91 @@ by one.
      - worst inl_lsb
      - gain error, least / greatest
      - gain error, sigma
+     - least cascode / unit margin
    * - typical
-     - 0.138 (sample 11)
-     - 0.138
-     - 0.200
-     - -1.02 / 1.03 %
-     - 0.43 %
+     - 0.134 (sample 14)
+     - 0.135
+     - 0.165
+     - -1.79 / 0.95 %
+     - 0.59 %
+     - 264 / 133 mV
    * - slow_hot
-     - 0.117 (sample 11)
-     - 0.119
-     - 0.205
-     - -0.89 / 0.87 %
-     - 0.37 %
+     - 0.114 (sample 14)
+     - 0.115
+     - 0.151
+     - -1.56 / 0.80 %
+     - 0.51 %
+     - 65 / 98 mV
    * - slow_cold
-     - 0.175 (sample 11)
-     - 0.176
-     - 0.276
-     - -1.37 / 1.26 %
-     - 0.55 %
-   * - fast_hot
-     - 0.110 (sample 11)
-     - 0.111
+     - 0.169 (sample 14)
      - 0.169
-     - -0.31 / 1.31 %
-     - 0.34 %
+     - 0.215
+     - -2.54 / 0.91 %
+     - 0.75 %
+     - 58 / 96 mV
+   * - fast_hot
+     - 0.107 (sample 14)
+     - 0.108
+     - 0.128
+     - -1.20 / 0.99 %
+     - 0.47 %
+     - 397 / 147 mV
 
-The worst DNL over the 30 samples and the four corners is 0.175 LSB, at
-code 8 of sample 11 at slow_cold, against the aim of 0.25 LSB and the row's
-0.5. The gain error's sigma stays under the 1.2 percent of the trip budget,
-and its worst sample, 1.37 percent at slow_cold, inside the row's 2.
+The worst DNL over the 30 samples and the four corners is 0.169 LSB, at
+code 24 of sample 14 at slow_cold, against the aim of 0.25 LSB and the row's
+0.5. Every sample keeps both margins positive.
+
+``gain_mc`` is missed by sample 25 at slow_cold, at -2.54 percent against
+the row's 2; the next value there is -1.09 percent. Every unary source of that
+sample reads 2.1 to 2.9 percent under its share, so its reference's eight
+units draw high. The row stays on ``signoff/pending``. The gain's spread is
+the reference's eight units against the 32 units of code 32, a sigma of the
+unit's sigma times sqrt(1/8 + 1/32), 0.40 of it. The studies
+``dac_gain_spread``, ``dac_gain_spread_baseline`` and
+``dac_gain_spread_wider`` in ``benches/studies/`` run 200 samples of the
+core at code 32 on the schematic at the four corners
+(``python3 -m rove_sense.sizing.studies`` on each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - core
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - cascoded, this release: sigma / least
+     - 0.54 / -1.32 %
+     - 0.46 / -1.16 %
+     - 0.68 / -1.96 %
+     - 0.43 / -0.84 %
+   * - release 0.2, without cascodes
+     - 0.54 / -1.25 %
+     - 0.46 / -1.10 %
+     - 0.68 / -1.73 %
+     - 0.43 / -0.50 %
+   * - cascoded, units of W 1.1 um
+     - 0.54 / -1.32 %
+     - 0.46 / -1.16 %
+     - 0.68 / -1.98 %
+     - 0.43 / -0.80 %
+
+The three cores spread alike: the cascodes do not move the spread, and
+units 10 percent wider, as much area as the 8 us wake-up leaves, do not
+narrow it, since the unit's gm/Id rises as fast as its threshold's spread
+falls. The unit's gm/Id is held at slow_cold by the IREF pin, which sits at
+0.163 V against the 0.15 V left for the bias generator, and its area by the
+wake-up. With a mean of -0.27 percent and a sigma of 0.68 percent at
+slow_cold, one sample falls under -2 percent with a chance of 0.53 percent
+and over +2 percent with 0.04 percent, so a draw of 30 samples meets the row
+with a chance of about 84 percent. Release 0.2 met it with its own draw.
+The plan's trip budget gives the DAC a sigma of 1.2 percent, which the
+spread meets at every corner.
 
 .. figure:: dac_linearity.png
 
    DNL and INL against code at typical and slow_cold without mismatch, and
-   slow_cold sample 11, the worst of the mismatch runs, on the extracted
+   slow_cold sample 14, the worst of the mismatch runs, on the extracted
    netlists. The dashed lines are the aim of 0.25 LSB. Made by
    ``PYTHONPATH=. python3 doc/plot_dac_linearity.py`` from the
    ``linearity.txt`` records of the run named under Results.
@@ -585,8 +687,9 @@ Crossings
 
 The crossings ran once on the extracted netlists, outside CI, with
 ``signoff sim signoff/dac.toml linearity decode supply noise --corner fast_hot --at vdd=1.08 --samples 0 -j 4``
-and the same with ``--corner slow_cold --at vdd=1.32``. Every bound row holds
-but ``ref_switch_saturated`` at the ff crossing, as at fast_hot.
+and the same with ``--corner slow_cold --at vdd=1.32``. Every bound row
+holds at both; the stretch rows ``wake_aim`` and ``output_noise_top_aim`` are
+missed, as at the corners.
 
 .. list-table::
    :header-rows: 1
@@ -595,35 +698,38 @@ but ``ref_switch_saturated`` at the ff crossing, as at fast_hot.
      - ff, 125 C, 1.08 V
      - ss, -40 C, 1.32 V
    * - dnl_lsb
-     - 0.0029
-     - 0.0018
+     - 0.0027
+     - 0.0021
    * - dnl_gap_lsb
-     - 0.0023
-     - 0.0003
+     - 0.0011
+     - 0.0002
    * - inl_lsb
-     - 0.041
-     - 0.003
+     - 0.022
+     - 0.002
    * - gain_error_pct
-     - 0.38
-     - 0.02
-   * - ref_switch_margin_mv
-     - -464
-     - 252
+     - 0.14
+     - -0.10
+   * - cascode_margin_mv
+     - 141
+     - 296
+   * - unit_margin_mv
+     - 132
+     - 125
    * - decode_errors
      - 0
      - 0
    * - output_na, code 32 / 63
-     - 2.22 / 3.16
-     - 2.01 / 2.95
+     - 2.15 / 3.09
+     - 1.94 / 2.85
    * - output at code 63
      - 384 mV
-     - 211 mV
+     - 210 mV
    * - wake_us
-     - 7.0
-     - 5.9
+     - 7.16
+     - 6.12
    * - vrep_settle_ns
-     - 157
-     - 45
+     - 122
+     - 43
 
 Hand checks
 -----------
@@ -631,7 +737,7 @@ Hand checks
 **Planted fault.** With U3 doubled, the step at code 24 is nine unit
 currents, and the end-point LSB is the full scale of 71 units over 63 codes,
 so the DNL there is 9 x 63 / 71 - 1 = 6.99 LSB. The fault run of
-``signoff run signoff/dac.toml`` reads 6.97 to 6.98 LSB at the four corners.
+``signoff run signoff/dac.toml`` reads 6.94 to 6.96 LSB at the four corners.
 A DNL with the step's sign swapped would read -10.0 LSB, and an LSB off by a
 factor of two 3.0 or 15.0.
 
@@ -641,12 +747,21 @@ for 63 units direct and for the reference mirror's noise scaled by
 slow_hot, slow_cold and fast_hot, against 3.035, 3.225, 2.907 and 3.189 nA
 from the noise bench on the schematic (``output_top_na``).
 
-**Reference switch margin.** The bench reads the switch's |Vth| from a copy
-held at the voltages of ``ref`` and ``pb``. On the schematic the copy gave
-the same Vth, vdsat and drain current as the switch itself at the four
-corners, read from the switch by name in a run with extra probes, and the
-model's own vdsat puts the switch in its linear region at the same three
-corners (Vsd 97, 112 and 13 mV against vdsat 168, 200 and 629 mV).
+**Cascode and unit margins.** The bench reads vdsat from copies of a cascode
+finger and of a unit held at the voltages of ``d_u1``, ``c_u1`` and ``pb``.
+The sizing's second deck, a single source and reference of the same sizes on
+ideal sources, gives the units 139, 104, 103 and 151 mV and the cascode 274,
+71, 68 and 403 mV at code 63 at typical, slow_hot, slow_cold and fast_hot,
+against 139, 103, 101 and 153 mV and 275, 71, 69 and 402 mV from the bench
+on the extracted DAC. A margin taken from the wrong node, such as VDD less
+``c_u1`` for the units, would read the cascode's Vsd more, 0.12 V at slow_cold.
+
+**Gain spread.** The unit's current spreads by 1.39, 1.19, 1.77 and 1.11
+percent at the four corners (``dac_unit_mismatch``, below). Times
+sqrt(1/8 + 1/32) = 0.395 that is 0.55, 0.47, 0.70 and 0.44 percent, against
+the 0.54, 0.46, 0.68 and 0.43 percent of the 200-sample study
+``dac_gain_spread``. A spread with the reference's share left out would read
+half as much, and one of 32 units against one unit 2.5 times as much.
 
 The checks below were made on the schematic of release 0.2, with its
 placement.
@@ -688,32 +803,32 @@ The 200 units agree with the samples of the bench at every corner (1.39,
 1.19, 1.77 and 1.11 percent).
 
 **Sizing figures.** At code 63 the linearity bench reads the unit Vsg and the
-unary switch's drain node, and the supply bench the IREF pin with the whole
-DAC. At slow_cold they are 913.7 mV, 707.8 mV and 162.8 mV, against 914, 708
-and 163 mV from the sizing's single devices, and the other corners agree within 1 percent for
-the first two. The sizing puts the IREF pin up to 42 mV higher at fast_hot,
-because it takes the series switch's drop with the pin at 0.15 V, where the
-switch has more gate drive.
+switch node ``c_u1``, and the supply bench the IREF pin with the whole DAC.
+At slow_cold the unit Vsg is 914.0 mV and the IREF pin 162.5 mV, against 914
+and 163 mV from the sizing's single devices, and the unit Vsg agrees within
+1 percent at the other corners. The switch node is 656 mV at slow_cold,
+where OUT is 550 mV. The sizing puts the IREF pin up to 42 mV higher at
+fast_hot, because it takes the series switch's drop with the pin at 0.15 V,
+where the switch has more gate drive.
 
 Open items
 ----------
 
-- The reference switch is not saturated at typical, slow_hot and fast_hot,
-  and the row ``ref_switch_saturated`` stays on ``signoff/pending``. The
-  studies ``ref_switch_gate_on_pb``, ``ref_switch_cascode`` and
-  ``ref_switch_cascode_own_well`` in ``benches/studies/`` record three
-  attempts. The switch's gate on pb saturates it but moves the gain by
-  +1.5 to +3.8 percent. A cascode with its gate on pb in every source and in
-  the reference saturates the reference at every corner with the gain within
-  -0.41 to +0.21 percent, but leaves the units 91 mV over vdsat at
-  slow_cold, under the sizing's 0.1 V aim, the cascodes 18 to 24 mV, and
-  adds about 1 pF to the unit gate net, whose wake-up is already 7.1 us. It
-  is not adopted in this release.
-- The whole DAC is 6,715 um2, against the plan's 4,500 um2, mostly for the
-  dummy ring of the 18 x 4 array.
-- The wake-up is 6.0 to 7.1 us on the extracted DAC, inside the interface
+- ``gain_mc`` is missed at slow_cold by one sample of 30, at -2.54 percent
+  against 2, and stays on ``signoff/pending`` with its best figure. The
+  spread is the reference's mismatch, 0.68 percent sigma at slow_cold over
+  200 samples, the same for the cores of this release and of release 0.2
+  and for units 10 percent wider, so a draw of 30 samples meets the row
+  with a chance of about 84 percent (Mismatch). Narrowing it needs more unit
+  area than the 8 us wake-up allows at 1 uA of IREF, or a lower gm/Id than
+  the IREF pin's compliance allows at slow_cold.
+- Over the samples the units' margin falls to 96 mV at slow_cold, under the
+  sizing's aim of 100 mV, which ``units_aim`` holds without mismatch only.
+- The whole DAC is 7,257 um2, against the plan's 4,500 um2, mostly for the
+  dummy ring of the 18 x 4 array; the cascodes take 542 um2 of it.
+- The wake-up is 6.2 to 7.3 us on the extracted DAC, inside the interface
   note's 8 us, and the aim of 4 us is missed.
-- A CODE step settles VREP within 192 ns at slow_hot, 8 ns inside the
+- A CODE step settles VREP within 182 ns at slow_hot, 18 ns inside the
   200 ns CODE setup of the interface note.
 - The gradient test holds linear and quadratic profiles along each axis,
   not a mixed xy profile.

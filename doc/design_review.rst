@@ -23,7 +23,9 @@ the DAC's part of R6 and R13, and its wake-up after TE rises changes the rule
 of R2. It also adds the gate generator with its PMOS lengths of R6, and the
 DAC's decoder laid out from it (``doc/logic.rst``). The DAC is then laid out
 whole and signed off on its extracted netlists, which answers R18 to R22 of
-the third review below.
+the third review below. The reference's switch of release 0.2, unsaturated
+at three corners, is replaced by a cascode in every source and a
+diode-connected one in the reference (``doc/dac.rst``, Circuit).
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +284,7 @@ that follow from them are in the sensor interface note
      - ``code_settling.sp`` at the four corners (run). The DAC's own step
        from code 0 to 32 settles VREP within 55 to 127 ns (stretch row
        ``code_step`` of the dac supply bench, release 0.2, on the
-       schematic), and within 76 to 192 ns on the extracted DAC. A CODE-step bench on the built sensor and a test of the X
+       schematic), and within 70 to 182 ns on the extracted DAC with its cascodes. A CODE-step bench on the built sensor and a test of the X
        on FLAG (releases 0.3 and 0.4), not yet built, listed as pending.
 
 Each kind of figure was compared once with a hand estimate. One sense unit
@@ -337,9 +339,11 @@ each with the test or run that covers it now.
        -2.4 percent of gain, and the gain row ran without samples.
      - The reference's units sit inside the dummy ring, placed like a unary
        source, two in each column and in mirrored pairs of rows.
-     - ``gain`` and ``gain_mc`` (30 samples at every corner) on the
-       extracted DAC, and the gain figure of the gradient test, at most
-       0.003 percent.
+     - ``gain`` on the extracted DAC, and the gain figure of the gradient
+       test, at most 0.003 percent. ``gain_mc`` (30 samples at every corner)
+       misses at one sample at slow_cold, -2.54 percent against 2, from the
+       reference's random mismatch, and stays on ``signoff/pending``
+       (``doc/dac.rst``, Mismatch).
    * - R20
      - The placement cancels linear gradients only
      - serious
@@ -348,7 +352,7 @@ each with the test or run that covers it now.
        INL.
      - Every source spread over rows and columns, balanced in its first and
        second moments along both axes. The array is 18 rows of 4, so the
-       whole DAC is 1.75 times as wide as it is tall.
+       whole DAC is 1.62 times as wide as it is tall.
      - ``tests/cases/test_dac_placement.py``: DNL and INL under 0.03 LSB for
        the linear and quadratic profiles along each axis (at most 0.013
        LSB), and the old placement failing that bound.

@@ -19,15 +19,15 @@ Timing
    * - TE high before the first window opens
      - at least 8 us
      - the DAC's output settles within 1 percent 5.4 to 6.5 us after TE
-       rises at the four corners and the two crossings on its schematic, and
-       6.0 to 7.1 us on its extracted netlist (supply bench of the DAC,
+       rises at the four corners and the two crossings on its schematic of release 0.2, and
+       6.2 to 7.3 us on its extracted netlist (supply bench of the DAC,
        bound row ``wake``), where the plan had 1.5 us (R2)
    * - CODE stable before CLK rises, and until CLK falls
      - at least 200 ns
      - VREP settles within 1 percent 122 ns after a step from code 0 to 32
-       at slow_hot with an ideal DAC (``code_settling.sp``), and within 76 to
-       192 ns on the DAC's extracted netlist with 0.25 pF on VREP (supply
-       bench of the DAC), 8 ns inside the rule at slow_hot; the extracted decoder's select lines take 17.6 ns of that
+       at slow_hot with an ideal DAC (``code_settling.sp``), and within 70 to
+       182 ns on the DAC's extracted netlist with 0.25 pF on VREP (supply
+       bench of the DAC), 18 ns inside the rule at slow_hot; the extracted decoder's select lines take 17.6 ns of that
        at slow_cold (``doc/logic.rst``)
    * - array accesses end before CLK rises
      - 0 ns
