@@ -1,4 +1,4 @@
-CONFIGS := primitives dac
+CONFIGS := primitives dac sensor
 
 # PYTHON
 # When python3 lacks the packages, the recipes run in a local .venv instead.

@@ -248,14 +248,13 @@ that follow from them are in the sensor interface note
        so comparator offset referred to VGND grows at low codes. The outputs
        stay above 50 mV from code 18, because the starved sink drops to
        1.9 uA rather than letting the output reach 0 V.
-     - Not built yet. The follower current density must come down and the
-       sink must saturate. The same deck with follower W 48 and a sink of
-       W 20 L 2 at 2 uA reaches a gain of 0.8 at code 20 (0.78 at code 16)
-       with the sink's Vdsat at 41 mV. The lowest supported code at
-       slow_cold is stated in the datasheet.
-     - ``follower_range.sp`` at slow_cold (run). A mismatch run of the trip
-       current at the lowest supported code at slow_cold (release 0.3), not
-       yet built, listed as pending.
+     - Built in release 0.3 with the followers of the first sizing and sinks
+       of W 12 L 2, chosen by the sizing code for the follower's pole. The
+       sinks stay saturated at slow_cold only from code 24, so code 24 is
+       the lowest supported code there, and the aim of code 8 is missed.
+     - ``trip_low_cold_mc`` at code 24 over 30 samples at slow_cold, and the
+       stretch row ``trip_code8_cold_mc`` at code 8 (``doc/sensor.rst``,
+       Code range).
    * - S2
      - Window and access rules are timed from PHI1, which the user cannot see
      - serious
@@ -265,12 +264,10 @@ that follow from them are in the sensor interface note
        non-overlap gap, which is not built, the path from CLK is about 2 ns
        to open and 5 ns to close at slow_hot, so a write started as CLK falls
        meets an open bypass and a 20 ns CLK pulse gives a shorter window.
-     - Not built yet. CLK-to-bypass delays are specified over the corners,
-       accesses and windows are given from CLK, and the tile benches and the
-       behavioural model are timed by CLK.
-     - ``clk_to_bypass.sp`` at the four corners (run). CLK-to-bypass delays
-       of the built clock generator and driver (release 0.3), not yet built,
-       listed as pending.
+     - Built in release 0.3: the bypass is driven from the clock's PHI1_N,
+       and CLK-to-bypass delays are rows of the sensor over the corners.
+     - ``clk_to_bypass_open`` (0 to 5 ns) and ``clk_to_bypass_close``
+       (10 ns at most) on the schematic: 1.8 to 3.6 ns and 3.1 to 6.4 ns.
    * - S3
      - No settling time is set for a CODE change
      - serious
@@ -303,9 +300,10 @@ Third review
 ------------
 
 With the DAC built at transistor level and its decoder laid out, a third
-review read the DAC for its layout and extraction. R15 to R17 concern the
-sensor and the tile and are answered with them. The DAC's findings are below,
-each with the test or run that covers it now.
+review read the DAC for its layout and extraction. R15 and R16 concern the
+sensor, built at transistor level in release 0.3 (``doc/sensor.rst``), and
+R17 the tile, which is answered with it. The findings are below, each with
+the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +315,33 @@ each with the test or run that covers it now.
      - Failing case
      - Fix
      - Test or run
+   * - R15
+     - The comparator starts 0.26 V the wrong way, so the flag time misses
+       20 ns at slow_hot
+     - serious
+     - detect at slow_hot, 32 uA, C_VGND 0.6 and 0.72 pF: a mirror-loaded
+       first stage integrates 19 to 27 fC the wrong way while VGND rises and
+       needs 8 to 12 ns to return, 19 to 25 ns in all.
+     - A first stage on resistor loads, whose swing is bounded at its tail
+       current times the load (gain 2.5 to 2.9), ahead of a mirror-loaded
+       second stage and a third that switches at the second's balance. PHI1
+       shorts the first stage's outputs and holds the second's low, and
+       every tail stays on.
+     - ``flag_time`` and ``flag_time_mc`` on the schematic: 10.6 to 18.8 ns
+       at the four corners. ``flag_time_high_c`` at 0.72 pF misses at
+       slow_hot by 0.6 ns and stays on ``signoff/pending``.
+   * - R16
+     - The comparator's input common-mode range at VDD 1.08 V is too low
+     - serious
+     - The W 16 L 2 pair on a W 4 L 4 tail keeps 95 percent of its tail
+       only up to 0.20 V at slow_hot and 0.06 V at slow_cold.
+     - A pair of W 32 L 1 near weak inversion, its n-well on its common
+       source, on a tail of W 20 L 1. The sizing code reads the highest
+       common mode that leaves the tail saturated at every corner against
+       VREF at code 56.
+     - ``python3 -m rove_sense.sizing.sensor``: the range reaches VREF at
+       code 56 with 45 mV to spare at slow_cold and more elsewhere. The
+       trip-versus-code sweep comes with the next issue.
    * - R18
      - The unit array's dummies sit on the unit gate net
      - serious

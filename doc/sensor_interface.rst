@@ -1,10 +1,11 @@
 Sensor interface rules
 ======================
 
-The sensor is not built yet. The rules below bind its design, its benches
-and its behavioural model from release 0.3 on. They come from the plan, from
-the second review of the plan, whose cases and runs are in the design review
-table, and from the DAC built in release 0.2 (``doc/dac.rst``).
+The rules below bind the sensor's design, its benches and its behavioural
+model from release 0.3 on. They come from the plan, from the second review of
+the plan, whose cases and runs are in the design review table, from the DAC
+built in release 0.2 (``doc/dac.rst``) and from the sensor built at
+transistor level in release 0.3 (``doc/sensor.rst``).
 
 Timing
 ------
@@ -31,30 +32,29 @@ Timing
        at slow_cold (``doc/logic.rst``)
    * - array accesses end before CLK rises
      - 0 ns
-     - the bypass opens about 2 ns after CLK rises at slow_hot, an estimate
-       from ``clk_to_bypass.sp`` and the 1 ns non-overlap gap
+     - the bypass opens 1.8 to 3.6 ns after CLK rises at the four corners
+       (row ``clk_to_bypass_open`` of the sensor, on its schematic)
    * - first array access after CLK falls
      - at least 10 ns
-     - the bypass closes about 5 ns after CLK falls at slow_hot, estimated
-       the same way
+     - the bypass closes 3.1 to 6.4 ns after CLK falls at the four corners
+       (row ``clk_to_bypass_close``, bounded at 10 ns)
    * - CLK high for the flag-time row and for trip accuracy
      - 25 ns and 205 ns
-     - 20 ns and 200 ns from the bypass opening (the plan), plus the
-       closing delay
+     - 20 ns and 200 ns from the bypass opening (the plan), with up to 5 ns
+       for the opening
 
 A window opens only on a CLK rising edge that comes after TE is high. The
 behavioural model drives FLAG to X when TE, CODE or CLK breaks a rule of this
-table. The CLK figures are estimates until the clock generator and the
-bypass driver are drawn, and the sensor's benches then measure the
-CLK-to-bypass delays at the four corners.
+table. The CLK figures are measured on the sensor's schematic and are to be
+measured again on its extracted layout.
 
 Code range
 ----------
 
-The level-shifting followers must keep a small-signal gain of at least 0.8
-at the lowest supported code at slow_cold, and their sinks must stay
-saturated there. With the first sizing of the plan the gain at slow_cold
-reaches 0.8 only at code 44 (``follower_range.sp``), so the followers are to
-be resized before the trip benches are written. The datasheet states the
+The follower sinks must stay saturated at the lowest supported code at
+slow_cold. With the followers of the first sizing and the sinks that the
+sizing code chooses they do so from code 24 (``python3 -m
+rove_sense.sizing.sensor``), so code 24 is the lowest supported code at
+slow_cold in release 0.3, against the aim of code 8. The datasheet states the
 lowest supported code at each corner, and a mismatch run of the trip current
-at that code at slow_cold backs it.
+at that code at slow_cold backs it (row ``trip_low_cold_mc``).

@@ -9,6 +9,7 @@ from pathlib import Path
 
 LIMITS = Path("signoff/sensor.limits.toml")
 MODELS = "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
+PASSIVES = "{pdk_root}/sky130A/libs.tech/combined/continuous/parameters_{passive}_{corner}.spice"
 FIGURE = re.compile(r"^\s*[a-z][\w ]*=\s*-?[\d.]+(e[-+]?\d+)?(\s|$)", re.I)
 PROGRESS = re.compile(r"^\s*Doing analysis at TEMP")  # ngspice's note before each analysis at a set .temp
 TROUBLE = re.compile(r"^.*(error|failed|could not find|not found|not available).*$", re.I | re.M)
@@ -30,9 +31,13 @@ def corners(limits=LIMITS):
 
 
 def corner_file(corner, pdk_root):
-    """The lines that put a study deck at one locked corner."""
-    lines = [f".lib {MODELS.format(pdk_root=pdk_root)} {corner['process']}", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
+    """The lines that put a study deck at one locked corner. The corner's resistor and capacitor
+    parameters are included after the library, whose own are nominal, so that theirs win."""
+    lines = [f".lib {MODELS.format(pdk_root=pdk_root)} {corner['process']}"]
+    for passive in ("res", "cap"):
+        if passive in corner:
+            lines.append(f".include {PASSIVES.format(pdk_root=pdk_root, passive=passive, corner=corner[passive])}")
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 

@@ -20,8 +20,15 @@ print half
 
 def test_corner_file_puts_the_deck_at_the_corner():
     text = studies.corner_file(studies.corners(LIMITS)["slow_cold"], "/kit")
-    assert text.splitlines() == [".lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss", ".temp -40",
-                                 ".param vdd=1.08", ".param vdda=1.62"]
+    assert text.splitlines() == [".lib /kit/sky130A/libs.tech/combined/sky130.lib.spice ss",
+                                 ".include /kit/sky130A/libs.tech/combined/continuous/parameters_res_high.spice",
+                                 ".include /kit/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice",
+                                 ".temp -40", ".param vdd=1.08", ".param vdda=1.62"]
+
+
+def test_a_corner_without_passives_takes_the_library_alone():
+    text = studies.corner_file({"process": "tt", "temp": 27, "vdd": 1.2}, "/kit")
+    assert text.splitlines() == [".lib /kit/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".param vdd=1.2"]
 
 
 def test_all_four_corners_are_read():

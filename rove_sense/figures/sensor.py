@@ -1,0 +1,123 @@
+import argparse
+import bisect
+import os
+import sys
+from pathlib import Path
+
+from .dac import RecordError, number, read_lines
+
+ITEMS = {
+    "trip": ("setting", "ramp", "open", "flag"),
+    "detect": ("open", "flag", "vgnd_before", "vgnd_after"),
+    "clock": ("clk_rise", "bypass_open", "clk_fall", "bypass_close"),
+}
+
+
+def read_record(path, bench):
+    """The items of a sensor bench's record, each once: a number, or the ramp's breakpoints."""
+    record = {}
+    for number_of_line, line in enumerate(read_lines(path), 1):
+        words = line.split()
+        where = f"{path} line {number_of_line}"
+        if words[0] not in ITEMS[bench] or words[0] in record:
+            raise RecordError(f"{where}: can't read '{line}' as a new item")
+        if words[0] == "flag" and words[1:] == ["never"]:
+            raise RecordError(f"{where}: FLAG never rose")
+        values = [number(word, where) for word in words[1:]]
+        if words[0] == "ramp":
+            record["ramp"] = breakpoints(values, where)
+        elif len(values) == 1:
+            record[words[0]] = values[0]
+        else:
+            raise RecordError(f"{where}: can't read '{line}' as one number")
+    missing = [name for name in ITEMS[bench] if name not in record]
+    if missing:
+        raise RecordError(f"{path} lacks {', '.join(missing)}")
+    return record
+
+
+def breakpoints(values, where):
+    """The ramp as (time, current) pairs, two at least, in strictly rising time."""
+    points = list(zip(values[0::2], values[1::2]))
+    if len(values) % 2 or len(points) < 2:
+        raise RecordError(f"{where}: a ramp needs two pairs of time and current at least")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise RecordError(f"{where}: the ramp's times do not rise")
+    return points
+
+
+def in_order(record, earlier, later, same=True):
+    if record[later] < record[earlier] or (not same and record[later] == record[earlier]):
+        raise RecordError(f"{later} at {record[later]:g} s does not follow {earlier} at {record[earlier]:g} s")
+
+
+def current_at(points, time):
+    """The ramp's current at a time within its span, between the breakpoints either side."""
+    times = [point[0] for point in points]
+    if not times[0] <= time <= times[-1]:
+        raise RecordError(f"the flag at {time:g} s lies outside the ramp, {times[0]:g} to {times[-1]:g} s")
+    index = max(1, bisect.bisect_left(times, time))
+    (start, low), (stop, high) = points[index - 1], points[index]
+    return low + (high - low) * (time - start) / (stop - start)
+
+
+def slowest_rate(points):
+    """The smallest magnitude of slope among the ramp's segments, in A/s."""
+    return min(abs((high - low) / (stop - start)) for (start, low), (stop, high) in zip(points, points[1:]))
+
+
+# TRIP
+def trip_figures(record):
+    if record["setting"] <= 0:
+        raise RecordError(f"a trip setting of {record['setting']:g} A")
+    in_order(record, "open", "flag")
+    middle = current_at(record["ramp"], record["flag"])
+    return {
+        "mid_ua": middle * 1e6,
+        "trip_error_pct": 100 * (middle / record["setting"] - 1),
+        "slow_rate_ua_per_us": slowest_rate(record["ramp"]),  # A/s is the same number as uA/us
+    }
+
+
+# DETECT
+def detect_figures(record):
+    in_order(record, "open", "flag")
+    return {
+        "flag_ns": (record["flag"] - record["open"]) * 1e9,
+        "injection_mv": (record["vgnd_after"] - record["vgnd_before"]) * 1e3,
+    }
+
+
+# CLOCK
+def clock_figures(record):
+    in_order(record, "clk_rise", "clk_fall", same=False)
+    in_order(record, "clk_rise", "bypass_open", same=False)
+    in_order(record, "clk_fall", "bypass_close", same=False)
+    return {
+        "open_ns": (record["bypass_open"] - record["clk_rise"]) * 1e9,
+        "close_ns": (record["bypass_close"] - record["clk_fall"]) * 1e9,
+    }
+
+
+FIGURES = {"trip": trip_figures, "detect": detect_figures, "clock": clock_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rove_sense.figures.sensor",
+                                     description="Figures of the sensor benches, from the records they write.")
+    parser.add_argument("bench", choices=list(FIGURES))
+    parser.add_argument("record", nargs="?", type=Path, help="default: BENCH.txt in $SIGNOFF_DIR")
+    options = parser.parse_args(argv)
+    path = options.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{options.bench}.txt"
+    try:
+        figures = FIGURES[options.bench](read_record(path, options.bench))
+    except RecordError as problem:
+        print(f"FAIL {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

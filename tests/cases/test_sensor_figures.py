@@ -1,0 +1,148 @@
+import math
+
+import pytest
+
+from rove_sense.figures import sensor
+from rove_sense.figures.dac import RecordError
+
+RAMP = "ramp 0 8e-06 1e-06 1.28e-05 5e-06 1.92e-05 5.5e-06 4.8e-05"
+RECORDS = {
+    "trip": f"setting 1.6e-05\n{RAMP}\nopen 5e-07\nflag 3e-06\n",
+    "detect": "open 2e-06\nflag 2.0125e-06\nvgnd_before 0.0315\nvgnd_after 0.0297\n",
+    "clock": "clk_rise 1e-06\nbypass_open 1.00042e-06\nclk_fall 3e-06\nbypass_close 3.00031e-06\n",
+}
+
+
+def figures(tmp_path, bench, text):
+    path = tmp_path / f"{bench}.txt"
+    path.write_text(text)
+    return sensor.FIGURES[bench](sensor.read_record(path, bench))
+
+
+# GOOD RECORDS
+def test_trip_reads_the_ramp_at_the_flag(tmp_path):
+    # the flag at 3 us sits halfway along the slow segment, 12.8 to 19.2 uA over 4 us
+    result = figures(tmp_path, "trip", RECORDS["trip"])
+    assert result["mid_ua"] == pytest.approx(16.0)
+    assert result["trip_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["slow_rate_ua_per_us"] == pytest.approx(1.6)
+
+
+def test_trip_error_is_signed_against_the_setting(tmp_path):
+    result = figures(tmp_path, "trip", RECORDS["trip"].replace("flag 3e-06", "flag 4e-06"))
+    assert result["mid_ua"] == pytest.approx(17.6)
+    assert result["trip_error_pct"] == pytest.approx(10.0)
+
+
+def test_detect_gives_the_flag_delay_and_the_signed_injection(tmp_path):
+    result = figures(tmp_path, "detect", RECORDS["detect"])
+    assert result["flag_ns"] == pytest.approx(12.5)
+    assert result["injection_mv"] == pytest.approx(-1.8)
+
+
+def test_clock_gives_both_delays(tmp_path):
+    result = figures(tmp_path, "clock", RECORDS["clock"])
+    assert result["open_ns"] == pytest.approx(0.42)
+    assert result["close_ns"] == pytest.approx(0.31)
+
+
+# SLOW RATE
+@pytest.mark.parametrize("ramp", ["ramp 0 0 1e-06 3e-06 2e-06 4e-06", "ramp 0 0 1e-06 1e-06 2e-06 4e-06",
+                                  "ramp 0 4e-06 1e-06 3e-06 2e-06 0"])
+def test_the_slow_rate_is_the_least_slope_in_either_order(tmp_path, ramp):
+    text = f"setting 1e-06\n{ramp}\nopen 0\nflag 1e-06\n"
+    assert figures(tmp_path, "trip", text)["slow_rate_ua_per_us"] == pytest.approx(1.0)
+
+
+# LIMITS OF THE READER
+@pytest.mark.parametrize("bench", ["trip", "detect"])
+@pytest.mark.parametrize("flag, passes", [(4.99999e-07, False), (5e-07, True)])
+def test_a_flag_before_the_open_fails(tmp_path, bench, flag, passes):
+    text = RECORDS[bench].replace("open 2e-06", "open 5e-07")
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("flag")) + f"\nflag {flag}\n"
+    if passes:
+        figures(tmp_path, bench, text)
+    else:
+        with pytest.raises(RecordError):
+            figures(tmp_path, bench, text)
+
+
+@pytest.mark.parametrize("flag, passes", [(5.5e-06, True), (5.50001e-06, False)])
+def test_a_flag_past_the_last_breakpoint_fails(tmp_path, flag, passes):
+    text = RECORDS["trip"].replace("flag 3e-06", f"flag {flag}")
+    if passes:
+        assert figures(tmp_path, "trip", text)["mid_ua"] == pytest.approx(48.0)
+    else:
+        with pytest.raises(RecordError):
+            figures(tmp_path, "trip", text)
+
+
+def test_a_flag_before_the_first_breakpoint_fails(tmp_path):
+    text = RECORDS["trip"].replace("ramp 0 ", "ramp 1e-07 ").replace("open 5e-07\nflag 3e-06", "open 0\nflag 5e-08")
+    with pytest.raises(RecordError):
+        figures(tmp_path, "trip", text)
+
+
+@pytest.mark.parametrize("item, edge", [("bypass_open", "clk_rise 1e-06"), ("bypass_close", "clk_fall 3e-06"),
+                                        ("clk_fall", "clk_rise 1e-06")])
+@pytest.mark.parametrize("past, passes", [(0.0, False), (1e-15, True)])
+def test_a_clock_edge_must_follow_its_cause(tmp_path, item, edge, past, passes):
+    time = float(edge.split()[1]) + past
+    lines = [line for line in RECORDS["clock"].splitlines() if not line.startswith(item)]
+    if item == "clk_fall":
+        lines = [f"bypass_close {time + 1e-9}" if line.startswith("bypass_close") else line for line in lines]
+    text = "\n".join(lines) + f"\n{item} {time!r}\n"
+    if passes:
+        figures(tmp_path, "clock", text)
+    else:
+        with pytest.raises(RecordError):
+            figures(tmp_path, "clock", text)
+
+
+# RECORDS THAT MUST FAIL
+BAD = {
+    "garbled number": ("trip", lambda text: text.replace("setting 1.6e-05", "setting 1.6e-05x")),
+    "nan": ("detect", lambda text: text.replace("vgnd_after 0.0297", "vgnd_after nan")),
+    "inf": ("clock", lambda text: text.replace("clk_fall 3e-06", "clk_fall inf")),
+    "never": ("trip", lambda text: text.replace("flag 3e-06", "flag never")),
+    "never in detect": ("detect", lambda text: text.replace("flag 2.0125e-06", "flag never")),
+    "missing": ("detect", lambda text: text.replace("vgnd_before 0.0315\n", "")),
+    "missing ramp": ("trip", lambda text: text.replace(RAMP + "\n", "")),
+    "repeated": ("clock", lambda text: text + "clk_rise 1e-06\n"),
+    "unknown": ("trip", lambda text: text + "vgnd 0.03\n"),
+    "two numbers": ("clock", lambda text: text.replace("clk_rise 1e-06", "clk_rise 1e-06 2e-06")),
+    "no number": ("detect", lambda text: text.replace("open 2e-06", "open")),
+    "odd ramp": ("trip", lambda text: text.replace(RAMP, RAMP + " 6e-06")),
+    "one breakpoint": ("trip", lambda text: text.replace(RAMP, "ramp 0 8e-06")),
+    "ramp time repeated": ("trip", lambda text: text.replace("5.5e-06 4.8e-05", "5e-06 4.8e-05")),
+    "zero setting": ("trip", lambda text: text.replace("setting 1.6e-05", "setting 0")),
+    "empty": ("clock", lambda text: ""),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD))
+def test_a_bad_record_fails(tmp_path, case):
+    bench, change = BAD[case]
+    path = tmp_path / f"{bench}.txt"
+    path.write_text(change(RECORDS[bench]))
+    with pytest.raises(RecordError):
+        sensor.FIGURES[bench](sensor.read_record(path, bench))
+    assert sensor.main([bench, str(path)]) == 1
+
+
+@pytest.mark.parametrize("bench", list(RECORDS))
+def test_a_missing_record_fails(tmp_path, bench, capsys):
+    assert sensor.main([bench, str(tmp_path / "none.txt")]) == 1
+    assert capsys.readouterr().err.startswith("FAIL")
+
+
+# PRINTED FIGURES
+@pytest.mark.parametrize("bench", list(RECORDS))
+def test_the_figures_print_as_name_and_number(tmp_path, bench, capsys, monkeypatch):
+    (tmp_path / f"{bench}.txt").write_text(RECORDS[bench])
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert sensor.main([bench]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines and all(len(line.split(" = ")) == 2 for line in lines)
+    assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
