@@ -122,8 +122,9 @@ Circuit
    * - dummy
      - nfet_01v8_lvt W 15 L 0.15, drain and source on VGND, gate from the
        bypass gate through an inverter
-     - sized by the detect bench: W 10 leaves -8 mV and W 20 +4 to +9 mV of
-       injection, W 15 leaves -4.8 to +1.2 mV
+     - sized by the detect bench with an earlier driver, where W 10 left
+       -8 mV of injection and W 20 +4 to +9 mV; as drawn W 15 leaves -4.5 to
+       0 mV
    * - followers
      - 2 x nfet_03v3_nvt W 24 L 0.9, sinks nfet_01v8_lvt W 12 L 2
      - sink chosen by the sizing code (below)
@@ -151,24 +152,25 @@ Circuit
      - non-overlap of 1.1 ns at fast_hot; a NAND latch cleared by the gap
        at the start of a window
 
-Every pfet_01v8_lvt has L of at least 0.5 um, every PMOS of the logic at
-least 1 um and at least 0.5 um in drivers. The netlist holds no ideal element
+Outside the DAC, whose switches and cascodes have L 0.35 and 0.4 um, every
+pfet_01v8_lvt has L of at least 0.5 um, every PMOS of the logic at least
+1 um and at least 0.5 um in drivers. The netlist holds no ideal element
 and no multiplier.
 
 **Bias.** The followers and the comparator are biased from a beta multiplier
 of their own, not from IREF. All of IREF runs through the DAC's reference,
 whose unit gate is not a port of the DAC, and a mirror between IREF and the
-DAC's reference would add its own mismatch to the trip current: a 1:1 PMOS
-and NMOS mirror pair in weak inversion at 1 uA has over 1 percent sigma at
-any area that fits 1.08 V. The multiplier's resistor is res_high_po, whose
+DAC's reference would add its own mismatch to the trip current. By the
+kit's A_VT a 1:1 mirror in weak inversion needs thousands of um2 for
+0.3 percent of sigma, and one in strong inversion more Vsg than 1.08 V
+leaves, an estimate that no run of ours has checked. The multiplier's resistor is res_high_po, whose
 positive temperature coefficient offsets part of the multiplier's rise with
 temperature. The comparator's first-stage loads are res_xhigh_po, whose
 negative coefficient lowers the first stage's output common mode when hot,
 where the pair has least headroom. With the DAC at code 32 and 16 uA into
 VGND in the window the sensor draws 34.7, 35.6, 30.1 and 54.4 uA at typical,
-slow_hot, slow_cold and fast_hot (study ``sensor_dc_trip``), most of the
-rise at fast_hot from the multiplier's current. The supply row and its bench
-come with the next issue.
+slow_hot, slow_cold and fast_hot (study ``sensor_dc_trip``). The supply row
+and its bench come with the next issue.
 
 **Comparator.** Before the window VGND is at 0 V and the comparator is driven
 the wrong way, so its first stage has resistor loads that bound its swing at

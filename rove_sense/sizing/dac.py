@@ -250,10 +250,15 @@ def read_stacks(figures):
                                              figures[f"stack_gain_{index}"])
     except KeyError as missing:
         raise SizingError(f"the cascode characterisation printed no {missing.args[0]}") from None
+    finite(figures, "the cascode characterisation")
+    return stacks
+
+
+def finite(figures, source):
+    """Refuse a figure that is nan or infinite."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            raise SizingError(f"the cascode characterisation printed {name} = {value}")
-    return stacks
+            raise SizingError(f"{source} printed {name} = {value}")
 
 
 def read_corner(figures, vdd):
@@ -267,9 +272,7 @@ def read_corner(figures, vdd):
         data.series_drop = figures["series_drop"]
     except KeyError as missing:
         raise SizingError(f"the characterisation printed no {missing.args[0]}") from None
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise SizingError(f"the characterisation printed {name} = {value}")
+    finite(figures, "the characterisation")
     return data
 
 

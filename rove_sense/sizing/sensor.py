@@ -10,7 +10,7 @@ from ..kernel.devices import check_size, device
 from ..kernel.errors import DesignError
 from ..kernel.rules import load_rules
 from . import studies
-from .dac import SizingError, run_deck
+from .dac import SizingError, finite, run_deck
 
 LIMITS = Path("signoff/sensor.limits.toml")
 GLOBAL_MODELS = "{pdk_root}/sky130A/libs.tech/combined/continuous/models_global.spice"
@@ -134,9 +134,7 @@ def read_corner(figures):
                 data[item][width] = {code: figures[f"{item}_{code}_{index}"] for code in (*CODES, HIGHEST_CODE)}
     except KeyError as missing:
         raise SizingError(f"the characterisation printed no {missing.args[0]}") from None
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise SizingError(f"the characterisation printed {name} = {value}")
+    finite(figures, "the characterisation")
     return data
 
 
