@@ -110,9 +110,7 @@ def mismatch_constants(pdk_root):
         devices = Path(DEVICE_MODELS.format(pdk_root=pdk_root)).read_text()
     except OSError as problem:
         raise SizingError(f"the kit's mismatch models can't be read: {problem}") from None
-    found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{DEVICE}\s*=\s*([-\d.e+]+)", text)
-    if not found:
-        raise SizingError(f"the kit gives no threshold mismatch for {DEVICE}")
+    a_vt = threshold_mismatch(text, DEVICE)
     block = re.search(rf"^\.subckt\s+sky130_fd_pr__{DEVICE}\s.*?^\.ends", devices, re.M | re.S | re.I)
     if not block:
         raise SizingError(f"the kit has no subcircuit sky130_fd_pr__{DEVICE}")
@@ -123,6 +121,14 @@ def mismatch_constants(pdk_root):
             raise SizingError(f"the kit has a current-factor mismatch term for {DEVICE}, which this sizing leaves out")
     if "MC_MM_SWITCH" not in block[0].split("delvto", 1)[-1]:
         raise SizingError(f"the threshold mismatch of {DEVICE} is not where the sizing expects it")
+    return a_vt
+
+
+def threshold_mismatch(text, name):
+    """A_VT in V um of a device, from the text of the kit's global models."""
+    found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{name}\s*=\s*([-\d.e+]+)", text)
+    if not found:
+        raise SizingError(f"the kit gives no threshold mismatch for {name}")
     return float(found[1])
 
 

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,16 +9,14 @@ from ..kernel.devices import check_size, device
 from ..kernel.errors import DesignError
 from ..kernel.rules import load_rules
 from . import studies
-from .dac import SizingError, finite, run_deck
+from .dac import GLOBAL_MODELS, SizingError, finite, run_deck, threshold_mismatch
 
 LIMITS = Path("signoff/sensor.limits.toml")
-GLOBAL_MODELS = "{pdk_root}/sky130A/libs.tech/combined/continuous/models_global.spice"
 RULES = load_rules("sky130")
 
 # SPECIFICATION AND AIMS
 CODE_CURRENT = 0.125e-6         # DAC output a code, a quarter of the 0.5 uA trip step
 HIGHEST_CODE = 56               # top of the aim of codes 8 to 56
-LOWEST_CODE = 8
 OFFSET_AIM = 3e-3               # V, sigma of the comparator's input pair
 AREA_MIN = 20.0                 # um2 of a follower sink, the plan's least
 FOLLOWER_POLE = 2e-9            # s, the follower's gm against the pair's gate capacitance
@@ -60,13 +57,7 @@ def threshold_constants(pdk_root):
         text = Path(GLOBAL_MODELS.format(pdk_root=pdk_root)).read_text()
     except OSError as problem:
         raise SizingError(f"the kit's mismatch models can't be read: {problem}") from None
-    found = {}
-    for name in ("pfet_01v8_lvt", "nfet_01v8_lvt"):
-        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{name}\s*=\s*([-\d.e+]+)", text)
-        if not match:
-            raise SizingError(f"the kit gives no threshold mismatch for {name}")
-        found[name] = float(match[1])
-    return found
+    return {name: threshold_mismatch(text, name) for name in ("pfet_01v8_lvt", "nfet_01v8_lvt")}
 
 
 def pair_sigma(width, length, a_vt):

@@ -36,6 +36,18 @@ def test_the_follower_sinks_have_the_chosen_size(sizing):
     assert (bias["xdiode"]["w"], bias["xdiode"]["l"]) == sizing_code.BIAS_DIODE
 
 
+def test_the_devices_that_the_sizing_assumes_are_the_netlists():
+    comparator, followers, bias = (devices(name) for name in ("sensor_comparator", "sensor_followers", "sensor_bias"))
+    assert (comparator["xtail1"]["w"], comparator["xtail1"]["l"]) == sizing_code.FIRST_TAIL
+    assert {comparator[name]["l"] for name in ("xload_p", "xload_m")} == {sizing_code.FIRST_LOAD}
+    assert (bias["xpdiode"]["w"], bias["xpdiode"]["l"]) == sizing_code.TAIL_DIODE
+    for name in ("xfollow_sense", "xfollow_ref"):
+        assert (followers[name]["w"], followers[name]["l"]) == sizing_code.FOLLOWER
+    transducer = devices("sensor_transducer")
+    assert (transducer["xreplica"]["w"], transducer["xreplica"]["l"]) == sizing_code.SENSE_UNIT
+    assert (transducer["xreplica_clamp"]["w"], transducer["xreplica_clamp"]["l"]) == sizing_code.CLAMP_FINGER
+
+
 def test_the_sizing_meets_its_aims(sizing):
     assert sizing.pair_sigma <= sizing_code.OFFSET_AIM
     assert all(sizing.cm_limit[name] >= sizing.vref_top[name] for name in sizing.cm_limit)
