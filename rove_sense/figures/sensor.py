@@ -10,6 +10,7 @@ ITEMS = {
     "trip": ("setting", "ramp", "open", "flag"),
     "detect": ("open", "flag", "vgnd_before", "vgnd_after"),
     "clock": ("clk_rise", "bypass_open", "clk_fall", "bypass_close"),
+    "supply": ("phi1", "window", "flagged", "te_low"),
 }
 
 
@@ -99,7 +100,20 @@ def clock_figures(record):
     }
 
 
-FIGURES = {"trip": trip_figures, "detect": detect_figures, "clock": clock_figures}
+# SUPPLY
+def supply_figures(record):
+    """The supply current of each state in uA, and the largest with TE high as iq_ua."""
+    for state in ITEMS["supply"]:
+        if record[state] <= 0:
+            raise RecordError(f"a supply current of {record[state]:g} A with {state}, which VDD must source")
+    enabled = ("phi1", "window", "flagged")
+    return {
+        "iq_ua": max(record[state] for state in enabled) * 1e6,
+        **{f"iq_{state}_ua": record[state] * 1e6 for state in ITEMS["supply"]},
+    }
+
+
+FIGURES = {"trip": trip_figures, "detect": detect_figures, "clock": clock_figures, "supply": supply_figures}
 
 
 def main(argv=None):

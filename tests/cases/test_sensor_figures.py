@@ -10,6 +10,7 @@ RECORDS = {
     "trip": f"setting 1.6e-05\n{RAMP}\nopen 5e-07\nflag 3e-06\n",
     "detect": "open 2e-06\nflag 2.0125e-06\nvgnd_before 0.0315\nvgnd_after 0.0297\n",
     "clock": "clk_rise 1e-06\nbypass_open 1.00042e-06\nclk_fall 3e-06\nbypass_close 3.00031e-06\n",
+    "supply": "phi1 3.1e-05\nwindow 3.0e-05\nflagged 3.4e-05\nte_low 2e-07\n",
 }
 
 
@@ -44,6 +45,32 @@ def test_clock_gives_both_delays(tmp_path):
     result = figures(tmp_path, "clock", RECORDS["clock"])
     assert result["open_ns"] == pytest.approx(0.42)
     assert result["close_ns"] == pytest.approx(0.31)
+
+
+def test_supply_gives_each_state_and_the_largest_with_te_high(tmp_path):
+    result = figures(tmp_path, "supply", RECORDS["supply"])
+    assert result["iq_ua"] == pytest.approx(34.0)
+    assert result["iq_phi1_ua"] == pytest.approx(31.0)
+    assert result["iq_window_ua"] == pytest.approx(30.0)
+    assert result["iq_te_low_ua"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("largest", ["phi1", "window", "flagged"])
+def test_the_supply_takes_the_largest_state_whichever_it_is(tmp_path, largest):
+    values = {"phi1": 3.0e-05, "window": 3.1e-05, "flagged": 3.2e-05}
+    values[largest], values["flagged"] = values["flagged"], values[largest]
+    text = "".join(f"{state} {value}\n" for state, value in values.items()) + "te_low 9e-05\n"
+    assert figures(tmp_path, "supply", text)["iq_ua"] == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("current, passes", [(0.0, False), (1e-12, True), (-1e-07, False)])
+def test_a_supply_current_that_vdd_does_not_source_fails(tmp_path, current, passes):
+    text = RECORDS["supply"].replace("te_low 2e-07", f"te_low {current}")
+    if passes:
+        figures(tmp_path, "supply", text)
+    else:
+        with pytest.raises(RecordError):
+            figures(tmp_path, "supply", text)
 
 
 # SLOW RATE
@@ -117,6 +144,8 @@ BAD = {
     "ramp time repeated": ("trip", lambda text: text.replace("5.5e-06 4.8e-05", "5e-06 4.8e-05")),
     "zero setting": ("trip", lambda text: text.replace("setting 1.6e-05", "setting 0")),
     "empty": ("clock", lambda text: ""),
+    "supply missing": ("supply", lambda text: text.replace("window 3.0e-05\n", "")),
+    "supply garbled": ("supply", lambda text: text.replace("phi1 3.1e-05", "phi1 3.1e-05uA")),
 }
 
 

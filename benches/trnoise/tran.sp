@@ -1,0 +1,37 @@
+sensor trnoise check, the static transient at the balance point
+
+* SUPPLY, REFERENCE AND ENABLE
+vdd vdd 0 {vdd}
+iref iref 0 1u
+vte te 0 {vdd}
+
+* CODE 32
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 {vdd}
+
+* WINDOW AND NOISE
+* The balance current, the trnoise source and the run's length come from the sizing.
+.include sources.spice
+.csparam step = {step_s}
+.csparam stop = {stop_s}
+vclk clk 0 {vdd}
+iarray 0 vgnd dc {balance_a}
+inoise 0 vgnd dc 0 trnoise({white_a} {step_s} 1 {flicker_a})
+cvgnd vgnd 0 0.6p
+
+* SENSOR
+xdut vdd 0 vgnd iref d0 d1 d2 d3 d4 d5 te clk flag sensor
+
+.control
+set num_threads=1
+tran $&step $&stop
+linearize v(xdut.xcomparator.first_p) v(xdut.xcomparator.first_m)
+let first = v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m)
+set wr_singlescale
+wrdata first.txt first
+.endc
+.end
