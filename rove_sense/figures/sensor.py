@@ -11,6 +11,7 @@ ITEMS = {
     "detect": ("open", "flag", "vgnd_before", "vgnd_after"),
     "clock": ("clk_rise", "bypass_open", "clk_fall", "bypass_close"),
     "supply": ("phi1", "window", "flagged", "te_low"),
+    "code_setup": ("vdd", "low_window", "high_window"),
 }
 
 
@@ -113,7 +114,32 @@ def supply_figures(record):
     }
 
 
-FIGURES = {"trip": trip_figures, "detect": detect_figures, "clock": clock_figures, "supply": supply_figures}
+# CODE SETUP
+def flag_level(volts, supply, window):
+    """FLAG as 0 or 1 against half of VDD; from 20 to 80 percent of VDD it is undecided."""
+    share = volts / supply
+    if not -0.1 <= share <= 1.1:
+        raise RecordError(f"FLAG at {volts:g} V in the {window} window lies outside the supply of {supply:g} V")
+    if 0.2 <= share <= 0.8:
+        raise RecordError(f"FLAG at {volts:g} V in the {window} window is neither low nor high")
+    return int(share > 0.8)
+
+
+def code_setup_figures(record):
+    """Each window's name is its right flag, and its value the FLAG read as the window closed."""
+    if record["vdd"] <= 0:
+        raise RecordError(f"a supply of {record['vdd']:g} V")
+    low = flag_level(record["low_window"], record["vdd"], "low")
+    high = flag_level(record["high_window"], record["vdd"], "high")
+    return {
+        "wrong_flags": (low != 0) + (high != 1),
+        "low_window_flag_v": record["low_window"],
+        "high_window_flag_v": record["high_window"],
+    }
+
+
+FIGURES = {"trip": trip_figures, "detect": detect_figures, "clock": clock_figures, "supply": supply_figures,
+           "code_setup": code_setup_figures}
 
 
 def main(argv=None):

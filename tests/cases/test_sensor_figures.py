@@ -175,3 +175,89 @@ def test_the_figures_print_as_name_and_number(tmp_path, bench, capsys, monkeypat
     lines = capsys.readouterr().out.splitlines()
     assert lines and all(len(line.split(" = ")) == 2 for line in lines)
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
+
+
+# CODE SETUP
+CODE_SETUP = "vdd 1.2\nlow_window 0.0012\nhigh_window 1.1988\n"
+
+
+def code_setup(tmp_path, text):
+    return figures(tmp_path, "code_setup", text)
+
+
+def with_item(name, value, text=CODE_SETUP):
+    return "\n".join(f"{name} {value}" if line.split()[0] == name else line for line in text.splitlines()) + "\n"
+
+
+@pytest.mark.parametrize("low, high, wrong", [(0.0012, 1.1988, 0), (1.1988, 1.1988, 1), (0.0012, 0.0012, 1),
+                                              (1.1988, 0.0012, 2)])
+def test_code_setup_counts_each_wrong_window(tmp_path, low, high, wrong):
+    result = code_setup(tmp_path, with_item("high_window", high, with_item("low_window", low)))
+    assert result["wrong_flags"] == wrong
+    assert result["low_window_flag_v"] == pytest.approx(low)
+    assert result["high_window_flag_v"] == pytest.approx(high)
+
+
+# With VDD at 1.2 V, FLAG is low under 0.24 V, high over 0.96 V and read at all from -0.12 to 1.32 V.
+@pytest.mark.parametrize("window, volts, wrong", [
+    ("low_window", 0.2399, 0), ("low_window", 0.2401, None), ("low_window", 0.9599, None), ("low_window", 0.9601, 1),
+    ("high_window", 0.9601, 0), ("high_window", 0.9599, None), ("high_window", 0.2401, None), ("high_window", 0.2399, 1),
+    ("low_window", -0.1199, 0), ("low_window", -0.1201, None), ("high_window", 1.3199, 0), ("high_window", 1.3201, None),
+])
+def test_code_setup_reads_flag_only_outside_the_middle_of_the_supply(tmp_path, window, volts, wrong):
+    text = with_item(window, volts)
+    if wrong is None:
+        with pytest.raises(RecordError):
+            code_setup(tmp_path, text)
+    else:
+        assert code_setup(tmp_path, text)["wrong_flags"] == wrong
+
+
+@pytest.mark.parametrize("supply, passes", [(0, False), (-1.2, False), (1e-06, True)])
+def test_code_setup_needs_a_positive_supply(tmp_path, supply, passes):
+    text = f"vdd {supply}\nlow_window 0\nhigh_window {supply}\n"
+    if passes:
+        assert code_setup(tmp_path, text)["wrong_flags"] == 0
+    else:
+        with pytest.raises(RecordError):
+            code_setup(tmp_path, text)
+
+
+CODE_SETUP_BAD = {
+    "garbled number": lambda text: text.replace("high_window 1.1988", "high_window 1.19.88"),
+    "nan": lambda text: text.replace("low_window 0.0012", "low_window nan"),
+    "inf": lambda text: text.replace("vdd 1.2", "vdd inf"),
+    "missing supply": lambda text: text.replace("vdd 1.2\n", ""),
+    "missing low window": lambda text: text.replace("low_window 0.0012\n", ""),
+    "missing high window": lambda text: text.replace("high_window 1.1988\n", ""),
+    "repeated window": lambda text: text + "low_window 0.0012\n",
+    "unknown window": lambda text: text + "middle_window 0.6\n",
+    "two numbers": lambda text: text.replace("low_window 0.0012", "low_window 0.0012 1.1988"),
+    "no number": lambda text: text.replace("high_window 1.1988", "high_window"),
+    "word for a level": lambda text: text.replace("high_window 1.1988", "high_window high"),
+    "empty": lambda text: "",
+}
+
+
+@pytest.mark.parametrize("case", list(CODE_SETUP_BAD))
+def test_a_bad_code_setup_record_fails(tmp_path, case, capsys):
+    path = tmp_path / "code_setup.txt"
+    path.write_text(CODE_SETUP_BAD[case](CODE_SETUP))
+    with pytest.raises(RecordError):
+        sensor.FIGURES["code_setup"](sensor.read_record(path, "code_setup"))
+    assert sensor.main(["code_setup", str(path)]) == 1
+    assert capsys.readouterr().err.startswith("FAIL")
+
+
+def test_a_missing_code_setup_record_fails(tmp_path, capsys):
+    assert sensor.main(["code_setup", str(tmp_path / "none.txt")]) == 1
+    assert capsys.readouterr().err.startswith("FAIL")
+
+
+def test_code_setup_prints_from_the_run_folder(tmp_path, capsys, monkeypatch):
+    (tmp_path / "code_setup.txt").write_text(with_item("high_window", 0.0012))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sensor.main(["code_setup"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "wrong_flags = 1"
+    assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
