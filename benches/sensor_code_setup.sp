@@ -43,7 +43,7 @@ xdut vdd 0 vgnd iref d0 d1 d2 d3 d4 d5 te clk flag sensor
 
 .control
 set num_threads=1
-tran 0.05n $&stop_at
+tran 0.1n $&stop_at
 
 * EDGES
 let half = v(vdd)/2

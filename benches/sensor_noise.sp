@@ -28,7 +28,7 @@ set num_threads=1
 * BALANCE
 * The first stage's outputs cross where the array current meets the trip, and .noise is taken
 * there because the stages after it are far from linear over the noise's own swing.
-dc iarray 8u 24u 0.02u
+dc iarray 12u 20u 0.1u
 let first_mv = 1000*(v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m))
 meas dc balance_a when first_mv=0 cross=1
 let balance_ua = balance_a*1e6

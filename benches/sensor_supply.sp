@@ -1,4 +1,4 @@
-sensor and DAC supply current at code 63, in each clock phase and with TE low
+sensor and DAC supply current at code 63, in each clock phase, near the trip and with TE low
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
@@ -16,8 +16,11 @@ vd4 d4 0 {vdd}
 vd5 d5 0 {vdd}
 
 * PHASE AND ARRAY CURRENT
-* Each state is an operating point. In the window the comparator's output stage draws current
-* only while it decides a flag, so the window is taken below and above the 31.5 uA setting.
+* In the window the current depends on the comparator's decision: the third stage draws only
+* while it decides a flag. The window is taken with half and with 1.5 times the 31.5 uA setting.
+* Near the balance the output inverter and the latch's set gate conduct as well, so sweeps of
+* the array current give the largest current near the trip, a fine one across the balance,
+* where the coarse one could step over the peak.
 vclk clk 0 0
 iarray 0 vgnd 0
 cvgnd vgnd 0 0.6p
@@ -31,20 +34,35 @@ set num_threads=1
 * BYPASS CLOSED
 op
 let supply = -i(vdd)
-echo phi1 $&supply > supply.txt
+let level = v(vdd)
+echo vdd $&level > supply.txt
+echo phi1 $&supply >> supply.txt
 
-* WINDOW WITHOUT A FLAG
+* WINDOW, DECIDED
 alter vclk dc = $&v(vdd)
 alter iarray dc = 15.75u
 op
 let supply = -i(vdd)
 echo window $&supply >> supply.txt
-
-* WINDOW WITH A FLAG
 alter iarray dc = 47.25u
 op
 let supply = -i(vdd)
 echo flagged $&supply >> supply.txt
+
+* WINDOW, NEAR THE TRIP
+* The sweeps go to their own files with FLAG, because the DC solution may leave the latch at its
+* balance, which no latch holds, and the reader drops those points.
+set wr_singlescale
+dc iarray 0 47.25u 0.75u
+let supply = -i(vdd)
+wrdata supply_coarse.txt supply v(flag)
+let first = v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m)
+meas dc balance when first=0 cross=1
+let from = balance - 0.2u
+let to = balance + 0.2u
+dc iarray $&from $&to 5n
+let supply = -i(vdd)
+wrdata supply_fine.txt supply v(flag)
 
 * TE LOW
 alter vte dc = 0

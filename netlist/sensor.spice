@@ -153,16 +153,31 @@ xreset_second second PHI1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * balances, so the output's threshold follows the second stage over the corners.
 xthird_load third PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
 xthird third second VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xout third OUT VDD VSS logic_inv_clock
+xout third OUT VDD VSS logic_inv_decide
 .ends
 
 * FLAG LATCH
 * GAP_N clears the flag as a window opens, and a high comparator output sets it while PHI2 is
 * high. The flag is the latch's own node, driven by a NAND of the drivers' kind.
 .subckt sensor_latch DECIDE PHI2 GAP_N FLAG VDD VSS
-xset_n DECIDE PHI2 set_n VDD VSS logic_nand2_clock
+xset_n DECIDE PHI2 set_n VDD VSS logic_nand2_set
 xq set_n q_n FLAG VDD VSS logic_nand2_drive
 xq_n GAP_N FLAG q_n VDD VSS logic_nand2_1
+.ends
+
+* The comparator's output inverter and the latch's set gate sit between the rails while the array
+* current is near the trip. The inverter's long NMOS and the set gate's narrow PMOS cut the current
+* they then draw, and the flag's edges, which the other device drives, stay as fast.
+.subckt logic_inv_decide A Y VDD VSS
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+.ends
+
+.subckt logic_nand2_set A B Y VDD VSS
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xna Y A stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+xnb stack B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 .ends
 
 .subckt logic_nand2_drive A B Y VDD VSS

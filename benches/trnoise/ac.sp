@@ -25,7 +25,7 @@ xdut vdd 0 vgnd iref d0 d1 d2 d3 d4 d5 te clk flag sensor
 set num_threads=1
 
 * BALANCE
-dc iarray 8u 24u 0.02u
+dc iarray 12u 20u 0.1u
 let first_mv = 1000*(v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m))
 meas dc balance_a when first_mv=0 cross=1
 echo balance $&balance_a > balance.txt

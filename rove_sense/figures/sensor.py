@@ -10,7 +10,7 @@ ITEMS = {
     "trip": ("setting", "ramp", "open", "flag"),
     "detect": ("open", "flag", "vgnd_before", "vgnd_after"),
     "clock": ("clk_rise", "bypass_open", "clk_fall", "bypass_close"),
-    "supply": ("phi1", "window", "flagged", "te_low"),
+    "supply": ("vdd", "phi1", "window", "flagged", "te_low"),
     "code_setup": ("vdd", "low_window", "high_window"),
 }
 
@@ -102,15 +102,44 @@ def clock_figures(record):
 
 
 # SUPPLY
-def supply_figures(record):
-    """The supply current of each state in uA, and the largest with TE high as iq_ua."""
-    for state in ITEMS["supply"]:
+SWEEPS = ("supply_coarse.txt", "supply_fine.txt")
+STATES = ("phi1", "window", "flagged", "te_low")
+
+
+def read_sweep(path):
+    """Supply current and FLAG at each point of a sweep that wrdata wrote on one scale."""
+    points = []
+    for number_of_line, line in enumerate(read_lines(path), 1):
+        words = line.split()
+        where = f"{path} line {number_of_line}"
+        if len(words) != 3:
+            raise RecordError(f"{where}: can't read '{line}' as current, supply and FLAG")
+        points.append(tuple(number(word, where) for word in words[1:]))
+    return points
+
+
+def supply_figures(record, sweeps):
+    """The supply current of each state in uA. iq_ua is the largest with TE high and the
+    comparator decided, either way; iq_near_trip_ua the largest over the sweeps of the array
+    current in the window, which cross the balance. A point of a sweep whose FLAG lies between
+    20 and 80 percent of VDD has the latch at its own balance, which the DC solution can find
+    but no latch holds, so it is dropped and counted."""
+    if record["vdd"] <= 0:
+        raise RecordError(f"a supply of {record['vdd']:g} V")
+    for state in STATES:
         if record[state] <= 0:
             raise RecordError(f"a supply current of {record[state]:g} A with {state}, which VDD must source")
-    enabled = ("phi1", "window", "flagged")
+    points = [point for sweep in sweeps for point in sweep]
+    if any(supply <= 0 for supply, _ in points):
+        raise RecordError("a sweep holds a supply current that VDD does not source")
+    held = [supply for supply, flag in points if not 0.2 < flag / record["vdd"] < 0.8]
+    if not held:
+        raise RecordError("no point of the sweeps has FLAG at a rail")
     return {
-        "iq_ua": max(record[state] for state in enabled) * 1e6,
-        **{f"iq_{state}_ua": record[state] * 1e6 for state in ITEMS["supply"]},
+        "iq_ua": max(record[state] for state in ("phi1", "window", "flagged")) * 1e6,
+        "iq_near_trip_ua": max(held) * 1e6,
+        "near_trip_dropped": len(points) - len(held),
+        **{f"iq_{state}_ua": record[state] * 1e6 for state in STATES},
     }
 
 
@@ -138,6 +167,14 @@ def code_setup_figures(record):
     }
 
 
+def bench_figures(bench, path):
+    """The figures of a bench from its record, and for supply from its sweeps beside it."""
+    record = read_record(path, bench)
+    if bench == "supply":
+        return supply_figures(record, [read_sweep(Path(path).parent / name) for name in SWEEPS])
+    return FIGURES[bench](record)
+
+
 FIGURES = {"trip": trip_figures, "detect": detect_figures, "clock": clock_figures, "supply": supply_figures,
            "code_setup": code_setup_figures}
 
@@ -150,7 +187,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     path = options.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{options.bench}.txt"
     try:
-        figures = FIGURES[options.bench](read_record(path, options.bench))
+        figures = bench_figures(options.bench, path)
     except RecordError as problem:
         print(f"FAIL {problem}", file=sys.stderr)
         return 1

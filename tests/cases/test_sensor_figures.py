@@ -10,14 +10,25 @@ RECORDS = {
     "trip": f"setting 1.6e-05\n{RAMP}\nopen 5e-07\nflag 3e-06\n",
     "detect": "open 2e-06\nflag 2.0125e-06\nvgnd_before 0.0315\nvgnd_after 0.0297\n",
     "clock": "clk_rise 1e-06\nbypass_open 1.00042e-06\nclk_fall 3e-06\nbypass_close 3.00031e-06\n",
-    "supply": "phi1 3.1e-05\nwindow 3.0e-05\nflagged 3.4e-05\nte_low 2e-07\n",
+    "supply": "vdd 1.2\nphi1 3.1e-05\nwindow 3.0e-05\nflagged 3.4e-05\nte_low 2e-07\n",
+}
+# array current, supply and FLAG; the coarse sweep's last point has the latch at its balance
+SWEEPS = {
+    "supply_coarse.txt": "0 3.0e-05 0.0\n1e-05 3.2e-05 0.001\n2e-05 4.1e-05 1.2\n3e-05 6.8e-05 0.59\n",
+    "supply_fine.txt": "1.5e-05 4.0e-05 0.0\n1.6e-05 4.4e-05 1.19\n",
 }
 
 
-def figures(tmp_path, bench, text):
+def write_sweeps(folder, sweeps=SWEEPS):
+    for name, text in sweeps.items():
+        (folder / name).write_text(text)
+
+
+def figures(tmp_path, bench, text, sweeps=SWEEPS):
     path = tmp_path / f"{bench}.txt"
     path.write_text(text)
-    return sensor.FIGURES[bench](sensor.read_record(path, bench))
+    write_sweeps(tmp_path, sweeps)
+    return sensor.bench_figures(bench, path)
 
 
 # GOOD RECORDS
@@ -55,12 +66,58 @@ def test_supply_gives_each_state_and_the_largest_with_te_high(tmp_path):
     assert result["iq_te_low_ua"] == pytest.approx(0.2)
 
 
+def test_near_the_trip_drops_the_latch_at_its_balance(tmp_path):
+    result = figures(tmp_path, "supply", RECORDS["supply"])
+    assert result["iq_near_trip_ua"] == pytest.approx(44.0)
+    assert result["near_trip_dropped"] == 1
+
+
+@pytest.mark.parametrize("flag, held", [(0.24, True), (0.2401, False), (0.96, True), (0.9599, False)])
+def test_a_flag_just_inside_twenty_percent_of_a_rail_is_held(tmp_path, flag, held):
+    sweeps = dict(SWEEPS, **{"supply_coarse.txt": f"0 9.0e-05 {flag}\n"})
+    result = figures(tmp_path, "supply", RECORDS["supply"], sweeps)
+    assert result["iq_near_trip_ua"] == pytest.approx(90.0 if held else 44.0)
+
+
 @pytest.mark.parametrize("largest", ["phi1", "window", "flagged"])
-def test_the_supply_takes_the_largest_state_whichever_it_is(tmp_path, largest):
+def test_the_supply_takes_the_largest_decided_state_whichever_it_is(tmp_path, largest):
     values = {"phi1": 3.0e-05, "window": 3.1e-05, "flagged": 3.2e-05}
     values[largest], values["flagged"] = values["flagged"], values[largest]
-    text = "".join(f"{state} {value}\n" for state, value in values.items()) + "te_low 9e-05\n"
+    text = "vdd 1.2\n" + "".join(f"{state} {value}\n" for state, value in values.items()) + "te_low 9e-05\n"
     assert figures(tmp_path, "supply", text)["iq_ua"] == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("coarse, fine", [(4.1e-05, 4.4e-05), (4.4e-05, 4.1e-05)])
+def test_near_the_trip_takes_the_larger_sweep_in_either_order(tmp_path, coarse, fine):
+    sweeps = {"supply_coarse.txt": f"0 {coarse} 0\n", "supply_fine.txt": f"0 {fine} 1.2\n"}
+    assert figures(tmp_path, "supply", RECORDS["supply"], sweeps)["iq_near_trip_ua"] == pytest.approx(44.0)
+
+
+BAD_SWEEPS = {
+    "missing": None,
+    "garbled": "0 4e-05x 0\n",
+    "two columns": "0 4e-05\n",
+    "empty": "",
+    "not sourced": "0 -1e-06 0\n",
+    "every point at the latch's balance": "0 4e-05 0.6\n",
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_SWEEPS))
+def test_a_bad_sweep_fails(tmp_path, case):
+    path = tmp_path / "supply.txt"
+    path.write_text(RECORDS["supply"])
+    write_sweeps(tmp_path)
+    if BAD_SWEEPS[case] is None:
+        (tmp_path / "supply_fine.txt").unlink()
+    else:
+        text = BAD_SWEEPS[case]
+        if case == "every point at the latch's balance":
+            (tmp_path / "supply_coarse.txt").write_text(text)
+        (tmp_path / "supply_fine.txt").write_text(text)
+    with pytest.raises(RecordError):
+        sensor.bench_figures("supply", path)
+    assert sensor.main(["supply", str(path)]) == 1
 
 
 @pytest.mark.parametrize("current, passes", [(0.0, False), (1e-12, True), (-1e-07, False)])
@@ -145,6 +202,7 @@ BAD = {
     "zero setting": ("trip", lambda text: text.replace("setting 1.6e-05", "setting 0")),
     "empty": ("clock", lambda text: ""),
     "supply missing": ("supply", lambda text: text.replace("window 3.0e-05\n", "")),
+    "supply vdd missing": ("supply", lambda text: text.replace("vdd 1.2\n", "")),
     "supply garbled": ("supply", lambda text: text.replace("phi1 3.1e-05", "phi1 3.1e-05uA")),
 }
 
@@ -154,8 +212,9 @@ def test_a_bad_record_fails(tmp_path, case):
     bench, change = BAD[case]
     path = tmp_path / f"{bench}.txt"
     path.write_text(change(RECORDS[bench]))
+    write_sweeps(tmp_path)
     with pytest.raises(RecordError):
-        sensor.FIGURES[bench](sensor.read_record(path, bench))
+        sensor.bench_figures(bench, path)
     assert sensor.main([bench, str(path)]) == 1
 
 
@@ -169,6 +228,7 @@ def test_a_missing_record_fails(tmp_path, bench, capsys):
 @pytest.mark.parametrize("bench", list(RECORDS))
 def test_the_figures_print_as_name_and_number(tmp_path, bench, capsys, monkeypatch):
     (tmp_path / f"{bench}.txt").write_text(RECORDS[bench])
+    write_sweeps(tmp_path)
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sensor.main([bench]) == 0
