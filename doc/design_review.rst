@@ -49,9 +49,12 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
        20 um2. The fallback stores all three offsets with the sense
        follower's gate on VREP in PHI1. The generator library of release 0.1
        already refuses an nfet_03v3_nvt with L outside 0.5 to 0.9 um.
-     - ``trip_mid_mc`` in the sensor trip bench, and a Monte Carlo run of the
-       comparator and followers before layout (release 0.3), not yet built.
-       The L limit is tested by the unit tests in ``tests/cases/``, and the
+     - ``trip_mid_mc`` in the sensor trip bench (release 0.3): 14.44 to
+       17.73 uA over 30 samples at typical on the schematic, and 14.44 to
+       18.34 uA at the four corners in ``trip_mid_mc_corners``. The study
+       ``sensor_offset_spread`` puts 0.25 uA of the 0.78 uA trip sigma in the
+       front end and the rest in the comparator (``doc/sensor.rst``,
+       Mismatch). The L limit is tested by the unit tests in ``tests/cases/``, and the
        pairs at the fixed sizes are the cells ``comparator_pair`` and
        ``follower_pair`` (release 0.1).
    * - R2
@@ -78,9 +81,10 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
      - A piecewise ramp (fast from 50 to 80 percent, slow to 120 percent,
        fast to 300 percent), and the all-codes sweep in its own bench with
        code 0 in ``may_fail``.
-     - The planted fault (sense NMOS width doubled) against ``trip_mid``, and
-       a trip run at 3 times the setting, in the sensor trip bench with the
-       300 percent ramp (release 0.3), not yet built.
+     - The planted fault (sense NMOS width doubled) against ``trip_mid``, which
+       catches it with the 300 percent ramp of the sensor trip bench, and the
+       all-codes bench ``trip_sweep`` with code 0 written as never flagged
+       (release 0.3).
    * - R4
      - Bridge bench never put the bridged node high
      - serious
@@ -103,9 +107,12 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
        the source is moved there, and .noise is taken at the first-stage
        output with its DC value printed. The trnoise static case uses the
        same point.
-     - ``input_noise`` in the sensor noise bench and ``tran_noise_check`` in
-       the trnoise bench, with the printed DC value (release 0.3), not yet
-       built.
+     - Built in release 0.3. ``input_noise`` in the sensor noise bench
+       finds the balance at 15.96 to 16.06 uA, where the first stage's
+       outputs differ by under 2 uV, and reads 16.4 to 19.8 nA on the
+       schematic. ``tran_noise_check`` in the trnoise bench uses the same
+       point and gives a ratio of 0.99 at typical (``doc/sensor.rst``,
+       Noise).
    * - R6
      - Supply budget left out lvt PMOS leakage at fast_hot
      - serious
@@ -122,8 +129,12 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
        test holds, and the dac supply bench gives 0.17 uA with TE low at
        fast_hot, on the schematic. The extracted decoder leaks 146.2 nA at
        fast_hot (row ``decoder_leakage``, bound 3 uA), and each gate's
-       leakage is printed by the logic bench. ``supply_current`` in the sensor supply
-       bench at fast_hot in both clock phases (release 0.3), not yet built.
+       leakage is printed by the logic bench. ``supply_current`` in the sensor
+       supply bench takes the larger of the two clock phases, and of the
+       window with and without a flag, at code 63: 27.1 to 49.1 uA on the
+       schematic, most at fast_hot, and 1.2 uA with TE low there. With the
+       array current swept across the trip the row of our own
+       ``supply_near_trip`` reads 55.7 uA at fast_hot.
    * - R7
      - Clamp holds 0.76 to 0.83 V at 1 mA, not 0.7 V
      - minor
@@ -132,8 +143,9 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
      - The bound is 0.9 V, because the cells keep their data with 0.72 V
        across them, and the tile's pattern check repeats after a 1 mA defect
        window at slow_cold.
-     - ``clamp_voltage`` in the sensor clamp bench (release 0.3) and
-       ``pattern`` in the tile pattern bench (release 0.4), not yet built.
+     - ``clamp_voltage`` in the sensor clamp bench: 689 to 832 mV on the
+       schematic, most at slow_cold (release 0.3). ``pattern`` in the tile
+       pattern bench (release 0.4), not yet built.
    * - R8
      - Half-size dummy over-compensates the bypass charge injection
      - minor
@@ -142,7 +154,8 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
      - The dummy is sized by simulation and driven from a matched stage, and
        the detect bench prints the residual.
      - The stretch row ``injection`` (``injection_mv``) in the sensor detect
-       bench (release 0.3), not yet built.
+       bench, -4.5 to 0 mV on the schematic with a dummy of W 15 (release
+       0.3).
    * - R9
      - Follower sinks leave saturation at slow_cold
      - minor
@@ -150,8 +163,11 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
        which doubles the referred offset there.
      - Sinks sized to saturate at 50 mV, and the low-code accuracy stated in
        the datasheet.
-     - The trip-versus-code bench (release 0.3, outside the CI short form)
-       and the datasheet (release 0.4), not yet built.
+     - The trip-versus-code bench ``trip_sweep`` (release 0.3, outside the
+       CI short form), which gives codes 1 to 63 within 15 percent at every
+       corner without mismatch, and ``trip_low_cold_mc``, which holds code 24
+       at slow_cold over 30 samples (``doc/sensor.rst``, Code range). The
+       datasheet (release 0.4), not yet built.
    * - R10
      - Passive crossings could not differ from the plain corners
      - minor
@@ -160,8 +176,10 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
      - The detect bench also runs with the VGND capacitance 20 percent above
        and below its extracted value, and the ff, 125 C, 1.08 V crossing sets
        VDDA to 1.62 V.
-     - The crossing runs of the detect bench outside CI, before the sensor
-       corners count as closed (release 0.3), not yet built.
+     - The detect bench at 0.48 and 0.72 pF in the rows ``flag_time_low_c``
+       and ``flag_time_high_c``, and the crossing runs outside CI (release
+       0.3, ``doc/sensor.rst``, Crossings), on the schematic. The sensor's
+       benches have no VDDA, which only the tile's benches will set.
    * - R11
      - VGND rows never saw wiring resistance
      - minor
@@ -169,9 +187,10 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
        VGND rows miss the wiring between the cells and the bypass.
      - ``parasitics = "rc"`` on the sensor and the tile, with VGND probed at
        the cell farthest from the bypass.
-     - ``vgnd_rise`` in the sensor burst bench (release 0.3) and
-       ``write_vgnd_rise`` in the tile pattern bench (release 0.4), not yet
-       built.
+     - ``vgnd_rise`` in the sensor burst bench, 39.5 to 76.7 mV on the
+       schematic (release 0.3), which sees the wiring only once the sensor is
+       laid out and extracted with ``parasitics = "rc"``. ``write_vgnd_rise``
+       in the tile pattern bench (release 0.4), not yet built.
    * - R12
      - Sense device leaves its linear region near 20 uA at slow_hot
      - minor
@@ -181,9 +200,9 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
      - The flag budget uses the real curve (crossing at 7.7 to 9.6 ns),
        comparator current is the lever, and the datasheet gives the usable
        code range at each corner.
-     - ``flag_time`` in the sensor detect bench at slow_hot (release 0.3)
-       and the trip-versus-code bench for the datasheet (release 0.3), not yet
-       built.
+     - ``flag_time`` in the sensor detect bench at slow_hot and the
+       trip-versus-code bench ``trip_sweep`` (release 0.3), on the
+       schematic.
    * - R13
      - Noise table was low
      - minor
@@ -195,7 +214,7 @@ diode-connected one in the reference (``doc/dac.rst``, Circuit).
      - ``output_na`` in the dac noise bench (release 0.2): 1.96 to 2.21 nA
        at the DAC's output on the schematic, 7.9 to 8.9 nA at VGND, against
        the 18 nA of the table. ``input_noise`` in the sensor noise bench
-       (release 0.3), not yet built.
+       (release 0.3): 16.4 to 19.8 nA on the schematic.
    * - R14
      - CI time was not budgeted
      - minor
@@ -213,7 +232,8 @@ unit sigma (3.1 to 3.2 percent, with a median worst-of-30 DNL of 0.34 LSB) and
 the area (about 8,000 um2), and found each close to the plan. These need no
 fix and stay under their ordinary rows (``vgnd_rise``, ``trip_mid``,
 ``input_noise``, the dac linearity bench and the area stretch row). Of these
-only the dac linearity bench is built. The DAC's sizing code took a unit of
+the area row waits for the tile, and the sensor's rows stand on its
+schematic. The DAC's sizing code took a unit of
 W 1 L 16 for a sigma near 2 percent, and 30 samples gave a worst DNL of
 0.187 LSB over the four corners, on the schematic.
 
@@ -276,13 +296,19 @@ that follow from them are in the sensor interface note
        VREP needs 122 ns to settle within 1 percent, so the latch keeps a
        false flag. The other corners stay under 22 mV the wrong way, with
        VREP settled in 53 to 59 ns.
-     - Not built yet. CODE must be stable from 200 ns before CLK rises until
-       CLK falls, and the behavioural model drives FLAG to X on a violation.
+     - CODE must be stable from 200 ns before CLK rises until CLK falls
+       (``doc/sensor_interface.rst``). The behavioural model's X on FLAG for
+       a violation comes with the model (release 0.4).
      - ``code_settling.sp`` at the four corners (run). The DAC's own step
-       from code 0 to 32 settles VREP within 55 to 127 ns (stretch row
-       ``code_step`` of the dac supply bench, release 0.2, on the
-       schematic), and within 70 to 182 ns on the extracted DAC with its cascodes. A CODE-step bench on the built sensor and a test of the X
-       on FLAG (releases 0.3 and 0.4), not yet built, listed as pending.
+       from code 0 to 32 settles VREP within 55 to 127 ns on the schematic
+       and within 70 to 182 ns on the extracted DAC with its cascodes.
+       ``code_setup`` in the sensor's CODE-setup bench (release 0.3): the
+       case above and a step from code 63 to 32 with 18 uA give the right
+       FLAG at the four corners on the schematic, with the change 200 ns
+       before CLK and, in the stretch row ``code_setup_short``, 100, 50 and
+       20 ns before it. The schematic's VREP carries only the devices' own
+       capacitance, so the row is the extracted sensor's to judge. The test
+       of the X on FLAG (release 0.4), not yet built.
 
 Each kind of figure was compared once with a hand estimate. One sense unit
 in the follower study gives R_sense of 8.3 kohm at slow_cold, against the

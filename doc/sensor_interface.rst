@@ -28,8 +28,12 @@ Timing
      - VREP settles within 1 percent 122 ns after a step from code 0 to 32
        at slow_hot with an ideal DAC (``code_settling.sp``), and within 70 to
        182 ns on the DAC's extracted netlist with 0.25 pF on VREP (supply
-       bench of the DAC), 18 ns inside the rule at slow_hot; the extracted decoder's select lines take 17.6 ns of that
-       at slow_cold (``doc/logic.rst``)
+       bench of the DAC), 18 ns inside the rule at slow_hot; the extracted
+       decoder's select lines take 17.6 ns of that at slow_cold
+       (``doc/logic.rst``). The sensor gives the right FLAG after a change
+       200 ns before CLK at the four corners on its schematic (row
+       ``code_setup``), and after one 20 ns before it as well (stretch row
+       ``code_setup_short``)
    * - array accesses end before CLK rises
      - 0 ns
      - the bypass opens 1.8 to 3.6 ns after CLK rises at the four corners

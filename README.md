@@ -6,7 +6,7 @@ Release 0.1 holds the device generators (mosfet, resistor, guard ring) and the m
 
 Release 0.2 adds the 6-bit reference DAC: its sizing code (`python3 -m rove_sense.sizing.dac`), its netlist netlist/dac.spice, a generator of static CMOS gates, routing helpers, and the DAC laid out whole from the generators: the decoder, the core with its unit array, cascodes and steering pairs, and the two as one cell. Its linearity, noise, decode, supply and logic benches run on the extracted netlists. doc/dac.rst and doc/logic.rst describe them.
 
-Release 0.3 adds the sensor at transistor level: its netlist netlist/sensor.spice with the DAC as it is, the sizing code of its comparator pair and follower sinks (`python3 -m rove_sense.sizing.sensor`), and its trip, detect and clock benches on the schematic at four corners and over 30 samples. doc/sensor.rst describes them.
+Release 0.3 adds the sensor at transistor level: its netlist netlist/sensor.spice with the DAC as it is, the sizing code of its comparator pair and follower sinks (`python3 -m rove_sense.sizing.sensor`), and its trip, detect, clock, clamp, burst, noise, trnoise, supply and CODE-setup benches on the schematic at four corners and over 30 samples, with the trip-versus-code sweep for the datasheet (`doc/plot_trip_sweep.py`). doc/sensor.rst describes them.
 
 ## Commands
 
@@ -25,7 +25,7 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 | --- | --- | --- |
 | signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, sink_mirror, tail_mirror, sense_replica, comparator_pair, follower_pair, dac_array, six limit_ cells, eight logic_ gates and the abutment row logic_row | drc, lvs, pex, the mirror and logic benches and four planted faults |
 | signoff/dac.toml | dac_decoder, dac_core and dac | drc, lvs and pex of the three, every row on the extracted netlists at four corners and over 30 samples where it carries them, and the planted fault of one unary source doubled; `gain_mc` misses at one sample of 30 at slow_cold, which stays on the pending list |
-| signoff/sensor.toml | sensor (schematic only) | the trip, detect and clock rows on the schematic at four corners and over 30 samples, and the planted fault of the sense width doubled; the layout, the clamp, burst, noise, supply and trnoise benches and the rows that miss are on the pending list |
+| signoff/sensor.toml | sensor (schematic only) | every row on the schematic at four corners and over 30 samples where it carries them, and the planted fault of the sense width doubled; the layout and the two flag-time rows of our own that miss at slow_hot are on the pending list |
 | tile | | not built yet |
 
 ## Studies
@@ -41,7 +41,7 @@ The package is grouped by job.
 | rove_sense/kernel | cells, geometry, the kit's rules, devices, taps, routing helpers, the netlist reader |
 | rove_sense/generators | mosfet, resistor, guard ring, matched structures, logic gates |
 | rove_sense/blocks | the assembled blocks: the DAC and its decoder |
-| rove_sense/sizing | the sizing code of the DAC and of the sensor, and the runner of study decks |
+| rove_sense/sizing | the sizing code of the DAC and of the sensor, the sizing of the trnoise bench's sources, and the runner of study decks |
 | rove_sense/figures | the readers of bench records and the layout check |
 
 `rove_sense/build.py` writes every cell that `rove_sense/catalogue.py` lists.
