@@ -498,7 +498,8 @@ outputs differ by under 2.2 uV, so the stage is linear there, and reads
 16.4 to 19.8 nA of input noise from 1 kHz to 10 MHz. The .noise run of the
 trnoise bench gives each block's share at typical: the replica 9.5 nA, the
 followers 10.4 nA, the DAC 8.4 nA, the comparator 7.6 nA and the sense units
-4.6 nA, read from its ``spectra.raw`` by summing the devices' densities a block. The input density is 41 pA/rtHz at 1 kHz and 5.7 pA/rtHz at 1 MHz,
+4.6 nA, read from its ``spectra.raw`` by summing the devices' densities a
+block. The input density is 41 pA/rtHz at 1 kHz and 5.7 pA/rtHz at 1 MHz,
 and most of the flicker noise below 30 kHz is the replica's and the sense
 units'.
 
@@ -529,7 +530,8 @@ source cannot. The transient then gives 12.77 nA in that band against the
 white part to the points as well gave 0.974 at typical and 0.830 at
 slow_hot, where the rise is steeper; the bench as built gives 0.960 at
 slow_hot (``signoff sim signoff/sensor.toml trnoise --schematic --corner
-slow_hot``, outside the row's corner).
+slow_hot``, outside the row's corner, run before the output stage's change
+under Supply).
 
 Supply
 ------
