@@ -636,11 +636,14 @@ row ``trip_low_cold_mc`` holds code 24 over its own 30 samples (S1), and code
 range that holds at every corner over mismatch is codes 32 to 40, against
 the aim of codes 8 to 56. Errors past 20 percent lie on the ramp's fast
 segments, where the comparator's delay reads the trip high, so they are
-bounds, not values. Sample 18 at typical code 12 never flagged. In the same
-sweep on the netlist before this issue's change of the output stage it had
-run to an operating point with nodes tens of volts outside the rails in the
-comparator's loads, which was read in that run only. It is counted outside,
-and code 12 fails there without it.
+bounds, not values. Sample 18 at typical code 12 never flagged. Its
+operating point has the comparator's tail and first-stage outputs at 14 to
+28 V and nodes inside the resistor loads at +62 and -31 V, which stay there
+for the whole transient, in this sweep and in the one before the output
+stage's change. It is counted outside, and code 12 fails there without it.
+At fast_hot the new output stage trips early at the lowest codes: code 1
+reads 26 percent low, and at code 0, with no array current, FLAG rises
+44 ns into the window, where the other corners never flag.
 
 Crossings
 ---------
@@ -768,6 +771,11 @@ Open items
 - The sizing code chooses the pair and the sinks. The other sizes of
   ``netlist/sensor.spice`` were set by the bench runs, not by the sizing
   code.
+- At fast_hot FLAG rises at code 0 with no array current, and code 1 trips
+  26 percent low, since the output stage's change (Code range); the cause
+  is not yet found. One mismatch sample runs to an operating point tens of
+  volts outside the rails, a simulator solution that no bench guards
+  against yet.
 - The trnoise bench picks the comparator's and the followers' densities by
   their hierarchical names, which the extracted netlist will not keep.
 - At the ff crossing the supply with CLK low, 52.1 uA, is above the window's
