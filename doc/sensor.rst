@@ -295,8 +295,11 @@ Benches
      - Operating points at code 63: CLK low, the window with 15.75 uA (no
        flag) and with 47.25 uA (a flag, which turns on the comparator's
        third stage), and TE low. ``iq_ua`` is the largest of the three with
-       TE high, and ``iq_te_low_ua`` the last. IREF is sunk by a source that
-       falls to zero at 0 V, so that with TE low the pin draws nothing.
+       TE high, and ``iq_te_low_ua`` the last. In the window a coarse .dc
+       sweep of the array current to 47.25 uA and a fine one across the
+       balance give ``iq_near_trip_ua``, the largest point whose FLAG sits
+       at a rail (Supply). IREF is sunk by a source that falls to zero at
+       0 V, so that with TE low the pin draws nothing.
    * - trnoise
      - A command, ``python3 -m rove_sense.figures.trnoise``, in two ngspice
        runs of ``benches/trnoise/``. The first finds the balance as the noise
