@@ -2,7 +2,7 @@ dac decode of the 64 codes
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE

@@ -2,7 +2,7 @@ dac linearity over the 64 codes and from the single sources
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE
@@ -82,7 +82,7 @@ xunit_copy copy_cascode_source copy_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1
 
 .control
 set num_threads=1
-echo iref 1e-06 > linearity.txt
+echo iref 2e-06 > linearity.txt
 
 * CODE SWEEP THROUGH THE DECODER
 let code = 0

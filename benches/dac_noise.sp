@@ -2,7 +2,7 @@ dac output current noise at codes 32 and 63
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 dc 1u ac 1
+iref iref 0 dc 2u ac 1
 vte te 0 {vdd}
 
 * CODE

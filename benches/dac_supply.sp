@@ -6,9 +6,9 @@ vte_level te_level 0 pwl(0 0 1u 0 1.001u 1)
 bte te 0 v = v(vdd)*v(te_level)
 
 * BIAS GENERATOR
-* IREF is sunk by a source that gives 1 uA above about 50 mV and falls to zero at 0 V, like a
+* IREF is sunk by a source that gives 2 uA above about 50 mV and falls to zero at 0 V, like a
 * real sink, so the pin settles near ground with TE low instead of being forced below it.
-bsink iref_sink 0 i = 1u*tanh(v(iref_sink)/20m)
+bsink iref_sink 0 i = 2u*tanh(v(iref_sink)/20m)
 viref iref iref_sink 0
 
 * CODE

@@ -2,7 +2,7 @@ sensor virtual ground with 1 mA of defect current in a window
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE 32

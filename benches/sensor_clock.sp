@@ -2,7 +2,7 @@ sensor clock: CLK to the bypass opening and closing, and the non-overlap gaps
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE 32

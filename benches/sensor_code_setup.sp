@@ -3,7 +3,7 @@ sensor FLAG after a CODE change a setup time before CLK rises
 * SUPPLY, REFERENCE AND ENABLE
 * TE is high from the start, so the DAC is awake at the operating point.
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * TIMES

@@ -2,7 +2,7 @@ sensor flag time with twice the code-32 setting, and the bypass's charge injecti
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE 32

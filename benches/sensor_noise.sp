@@ -2,7 +2,7 @@ sensor input-referred current noise at the first stage's balance, code 32
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE 32

@@ -2,9 +2,9 @@ sensor and DAC supply current at code 63, in each clock phase, near the trip and
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-* IREF is sunk by a source that gives 1 uA above about 50 mV and falls to zero at 0 V, like a
+* IREF is sunk by a source that gives 2 uA above about 50 mV and falls to zero at 0 V, like a
 * real sink, so that with TE low the pin settles near ground and draws no current.
-bsink iref 0 i = 1u*tanh(v(iref)/20m)
+bsink iref 0 i = 2u*tanh(v(iref)/20m)
 vte te 0 {vdd}
 
 * CODE 63

@@ -2,7 +2,7 @@ sensor trip current from one ramp through the window
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE

@@ -83,20 +83,30 @@ x1 D G VDD dac_units4
 x2 D G VDD dac_units4
 .ends
 
+.subckt dac_units16 D G VDD
+x1 D G VDD dac_units8
+x2 D G VDD dac_units8
+.ends
+
 * STEERING CORE
-* Each source feeds its on and dump switches through a cascode whose gate is on pb. The reference
-* units feed pb through a diode-connected copy of the unary cascode, so the drains of the reference
-* and of every source stand at pb plus one cascode Vsg, wherever the current is steered.
+* Each source feeds its on and dump switches through a cascode whose gate is on pb. The reference's
+* sixteen units feed pb through a diode-connected cascode of twice the unary one's fingers, at the
+* same current density, so the drains of the reference and of every source stand at pb plus one
+* cascode Vsg, wherever the current is steered.
 .subckt dac_core
 + SEL_U1 SELB_U1 SEL_U2 SELB_U2 SEL_U3 SELB_U3 SEL_U4 SELB_U4 SEL_U5 SELB_U5 SEL_U6 SELB_U6 SEL_U7 SELB_U7
 + SEL_B2 SELB_B2 SEL_B1 SELB_B1 SEL_B0 SELB_B0 TE IREF OUT DUMP VDD VSS
 
 * reference and power-down
-xref ref pb VDD dac_units8
+xref ref pb VDD dac_units16
 xref_cascode_a pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
 xref_cascode_b pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
 xref_cascode_c pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
 xref_cascode_d pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
+xref_cascode_e pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
+xref_cascode_f pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
+xref_cascode_g pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
+xref_cascode_h pb pb ref VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.4
 xseries pb TE IREF VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
 xpull_up pb TE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 

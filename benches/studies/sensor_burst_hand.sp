@@ -6,7 +6,7 @@ sensor virtual-ground rise under the burst from the bypass's on-resistance
 * SUPPLY, REFERENCE AND CODE 32, BYPASS CLOSED
 vdd vdd 0 {vdd}
 .option gminsteps=0
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 vclk clk 0 0
 vd0 d0 0 0

@@ -7,7 +7,7 @@ sensor DC trip at code 32, the balance of the front end, and the first stage's g
 vdd vdd 0 {vdd}
 * the operating point needs source stepping at some corners, which gmin stepping reports as failed
 .option gminsteps=0
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 vclk clk 0 {vdd}
 vd0 d0 0 0

@@ -6,7 +6,7 @@ sensor input noise at code 32 summed by hand from the sense, replica, DAC and co
 * SUPPLY, REFERENCE AND CODE 32, IN THE WINDOW
 vdd vdd 0 {vdd}
 .option gminsteps=0
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 vclk clk 0 {vdd}
 vd0 d0 0 0

@@ -7,7 +7,7 @@ sensor DC trip at code 32 over 30 mismatch samples, and the balance of the front
 
 * SUPPLY, REFERENCE AND CODE 32
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 vclk clk 0 {vdd}
 vd0 d0 0 0

@@ -6,7 +6,7 @@ sensor supply current at code 63 summed from the bias branches, in the window wi
 * SUPPLY, REFERENCE AND CODE 63, IN THE WINDOW
 vdd vdd 0 {vdd}
 .option gminsteps=0
-bsink iref 0 i = 1u*tanh(v(iref)/20m)
+bsink iref 0 i = 2u*tanh(v(iref)/20m)
 vte te 0 {vdd}
 vclk clk 0 {vdd}
 vd0 d0 0 {vdd}
@@ -25,15 +25,15 @@ op
 * BRANCHES
 * Each mirror copies the bias branch by its width ratio at the same length: tails of W 20 and
 * the third stage's load of W 10 against the PMOS diode of W 2, sinks of W 12 against the NMOS
-* diode of W 5. The DAC draws 63 x 0.125 uA and the 1 uA of IREF.
+* diode of W 5. The DAC draws 63 x 0.125 uA and the 2 uA of IREF.
 let bias_ua = @m.xsensor.xbias.xpdiode.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let copy_ua = @m.xsensor.xbias.xpcopy.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let tails_ua = (@m.xsensor.xcomparator.xtail1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xsensor.xcomparator.xtail2.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let third_ua = @m.xsensor.xcomparator.xthird_load.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let followers_ua = (@m.xsensor.xfollowers.xfollow_sense.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xsensor.xfollowers.xfollow_ref.msky130_fd_pr__nfet_03v3_nvt[id])*1e6
 let dac_out_ua = (@m.xsensor.xtransducer.xreplica.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xsensor.xtransducer.xreplica_clamp.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
-let hand_ua = bias_ua + copy_ua + (10 + 10 + 5)*bias_ua + 2*(12/5)*copy_ua + 63*0.125 + 1
-let branches_ua = bias_ua + copy_ua + tails_ua + third_ua + followers_ua + dac_out_ua + 1
+let hand_ua = bias_ua + copy_ua + (10 + 10 + 5)*bias_ua + 2*(12/5)*copy_ua + 63*0.125 + 2
+let branches_ua = bias_ua + copy_ua + tails_ua + third_ua + followers_ua + dac_out_ua + 2
 let supply_ua = -i(vdd)*1e6
 let rest_ua = supply_ua - branches_ua
 let tail1_vds = v(xsensor.xcomparator.tail1) - v(vdd)

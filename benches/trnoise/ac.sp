@@ -2,7 +2,7 @@ sensor trnoise check, the balance point and the .noise densities at code 32
 
 * SUPPLY, REFERENCE AND ENABLE
 vdd vdd 0 {vdd}
-iref iref 0 1u
+iref iref 0 2u
 vte te 0 {vdd}
 
 * CODE 32

@@ -4,7 +4,7 @@ from .placement import placement
 SOURCES = {**{f"U{index}": 8 for index in range(1, 8)}, "B2": 4, "B1": 2, "B0": 1}
 UNITS = sum(SOURCES.values())
 REFERENCE = "REF"
-REFERENCE_UNITS = 8
+REFERENCE_UNITS = 16   # at IREF 2.0 uA, as chosen by dac_sizing
 COLUMNS = 4           # of the unit array, so that the whole DAC is about as tall as it is wide
 UNIT_WIDTH = 1.0      # pfet_01v8_lvt unit source, as chosen by dac_sizing
 UNIT_LENGTH = 16.0
@@ -21,7 +21,7 @@ def sources_on(code):
 
 
 def assignment():
-    """Positions of the DAC's 63 unit sources and the eight units of its reference in an 18 x 4 array,
+    """Positions of the DAC's 63 unit sources and the 16 units of its reference in a 20 x 4 array,
     rows from the bottom up, one position left as a dummy at a row's end. Each source of eight has two
     units in every column, and every source is balanced about the centre in its first and second
     moments along both axes, so linear and quadratic gradients cancel."""

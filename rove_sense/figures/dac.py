@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from ..blocks.dac import CODES, SOURCES, sources_on
+from ..blocks.dac import CODES, REFERENCE_UNITS, SOURCES, sources_on
 
 RAIL_FRACTION = 0.1      # a select line within 10 % of its rail
 MIN_STEP_LSB = 0.5       # each code must add at least half a nominal LSB
@@ -146,7 +146,7 @@ def linearity_figures(record):
     worst_inl, inl_code = largest(inl(sweep))
     worst_units, units_index = largest(dnl_units)
     worst_gap, gap_index = gap(dnl_sweep, dnl_units)
-    unit = record["iref"] / 8
+    unit = record["iref"] / REFERENCE_UNITS
     cascode, cascode_code = smallest_margin(record["cascode"], "cascode")
     unit_margin, unit_code = smallest_margin(record["unit"], "unit")
     return {
@@ -219,14 +219,14 @@ def main(argv=None):
                                      description="Figures of the DAC benches, from the records they write.")
     parser.add_argument("bench", choices=["linearity", "decode"])
     parser.add_argument("record", nargs="?", type=Path, help="default: BENCH.txt in $SIGNOFF_DIR")
-    parser.add_argument("--iref", type=float, default=1e-6, help="IREF of the decode bench, in A")
+    parser.add_argument("--iref", type=float, default=2e-6, help="IREF of the decode bench, in A")
     options = parser.parse_args(argv)
     path = options.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{options.bench}.txt"
     try:
         if options.bench == "linearity":
             figures = linearity_figures(read_linearity(path))
         else:
-            wrong = decode_errors(read_decode(path), options.iref / 8)
+            wrong = decode_errors(read_decode(path), options.iref / REFERENCE_UNITS)
             for item in wrong:
                 print(f"wrong: {item}")
             figures = {"decode_errors": len(wrong)}

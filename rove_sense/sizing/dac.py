@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -20,14 +21,17 @@ DEVICE = "pfet_01v8_lvt"
 RULES = load_rules("sky130")
 
 # SPECIFICATION AND AIMS
-IREF = 1.0e-6
-UNIT_CURRENT = IREF / 8
+UNIT_CURRENT = 125e-9           # A, IREF over the reference's units
 DNL_AIM = 0.25                  # LSB, half the specification's 0.5
 WORST_OVER_SIGMA = 3.0          # largest of 30 samples x 7 major transitions
 MAJOR_UNITS = 15                # code 31 to 32 turns 7 units off and 8 on
 IREF_COMPLIANCE = 0.15          # V left for the bias generator's sink at the IREF pin
 SATURATION_MARGIN = 0.1         # V of source-drain voltage above vdsat, for the units
 CASCODE_MARGIN = 0.05           # V of source-drain voltage above vdsat, for the cascodes at code 63
+GAIN_LIMIT = 2.0                # percent, the gain rows at code 32
+GAIN_SIGMAS = 3.5               # the gain row over the gain's sigma, at every corner
+MIDSCALE_UNITS = 32
+WAKE_LIMIT = 8.0                # us from TE rising, the interface note's rule
 
 # CANDIDATES
 # every unit length lies in one model bin of pfet_01v8_lvt (8 to 20.2 um), because the
@@ -43,6 +47,12 @@ CASCODE_FINGERS = 4
 CASCODE_FINGER_WIDTHS = (2.0, 3.0, 4.0, 6.0)
 CASCODE_LENGTHS = (0.35, 0.4, 0.45)
 MIN_WIDTH = RULES.gate_width
+# reference counts; each draws IREF = count x UNIT_CURRENT through 4 cascode fingers per 8 units
+REFERENCE_COUNTS = (8, 12, 16, 20, 24)
+MISMATCH_UNITS = 200            # units drawn at one seed for the unit's current sigma
+MISMATCH_SEED = 7
+SINK_KNEE = 0.02                # V, the bias generator's sink falls to zero below about this
+SETTLE_END = 12                 # us, the end of the wake-up run; TE rises at 1 us
 
 # FIXED DEVICES
 SENSE_UNIT = (1.0, 6.0)                # replica load, nfet_01v8_lvt with its gate at VDD
@@ -64,7 +74,7 @@ class CornerFigures:
     unit_gm_over_id: dict = field(default_factory=dict)
     unit_vdsat: dict = field(default_factory=dict)
     output_top: float = 0.0                             # replica voltage at code 63
-    series_drop: float = 0.0
+    series_drop: float = 0.0                            # at the least reference count's IREF
 
 
 @dataclass
@@ -75,6 +85,25 @@ class StackFigures:
     unit_margin: float       # V, Vsd less vdsat of a unit of the source
     cascode_margin: float    # V, Vsd less vdsat of the source's cascode
     gain_pct: float          # the source's current against the reference's, less 1
+
+
+@dataclass
+class ReferenceFigures:
+    """One reference count at one corner: the gain's spread from the measured unit sigma, and the
+    wake-up, the IREF pin and the output of the DAC at code 63 with that reference."""
+    gain_sigma_pct: float
+    wake_us: float
+    iref_pin: float          # V, with TE high at code 63
+    gain_pct: float          # output at code 63 against 63 IREF/count, less 1
+
+    @property
+    def sigmas(self):
+        return GAIN_LIMIT / self.gain_sigma_pct
+
+    @property
+    def sigmas_with_gain(self):
+        """The margin less the systematic gain, in the gain's sigma."""
+        return (GAIN_LIMIT - abs(self.gain_pct)) / self.gain_sigma_pct
 
 
 @dataclass
@@ -95,10 +124,16 @@ class Sizing:
     cascode_length: float = 0.0
     cascode_fingers: dict = field(default_factory=dict)   # source or REF -> finger widths
     stack: dict = field(default_factory=dict)             # corner -> StackFigures of the choice
+    measured_sigma: dict = field(default_factory=dict)    # corner -> unit current sigma from the draw
+    references: dict = field(default_factory=dict)        # count -> corner -> ReferenceFigures
 
     @property
     def worst_dnl(self):
         return WORST_OVER_SIGMA * max(self.dnl_sigma.values())
+
+    @property
+    def iref(self):
+        return self.reference_units * UNIT_CURRENT
 
 
 def mismatch_constants(pdk_root):
@@ -146,7 +181,7 @@ def characterisation_deck():
                    f"print vsg_{index} gmid_{index} vdsat_{index}"]
     lines += replica_lines()
     report += ["let output_top = v(rep)", "print output_top"]
-    lines += ["", "* SERIES SWITCH TO THE IREF PIN", f"iseries vdd sd {IREF:.4g}",
+    lines += ["", "* SERIES SWITCH TO THE IREF PIN", f"iseries vdd sd {min(REFERENCE_COUNTS) * UNIT_CURRENT:.4g}",
               f"vpin pin 0 {IREF_COMPLIANCE}",
               f"xseries sd vdd pin 0 sky130_fd_pr__nfet_01v8_lvt w={SERIES_SWITCH[0]} l={SERIES_SWITCH[1]}"]
     report += [f"let series_drop = v(sd) - {IREF_COMPLIANCE}", "print series_drop"]
@@ -201,6 +236,69 @@ def stack_deck(unit):
     return "\n".join(lines + ["", ".control", "set num_threads=1", "op"] + report + [".endc", ".end"]) + "\n"
 
 
+def mismatch_deck(unit):
+    """MISMATCH_UNITS units of the chosen size on one diode-connected unit, their drains at 0.3 V,
+    with the kit's mismatch on at a fixed seed; the spread of their currents is the unit's sigma."""
+    width, length = unit
+    model = f"sky130_fd_pr__{DEVICE}"
+    lines = ["dac unit mismatch", ".include corner.spice", ".param mc_mm_switch=1", f".option seed={MISMATCH_SEED}",
+             "vdd vdd 0 {vdd}", f"iref gate 0 {UNIT_CURRENT:.4g}",
+             f"xref gate gate vdd vdd {model} w={width} l={length}", "vdrain drain 0 0.3"]
+    for index in range(MISMATCH_UNITS):
+        lines += [f"vm{index} drain_{index} drain 0", f"xu{index} drain_{index} gate vdd vdd {model} w={width} l={length}"]
+    report = ["let total = 0", "let squares = 0"]
+    report += [f"let total = total + i(vm{index})\nlet squares = squares + i(vm{index})*i(vm{index})" for index in range(MISMATCH_UNITS)]
+    report += [f"let mean = total/{MISMATCH_UNITS}",
+               f"let measured_sigma = sqrt(squares/{MISMATCH_UNITS} - mean*mean)/abs(mean)", "print measured_sigma"]
+    return "\n".join(lines + ["", ".control", "set num_threads=1", "op"] + report + [".endc", ".end"]) + "\n"
+
+
+def reference_deck(sizing):
+    """The DAC at code 63 once for every reference count: its units and cascodes, the on switches, the
+    replica, and a reference of the count with its cascode, series switch and pull-up, sunk by a
+    source like the bias generator's. An operating point with TE high gives the IREF pin and the
+    output, and a transient from TE rising at 1 us the wake-up."""
+    width, length = sizing.unit
+    finger = sizing.cascode_fingers["U1"][0]
+    cascode = f"sky130_fd_pr__{DEVICE} w={{}} l={sizing.cascode_length}"
+    unit = f"sky130_fd_pr__{DEVICE} w={width} l={length}"
+    nmos = "sky130_fd_pr__nfet_01v8_lvt"
+    lines = ["dac reference sizing", ".include corner.spice", "vdd vdd 0 {vdd}",
+             "vte_level te_level 0 pwl(0 0 1u 0 1.001u 1)", "bte te 0 v = v(vdd)*v(te_level)"]
+    report, settle = [], []
+    for count in REFERENCE_COUNTS:
+        iref = count * UNIT_CURRENT
+        lines += ["", f"* REFERENCE OF {count} UNITS",
+                  f"bsink{count} pin{count} 0 i = {iref:.4g}*tanh(v(pin{count})/{SINK_KNEE})",
+                  f"xseries{count} pb{count} te pin{count} 0 {nmos} w={sizing.series_switch[0]} l={sizing.series_switch[1]}",
+                  f"xpull{count} pb{count} te vdd vdd sky130_fd_pr__{DEVICE} w={sizing.pull_up[0]} l={sizing.pull_up[1]}"]
+        lines += [f"xr{count}_{index} ref{count} pb{count} vdd vdd {unit}" for index in range(count)]
+        lines += [f"xrc{count}_{index} pb{count} pb{count} ref{count} vdd {cascode.format(finger)}"
+                  for index in range(CASCODE_FINGERS * count // 8)]
+        for name, units in SOURCES.items():
+            source = f"{name.lower()}_{count}"
+            lines += [f"xu{source}_{index} d{source} pb{count} vdd vdd {unit}" for index in range(units)]
+            lines += [f"xc{source}_{index} s{source} pb{count} d{source} vdd {cascode.format(value)}"
+                      for index, value in enumerate(sizing.cascode_fingers[name])]
+            lines.append(f"xs{source} out{count} 0 s{source} vdd sky130_fd_pr__{DEVICE} "
+                         f"w={sizing.switch_widths[name]} l={sizing.switch_length}")
+        lines += [f"vm{count} out{count} rep{count} 0",
+                  f"xsense{count} rep{count} vdd 0 0 {nmos} w={SENSE_UNIT[0]} l={SENSE_UNIT[1]}",
+                  f"xclamp{count} rep{count} rep{count} 0 0 {nmos} w={REPLICA_CLAMP[0]} l={REPLICA_CLAMP[1]}",
+                  f"cout{count} rep{count} 0 0.25p"]
+        report += [f"let woken{count} = i(vm{count})", f"let iref_pin_{count} = v(pin{count})",
+                   f"let reference_gain_{count} = 100*(i(vm{count})/{UNITS * iref / count:.6g} - 1)",
+                   f"print iref_pin_{count} reference_gain_{count}"]
+        settle += [f"let distance = abs(i(vm{count}) - woken{count})", f"let band = 0.01*woken{count}",
+                   f"meas tran at{count} when distance=band cross=last from=1u to={SETTLE_END}u",
+                   f"meas tran end{count} find distance at={SETTLE_END}u",
+                   f"let wake_{count} = end{count} lt band ? (at{count} - 1u)*1e6 : {SETTLE_END - 1}",
+                   f"print wake_{count}"]
+    control = [".control", "set num_threads=1"] + [f"let woken{count} = 0" for count in REFERENCE_COUNTS]
+    control += ["alter vte_level dc = 1", "op"] + report + ["alter vte_level dc = 0", "option method=gear", f"tran 2n {SETTLE_END}u"]
+    return "\n".join(lines + [""] + control + settle + [".endc", ".end"]) + "\n"
+
+
 def unit_candidates():
     return [(width, length) for length in UNIT_LENGTHS for width in UNIT_WIDTHS]
 
@@ -223,13 +321,15 @@ def run_deck(text, stem, limits, pdk_root, folder):
         root.mkdir(parents=True, exist_ok=True)
         deck = root / f"{stem}.sp"
         deck.write_text(text)
-        result = {}
-        for name in table:
-            try:
-                output = studies.run(deck, name, root / stem / name, limits, pdk_root)
-            except studies.StudyError as problem:
-                raise SizingError(str(problem)) from None
-            result[name] = parse_figures(output)
+        # one ngspice process a corner, each in its own folder
+        with ThreadPoolExecutor(max_workers=max(1, min(len(table), os.cpu_count() or 1))) as pool:
+            runs = {name: pool.submit(studies.run, deck, name, root / stem / name, limits, pdk_root) for name in table}
+            result = {}
+            for name, run in runs.items():
+                try:
+                    result[name] = parse_figures(run.result())
+                except studies.StudyError as problem:
+                    raise SizingError(str(problem)) from None
     return result
 
 
@@ -246,6 +346,59 @@ def characterise_stacks(unit, limits=LIMITS, pdk_root=None, folder=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     figures = run_deck(stack_deck(unit), "dac_cascode_sizing", limits, pdk_root, folder)
     return {name: read_stacks(values) for name, values in figures.items()}
+
+
+def characterise_references(sizing, limits=LIMITS, pdk_root=None, folder=None):
+    """The unit's measured sigma by corner, and every reference count's figures by count and corner."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    drawn = run_deck(mismatch_deck(sizing.unit), "dac_unit_mismatch", limits, pdk_root, folder)
+    counted = run_deck(reference_deck(sizing), "dac_reference_sizing", limits, pdk_root, folder)
+    return read_references(drawn, counted)
+
+
+def read_references(drawn, counted):
+    """(sigma by corner, ReferenceFigures by count and corner) from the two decks' figures."""
+    if not drawn or set(drawn) != set(counted):
+        raise SizingError("the mismatch and reference decks ran at different corners, or at none")
+    sigma, references = {}, {count: {} for count in REFERENCE_COUNTS}
+    for name in drawn:
+        finite(drawn[name], "the mismatch deck")
+        finite(counted[name], "the reference deck")
+        try:
+            sigma[name] = drawn[name]["measured_sigma"]
+            for count in REFERENCE_COUNTS:
+                spread = 100 * sigma[name] * math.sqrt(1 / count + 1 / MIDSCALE_UNITS)
+                references[count][name] = ReferenceFigures(spread, counted[name][f"wake_{count}"],
+                                                           counted[name][f"iref_pin_{count}"],
+                                                           counted[name][f"reference_gain_{count}"])
+        except KeyError as missing:
+            raise SizingError(f"the reference characterisation printed no {missing.args[0]}") from None
+        if not sigma[name] > 0:
+            raise SizingError(f"the mismatch deck gave a unit sigma of {sigma[name]} at {name}")
+    return sigma, references
+
+
+def choose_reference(sizing, sigma, references):
+    """The least reference count whose gain sigma leaves the gain row GAIN_SIGMAS of it, whose DAC
+    wakes within WAKE_LIMIT and whose IREF pin stays inside its compliance, at every corner."""
+    for count in REFERENCE_COUNTS:
+        figures = references.get(count)
+        if not figures:
+            raise SizingError(f"the reference characterisation lacks {count} units")
+        if set(figures) != set(sigma):
+            raise SizingError(f"the reference of {count} units lacks a corner")
+        if min(value.sigmas for value in figures.values()) < GAIN_SIGMAS:
+            continue
+        if max(value.wake_us for value in figures.values()) > WAKE_LIMIT:
+            continue
+        if min(value.iref_pin for value in figures.values()) < IREF_COMPLIANCE:
+            continue
+        fingers = dict(sizing.cascode_fingers)
+        fingers["REF"] = [fingers["U1"][0]] * (CASCODE_FINGERS * count // 8)
+        return replace(sizing, reference_units=count, cascode_fingers=fingers, measured_sigma=sigma,
+                       references=references)
+    raise SizingError(f"no reference of {', '.join(map(str, REFERENCE_COUNTS))} units holds the gain row by "
+                      f"{GAIN_SIGMAS} sigma within the wake-up and the IREF pin's compliance")
 
 
 def read_stacks(figures):
@@ -354,17 +507,19 @@ def choose_stack(sizing, stacks):
 
 
 def size(limits=LIMITS, pdk_root=None, folder=None):
-    """The unit of least area for which a cascode and switch fit, with them."""
+    """The unit of least area for which a cascode, a switch and a reference count fit, with them."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     corners, a_vt = characterise(limits, pdk_root, folder), mismatch_constants(pdk_root)
     for rank in range(len(unit_choices(corners, a_vt))):
         sizing = choose(corners, a_vt, rank)
         try:
-            return choose_stack(sizing, characterise_stacks(sizing.unit, limits, pdk_root, folder))
+            sizing = choose_stack(sizing, characterise_stacks(sizing.unit, limits, pdk_root, folder))
+            return choose_reference(sizing, *characterise_references(sizing, limits, pdk_root, folder))
         except SizingError as problem:
-            if not str(problem).startswith("no cascode"):
+            if not str(problem).startswith(("no cascode", "no reference")):
                 raise
-    raise SizingError("no candidate unit meets the DNL aim and the IREF compliance with a cascode that fits")
+    raise SizingError("no candidate unit meets the DNL aim and the IREF compliance with a cascode and a reference "
+                      "that fit")
 
 
 def report(sizing):
@@ -376,7 +531,8 @@ def report(sizing):
         + ", ".join(f"{name} {len(values)} x {values[0]}" for name, values in fingers.items()),
         f"steering switches  {DEVICE} L {sizing.switch_length} um, W "
         + ", ".join(f"{name} {value}" for name, value in sizing.switch_widths.items()),
-        f"IREF mirror        {sizing.reference_units} units diode-connected through a copy of the unary cascode, "
+        f"IREF mirror        {sizing.reference_units} units at IREF {sizing.iref * 1e6:.1f} uA, diode-connected through "
+        f"a cascode of {len(fingers['REF'])} unary fingers, "
         f"nfet_01v8_lvt series switch W {sizing.series_switch[0]} L {sizing.series_switch[1]}, "
         f"pull-up W {sizing.pull_up[0]} L {sizing.pull_up[1]}",
         f"logic              nfet_01v8_lvt W {sizing.logic_nmos[0]} L {sizing.logic_nmos[1]}, "
@@ -396,6 +552,19 @@ def report(sizing):
     lines.append(f"expected worst DNL {sizing.worst_dnl:.3f} LSB ({WORST_OVER_SIGMA:g} sigma at the worst corner), "
                  f"aim {DNL_AIM} LSB; margins aimed at {SATURATION_MARGIN * 1e3:.0f} mV for the units and "
                  f"{CASCODE_MARGIN * 1e3:.0f} mV for the cascodes")
+    lines += ["", f"unit current sigma from {MISMATCH_UNITS} units at seed {MISMATCH_SEED}: "
+              + ", ".join(f"{name} {value * 100:.2f} %" for name, value in sizing.measured_sigma.items()),
+              "",
+              "reference  corner      IREF     gain sigma  row/sigma  less gain  wake-up   IREF pin  gain at 63"]
+    for count, figures in sizing.references.items():
+        mark = "  chosen" if count == sizing.reference_units else ""
+        for name, value in figures.items():
+            lines.append(f"{count:<10} {name:<11} {count * UNIT_CURRENT * 1e6:.3f} uA {value.gain_sigma_pct:.3f} %"
+                         f"{value.sigmas:10.2f}{value.sigmas_with_gain:11.2f}{value.wake_us:8.2f} us"
+                         f"{value.iref_pin:8.3f} V{value.gain_pct:+10.3f} %{mark}")
+            mark = ""
+    lines.append(f"the least reference whose gain sigma leaves the {GAIN_LIMIT:g} % row {GAIN_SIGMAS:g} of it, "
+                 f"that wakes within {WAKE_LIMIT:g} us and keeps the IREF pin at {IREF_COMPLIANCE:g} V, at every corner")
     return "\n".join(lines)
 
 

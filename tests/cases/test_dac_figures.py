@@ -23,7 +23,7 @@ STACK = ("cascode 32 0.265 0.061\ncascode 63 0.118 0.061\n"
 def linearity_text(sources, off=0.0, codes=None, extra="", switch=STACK):
     """A record as the linearity bench writes it, with the sweep summed from the sources."""
     codes = codes if codes is not None else range(64)
-    lines = ["iref 1e-06"]
+    lines = ["iref 2e-06"]
     for code in codes:
         current = off + sum(sources[name] - off for name in sources_on(code))
         lines.append(f"code {code} {current:.9e} {current * 46000:.6g}")
@@ -89,6 +89,14 @@ def test_gain_error_reads_code_32_against_iref(tmp_path):
     assert result["gain_error_pct"] == pytest.approx(2.0, rel=1e-6)
 
 
+def test_the_unit_is_iref_over_the_reference_units(tmp_path):
+    """The same sources read against half the IREF show twice the unit's share of it."""
+    text = linearity_text(source_currents()).replace("iref 2e-06", "iref 1e-06")
+    result = figures(tmp_path, text)
+    assert result["gain_error_pct"] == pytest.approx(100.0, rel=1e-6)
+    assert result["source_u1_lsb"] == pytest.approx(16.0, rel=1e-6)
+
+
 # LARGEST AND GAP
 @pytest.mark.parametrize("values", [[0.1, -0.3, 0.2], [0.2, -0.3, 0.1], [-0.3, 0.2, 0.1]])
 def test_largest_keeps_the_sign_of_the_largest_magnitude(values):
@@ -129,8 +137,8 @@ def test_rebuilt_codes_add_each_source_once_over_the_dump_leakage():
     lambda text: text.replace("source b0 ", "source b7 "),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("source u3")),
     lambda text: text + "source u3 1e-6\n",
-    lambda text: text.replace("iref 1e-06", "iref 0"),
-    lambda text: text.replace("iref 1e-06\n", ""),
+    lambda text: text.replace("iref 2e-06", "iref 0"),
+    lambda text: text.replace("iref 2e-06\n", ""),
     lambda text: text.replace("off 0", "off nan"),
     lambda text: text.replace("code 9 ", "code 9 NaN ", 1),
     lambda text: text.replace("code 9 ", "code 9 inf ", 1),

@@ -57,7 +57,7 @@ def test_the_core_draws_each_cascode_finger_of_the_netlist(core):
     drawn = sorted((line.split()[0], line.split()[2]) for line in core.devices if line.split()[1] == "pb")
     listed = sorted((nets[0], nets[2]) for name, nets, _ in NETLIST_PORTS["dac_core"].instances
                     if name.startswith(("xcas_", "xref_cascode_")))
-    assert drawn == listed and len(listed) == 4 * 7 + 2 + 1 + 1 + 4
+    assert drawn == listed and len(listed) == 4 * 7 + 2 + 1 + 1 + 8
 
 
 @pytest.mark.parametrize("change, message", [

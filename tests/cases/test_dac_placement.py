@@ -3,16 +3,16 @@ from collections import Counter
 
 import pytest
 
-from rove_sense.blocks.dac import SOURCES, assignment, sources_on
+from rove_sense.blocks.dac import REFERENCE_UNITS, SOURCES, assignment, sources_on
 from rove_sense.blocks.placement import placement
 from rove_sense.figures.dac import dnl, inl
 from rove_sense.figures.gradient import (EDGE_ERROR, FLAT, REFERENCE, gradient_figures, profiles, source_currents, transfer_curve,
                       unit_errors)
 
-COUNTS = {**SOURCES, REFERENCE: 8}
+COUNTS = {**SOURCES, REFERENCE: REFERENCE_UNITS}
 DOUBLED = {**COUNTS, "U3": 16}
 LIMIT_LSB = 0.03
-GAIN_LIMIT_PCT = 0.05
+GAIN_LIMIT_PCT = 0.1     # the reference against code 32
 NOMINAL = assignment()
 # the one-pair-of-rows placement of release 0.2, with its reference outside the array
 OLD = [
@@ -66,7 +66,7 @@ def transposed(grid):
 
 # NOMINAL PLACEMENT
 def test_nominal_grid_holds_every_unit_once():
-    assert len(NOMINAL) == 18 and {len(row) for row in NOMINAL} == {4}
+    assert len(NOMINAL) == 20 and {len(row) for row in NOMINAL} == {4}
     found = Counter(name for row in NOMINAL for name in row)
     assert found.pop(None) == 1
     assert found == COUNTS
@@ -74,16 +74,18 @@ def test_nominal_grid_holds_every_unit_once():
 
 def test_every_octet_has_two_units_in_each_column():
     for name, units in COUNTS.items():
-        if units == 8:
-            assert [sum(row[column] == name for row in NOMINAL) for column in range(4)] == [2, 2, 2, 2]
+        if units % 8 == 0:
+            share = units // 4
+            assert [sum(row[column] == name for row in NOMINAL) for column in range(4)] == [share] * 4
 
 
 def test_even_sources_sit_in_mirrored_pairs():
-    for row in range(18):
+    last = len(NOMINAL) - 1
+    for row in range(len(NOMINAL)):
         for column in range(4):
             name = NOMINAL[row][column]
             if name not in (None, "B0"):
-                assert NOMINAL[17 - row][3 - column] == name
+                assert NOMINAL[last - row][3 - column] == name
 
 
 @pytest.mark.parametrize("profile", profiles())
@@ -132,6 +134,14 @@ def test_limit_is_caught_just_past_it(measure, margin, passes):
     assert within_limit(result, [measure]) == passes
 
 
+@pytest.mark.parametrize("margin, passes", [(0.99, True), (1.01, False)])
+def test_gain_limit_is_caught_just_past_it(margin, passes):
+    edge_error = EDGE_ERROR * margin * GAIN_LIMIT_PCT / abs(figures(OLD, "quadratic_y")["gain_error_pct"])
+    gain = figures(OLD, "quadratic_y", edge_error)["gain_error_pct"]
+    assert abs(gain) == pytest.approx(margin * GAIN_LIMIT_PCT, rel=0.005)
+    assert (abs(gain) < GAIN_LIMIT_PCT) is passes
+
+
 # SYMMETRY
 @pytest.mark.parametrize("profile", ["quadratic_x", "quadratic_y"])
 @pytest.mark.parametrize("grid", [NOMINAL, OLD], ids=["nominal", "old"])
@@ -157,7 +167,7 @@ def test_transposed_square_array_swaps_the_axes(shape):
 
 def test_edge_units_carry_the_full_error():
     errors = unit_errors(NOMINAL, "linear_y")
-    assert errors[(0, 0)] == pytest.approx(-EDGE_ERROR) and errors[(17, 3)] == pytest.approx(EDGE_ERROR)
+    assert errors[(0, 0)] == pytest.approx(-EDGE_ERROR) and errors[(len(NOMINAL) - 1, 3)] == pytest.approx(EDGE_ERROR)
     assert unit_errors(NOMINAL, "quadratic_x")[(5, 1)] == pytest.approx(EDGE_ERROR / 9)
 
 
@@ -203,9 +213,9 @@ def test_bad_counts_are_refused(counts, columns):
 
 # OTHER COUNTS
 @pytest.mark.parametrize("counts, columns, rows", [
-    (DOUBLED, 4, 20),
-    (COUNTS, 8, 9),
-    (COUNTS, 3, 24),
+    (DOUBLED, 4, 22),
+    (COUNTS, 8, 10),
+    (COUNTS, 3, 27),
     ({"A": 3, "B": 5}, 2, 4),
 ])
 def test_other_counts_give_a_full_grid(counts, columns, rows):

@@ -276,3 +276,125 @@ def test_a_nan_figure_is_refused():
     figures["vdsat_3"] = float("nan")
     with pytest.raises(SizingError, match="nan"):
         dac_sizing.read_corner(figures, 1.2)
+
+
+# THE REFERENCE COUNT ON MADE-UP FIGURES
+def reference_figures(sigma=0.01, wake=3.0, pin=0.3, gain=0.0, corners=("typical",)):
+    drawn = {name: {"measured_sigma": sigma} for name in corners}
+    counted = {}
+    for name in corners:
+        counted[name] = {}
+        for count in dac_sizing.REFERENCE_COUNTS:
+            counted[name].update({f"wake_{count}": wake, f"iref_pin_{count}": pin, f"reference_gain_{count}": gain})
+    return drawn, counted
+
+
+def stack_sizing():
+    return dac_sizing.choose_stack(unit_sizing(), {"typical": stacks()})
+
+
+def sigma_for(count, sigmas):
+    """The unit sigma that puts the gain row sigmas of the gain's sigma away for a reference count."""
+    return dac_sizing.GAIN_LIMIT / 100 / sigmas / math.sqrt(1 / count + 1 / dac_sizing.MIDSCALE_UNITS)
+
+
+def test_the_gain_spread_is_the_unit_sigma_over_the_reference_and_midscale():
+    sigma, references = dac_sizing.read_references(*reference_figures(sigma=0.0177))
+    assert sigma == {"typical": 0.0177}
+    assert references[16]["typical"].gain_sigma_pct == pytest.approx(1.77 * math.sqrt(1 / 16 + 1 / 32))
+    assert references[8]["typical"].gain_sigma_pct == pytest.approx(0.6997, abs=1e-4)
+
+
+def test_the_least_reference_count_wins():
+    chosen = dac_sizing.choose_reference(stack_sizing(), *dac_sizing.read_references(*reference_figures()))
+    assert chosen.reference_units == min(dac_sizing.REFERENCE_COUNTS)
+    assert chosen.cascode_fingers["REF"] == [chosen.cascode_fingers["U1"][0]] * dac_sizing.CASCODE_FINGERS
+    assert chosen.iref == pytest.approx(min(dac_sizing.REFERENCE_COUNTS) * 125e-9)
+
+
+@pytest.mark.parametrize("over, chosen", [(1.001, 16), (0.999, 20)])
+def test_a_reference_just_short_of_the_gain_sigmas_is_refused(over, chosen):
+    drawn, counted = reference_figures(sigma=sigma_for(16, dac_sizing.GAIN_SIGMAS * over))
+    sizing = dac_sizing.choose_reference(stack_sizing(), *dac_sizing.read_references(drawn, counted))
+    assert sizing.reference_units == chosen
+    assert sizing.cascode_fingers["REF"] == [sizing.cascode_fingers["U1"][0]] * (chosen // 2)
+
+
+@pytest.mark.parametrize("field, value, passes", [
+    ("wake", dac_sizing.WAKE_LIMIT * 0.999, True), ("wake", dac_sizing.WAKE_LIMIT * 1.001, False),
+    ("pin", dac_sizing.IREF_COMPLIANCE * 1.001, True), ("pin", dac_sizing.IREF_COMPLIANCE * 0.999, False)])
+def test_a_reference_just_past_the_wake_up_or_the_compliance_is_refused(field, value, passes):
+    drawn, counted = reference_figures()
+    counted["typical"][f"{'wake' if field == 'wake' else 'iref_pin'}_8"] = value
+    sizing = dac_sizing.choose_reference(stack_sizing(), *dac_sizing.read_references(drawn, counted))
+    assert (sizing.reference_units == 8) is passes
+
+
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_the_worst_corner_decides_the_reference_in_either_order(order):
+    drawn, counted = reference_figures(corners=("hot", "cold"))
+    drawn["cold"]["measured_sigma"] = sigma_for(16, dac_sizing.GAIN_SIGMAS * 1.01)
+    counted["hot"]["wake_16"] = dac_sizing.WAKE_LIMIT + 0.5
+    figures = dac_sizing.read_references({name: drawn[name] for name in order}, {name: counted[name] for name in order})
+    assert dac_sizing.choose_reference(stack_sizing(), *figures).reference_units == 20
+
+
+def test_no_reference_that_fits_is_an_error():
+    with pytest.raises(SizingError, match="no reference"):
+        dac_sizing.choose_reference(stack_sizing(), *dac_sizing.read_references(*reference_figures(wake=9.0)))
+
+
+def test_the_margin_less_the_gain_is_reported_apart():
+    _, references = dac_sizing.read_references(*reference_figures(sigma=sigma_for(16, 4.0), gain=-0.5))
+    figures = references[16]["typical"]
+    assert figures.sigmas == pytest.approx(4.0)
+    assert figures.sigmas_with_gain == pytest.approx(4.0 * 1.5 / 2.0)
+
+
+@pytest.mark.parametrize("damage", ["missing wake", "nan pin", "zero sigma", "other corners", "no corner"])
+def test_a_broken_reference_figure_is_refused(damage):
+    drawn, counted = reference_figures()
+    if damage == "missing wake":
+        counted["typical"].pop("wake_12")
+    elif damage == "nan pin":
+        counted["typical"]["iref_pin_20"] = float("nan")
+    elif damage == "zero sigma":
+        drawn["typical"]["measured_sigma"] = 0.0
+    elif damage == "other corners":
+        counted = {"slow_cold": counted["typical"]}
+    else:
+        drawn, counted = {}, {}
+    with pytest.raises(SizingError):
+        dac_sizing.read_references(drawn, counted)
+
+
+def test_a_reference_count_or_corner_left_out_is_an_error():
+    drawn, counted = reference_figures()
+    counted["typical"]["wake_8"] = dac_sizing.WAKE_LIMIT * 2
+    sigma, references = dac_sizing.read_references(drawn, counted)
+    references.pop(12)
+    with pytest.raises(SizingError, match="lacks 12"):
+        dac_sizing.choose_reference(stack_sizing(), sigma, references)
+    sigma, references = dac_sizing.read_references(*reference_figures())
+    with pytest.raises(SizingError, match="lacks a corner"):
+        dac_sizing.choose_reference(stack_sizing(), {**sigma, "slow_cold": 0.01}, references)
+
+
+# IREF OF THE BENCHES
+def test_every_bench_sinks_the_chosen_iref(sizing):
+    found = {}
+    for deck in sorted(Path("benches").glob("**/*.sp")):
+        for line in deck.read_text().splitlines():
+            words = line.split()
+            if words[:3] == ["iref", "iref", "0"]:
+                found[str(deck)] = words[4] if words[3] == "dc" else words[3]
+            elif re.match(r"bsink\s+\w+\s+0\s+i\s*=", line):
+                found[str(deck)] = re.search(r"=\s*([\d.]+u)\*tanh", line)[1]
+    # the studies of release 0.2 hold their own copies of the core, with its reference of eight units
+    history = {f"benches/studies/{name}.sp" for name in
+               ("dac_gain_spread", "dac_gain_spread_baseline", "dac_gain_spread_wider", "ref_switch_baseline",
+                "ref_switch_gate_on_pb", "ref_switch_cascode", "ref_switch_cascode_own_well")}
+    expected = f"{sizing.iref * 1e6:g}u"
+    assert {deck: value for deck, value in found.items() if deck not in history} == \
+        {deck: expected for deck in found if deck not in history}
+    assert len(found) > 20

@@ -93,8 +93,8 @@ def test_dac_assignment_places_every_source_about_the_centre():
         if units > 1:
             assert sum(r for r, _ in places) / units == pytest.approx((rows - 1) / 2), name
             assert sum(c for _, c in places) / units == pytest.approx((columns - 1) / 2), name
-        if units == 8:
-            assert sorted(c for _, c in places) == [0, 0, 1, 1, 2, 2, 3, 3], name
+        if units % 8 == 0:
+            assert sorted(c for _, c in places) == sorted(list(range(columns)) * (units // columns)), name
     assert [line.index(None) for line in grid if None in line] in ([0], [columns - 1])
 
 
@@ -105,7 +105,7 @@ def test_array_rings_its_units_with_dummies_that_are_off():
     rows_in, columns_in = len(grid) + 2, len(grid[0]) + 2
     assert len(rows) == rows_in * columns_in
     assert cell.ports == list(dict.fromkeys(net for line in grid for net in line if net)) + ["G", "S", "B"]
-    assert sum(row[:3] == ("S", "S", "S") for row in rows) == rows_in * columns_in - 71
+    assert sum(row[:3] == ("S", "S", "S") for row in rows) == rows_in * columns_in - dac.UNITS - dac.REFERENCE_UNITS
     for index, row in enumerate(rows):
         line, place = divmod(index, columns_in)
         if line in (0, rows_in - 1) or place in (0, columns_in - 1):
