@@ -7,7 +7,7 @@ It is a 6-bit current-steering DAC. The three MSBs, decoded to a thermometer
 code, turn on up to seven unary sources of eight units, and the three LSBs
 turn on binary sources of four, two and one units. Every unit is a
 pfet_01v8_lvt of W 1 um and L 16 um, mirrored from IREF through a reference
-of eight units, so a unit carries IREF/8. Each source feeds a cascode, and a
+of 16 units, so a unit carries IREF/16. Each source feeds a cascode, and a
 pair of PMOS switches behind it steers the source either to OUT or to the
 dump, which is VSS.
 
@@ -34,9 +34,9 @@ Ports
      - test enable; low holds the unit gates at VDD and cuts off IREF
    * - IREF
      - input
-     - 1.0 uA sunk from the block by the chip's bias generator; the pin sits
-       at 0.16 V at slow_cold and higher elsewhere, so the sink must stay
-       saturated down to 0.15 V
+     - 2.0 uA sunk from the block by the chip's bias generator; the pin sits
+       at 0.159 V at slow_cold and higher elsewhere, so the sink must stay
+       saturated down to 0.15 V (``doc/sensor_interface.rst``)
    * - OUT
      - output
      - 125 nA a code into VREP, 0 to 0.55 V
@@ -57,8 +57,9 @@ Each source's units share one drain node, ``d_x``, which feeds a cascode of
 pfet_01v8_lvt L 0.4 um with its gate on pb, the unit gate line. The
 cascode's drain, ``c_x``, feeds two switches of pfet_01v8_lvt L 0.35 um. The
 on switch, gate SELB_x, leads to OUT, and the dump switch, gate SEL_x, to
-DUMP. The reference is eight units whose drain ``ref`` reaches pb through a
-diode-connected copy of the unary cascode. The drains of the reference and of
+DUMP. The reference is 16 units whose drain ``ref`` reaches pb through a
+diode-connected cascode of eight fingers, twice the unary one, so that it
+runs at the unary cascode's current density. The drains of the reference and of
 every source therefore stand at pb plus one cascode Vsg, whether a source's
 current goes to OUT or to the dump and whatever the voltage on OUT, and the
 reference's cascode, its gate on its drain, is saturated by construction.
@@ -70,6 +71,15 @@ An nfet_01v8_lvt series switch with its gate on TE connects pb to the IREF
 pin, and a pfet_01v8_lvt of L 4 um with its gate on TE pulls the unit gates
 to VDD while TE is low. Its long channel keeps its leakage into the
 reference at fast_hot small against IREF.
+
+Until this release the reference had eight units at IREF 1.0 uA. The gain
+at code 32 spreads by the unit's current sigma times sqrt(1/N + 1/32) for a
+reference of N units, 0.70 percent at slow_cold with eight, so the gain row
+over 30 samples passed only about five draws in six (Mismatch). Sixteen
+units at 2.0 uA narrow the spread to 0.54 percent, and the doubled IREF
+charges the unit gates twice as fast, so the DAC wakes in 3.4 to 4.0 us
+instead of 6.2 to 7.3 us. The IREF pin sits 3 to 4 mV lower at slow_cold,
+for the series switch's larger drop.
 
 Release 0.2 had no cascode. There the on switch, saturated below the top of
 the output range, served as the cascode, and the reference reached pb
@@ -125,7 +135,8 @@ Sizing
 the figures below. It reads A_VT of pfet_01v8_lvt from the kit (10.89 mV um).
 The kit's current-factor term for this device is commented out, so it is zero
 in simulation, and the sizing refuses a kit in which it is active. It runs
-two decks, one ngspice operating point a corner each. The first gives Vsg,
+four decks at every corner, one ngspice process a corner, each in its own
+folder. The first gives Vsg,
 gm/Id and vdsat of 70 candidate units at 125 nA (W 0.42 to 2 um, L 8 to
 20 um, all in one model bin), the replica's voltage at code 63 and the drop
 of the series switch. The second puts 48 candidate cascodes and switches on
@@ -135,7 +146,15 @@ W 1, 2, 3 or 4 um. Each candidate is a source of eight units through its
 cascode and on switch into the replica at code 63, beside a reference of
 eight units through its diode-connected cascode, and the deck reads the
 margins of the units and of the cascode, Vsd less vdsat, and the source's
-current against the reference's.
+current against the reference's. The third draws 200 units of the chosen
+size on one gate with the kit's mismatch on at seed 7, as the study
+``dac_unit_mismatch`` does, and reads the spread of their currents. The
+fourth holds the whole DAC at code 63 once for each reference of 8, 12, 16,
+20 and 24 units, with its cascode of four unary fingers for every eight
+units, the series switch, the pull-up, the replica with 0.25 pF, and IREF
+sunk by a source like the bias generator's. An operating point with TE high
+gives the IREF pin and the output against 63 IREF/N, and a transient from TE
+rising the wake-up, read as the supply bench reads it.
 
 The unit is the one of least gate area whose expected worst DNL, three times
 the DNL sigma of the code 31 to 32 transition, which switches 15 units, is
@@ -146,7 +165,11 @@ the narrowest, that leave the units 100 mV and the cascode 50 mV above their
 vdsat at every corner. B2 has two cascode fingers, B1 one and B0 one of half
 the width, so that every source runs at the same current density, and the
 binary switches are scaled from the unary one, none narrower than 0.42 um.
-If no cascode fits a unit, the next unit by area is tried.
+The reference is the least count whose gain sigma, the unit's measured
+sigma times sqrt(1/N + 1/32), leaves the 2 percent gain row 3.5 times that
+sigma at every corner, with the wake-up within the 8 us of the interface
+note and the IREF pin at 0.15 V or more. If no cascode or no reference fits
+a unit, the next unit by area is tried.
 ``tests/cases/test_dac_sizing.py`` holds the sizes in the netlist equal to
 the sizing's.
 
@@ -159,7 +182,8 @@ the sizing's.
    * - unit source
      - pfet_01v8_lvt W 1.0 L 16
      - least area with a DNL sigma of 0.083 LSB at slow_cold and the IREF pin
-       at 0.163 V there
+       at 0.163 V there with the series switch at 1 uA (0.158 V at 2 uA, from
+       the fourth deck)
    * - unary cascodes
      - pfet_01v8_lvt 4 x W 6.0 L 0.4, gate on pb
      - least area that leaves the units 103 mV and the cascode 68 mV at
@@ -175,11 +199,14 @@ the sizing's.
      - W 1.5, 0.75, 0.42, L 0.35
      - unary width scaled by the source's share, 0.42 at least
    * - reference
-     - eight units and a diode-connected copy of the unary cascode
-     - same drain voltage as the steered units
+     - 16 units at IREF 2.0 uA and a diode-connected cascode of 8 x W 6.0
+       L 0.4
+     - least count that holds the gain row by 3.5 sigma at slow_cold (3.70);
+       the unary cascode's current density, so the same drain voltage as
+       the steered units
    * - series switch
      - nfet_01v8_lvt W 1.0 L 0.15
-     - 1.4 to 4 mV drop at 1 uA
+     - 1.4 to 4 mV drop at 1 uA, about 8 mV at 2 uA at slow_cold
    * - pull-up
      - pfet_01v8_lvt W 0.42 L 4
      - off-state leakage small against IREF at fast_hot
@@ -251,15 +278,70 @@ the units 132 mV and the cascode 38 mV at slow_cold at L 0.35 um, 103 and
 what the two share, since with OUT at the top the on switch holds its source
 near 0.65 V at slow_cold.
 
+The third deck puts the unit's current sigma at 1.39, 1.19, 1.77 and
+1.11 percent at typical, slow_hot, slow_cold and fast_hot. The fourth gives
+the figures below by reference count, from the same run of ``python3 -m
+rove_sense.sizing.dac``. The margin is the gain row's 2 percent over the
+gain sigma; the column after it takes the systematic gain at code 63 off the
+2 percent first.
+
+.. list-table:: Reference count against gain spread and wake-up, from ``python3 -m rove_sense.sizing.dac``
+   :header-rows: 1
+
+   * - units, IREF
+     - gain sigma, slow_cold
+     - margin, least corner
+     - less the gain, slow_cold
+     - wake-up, slowest corner
+     - IREF pin, slow_cold
+   * - 8, 1.0 uA
+     - 0.698 %
+     - 2.86 (slow_cold)
+     - 2.36
+     - 6.75 us (slow_hot)
+     - 0.162 V
+   * - 12, 1.5 uA
+     - 0.598 %
+     - 3.34 (slow_cold)
+     - 2.75
+     - 4.70 us (slow_hot)
+     - 0.160 V
+   * - 16, 2.0 uA
+     - 0.541 %
+     - 3.70 (slow_cold)
+     - 3.04
+     - 3.68 us (slow_hot)
+     - 0.158 V
+   * - 20, 2.5 uA
+     - 0.504 %
+     - 3.97 (slow_cold)
+     - 3.27
+     - 3.07 us (slow_hot)
+     - 0.156 V
+   * - 24, 3.0 uA
+     - 0.477 %
+     - 4.19 (slow_cold)
+     - 3.45
+     - 2.66 us (slow_hot)
+     - 0.155 V
+
+Sixteen units is the least count with 3.5 sigma at every corner. Every
+count wakes within 8 us and keeps the IREF pin above 0.15 V, so the gain
+spread alone sets the count. The systematic gain at code 63 is -0.355 percent
+at slow_cold for every count, so with it taken off the margin there is 3.04
+sigma for 16 units, and no count up to 24 reaches 3.5. The 300 samples at
+slow_cold under Mismatch show where the row stands.
+
 Layout
 ------
 
 ``rove_sense/blocks/dac_layout.py`` draws ``dac_core`` and ``dac`` from their
 subcircuits. LVS holds both to ``netlist/dac.spice``, with pins and device
-sizes. The whole DAC is 108.4 um wide and 67.0 um tall (7,257 um2, 1.62 to 1),
-against the plan's 4,500 um2. The unit array with its rings takes 4,616 um2
-of it, because the dummy ring of an 18 x 4 array of units 17.8 um long holds
-49 of its 120 positions.
+sizes. The whole DAC is 108.4 um wide and 71.1 um tall (7,703 um2, 1.52 to 1),
+against the plan's 4,500 um2. The unit array with its rings takes 5,063 um2
+of it, because the dummy ring of a 20 x 4 array of units 17.8 um long holds
+52 of its 132 positions. The reference's eight extra units add two rows,
+4.1 um of height and 446 um2.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +350,7 @@ of it, because the dummy ring of an 18 x 4 array of units 17.8 um long holds
    * - part
      - placement
    * - unit array
-     - 18 rows of 4 units (W 1 L 16), the eight reference units among them,
+     - 20 rows of 4 units (W 1 L 16), the 16 reference units among them,
        inside a ring of dummies and an n+ guard ring. An n+ tap runs across
        the middle of the array, since its height puts the middle rows
        further than 15 um from the ring. Each row's drains and sources reach
@@ -310,41 +392,45 @@ cascode's finger of W 6 um.
 Placement
 ---------
 
-``rove_sense/blocks/placement.py`` deals the positions of the 71 units in
+``rove_sense/blocks/placement.py`` deals the positions of the 79 units in
 point-symmetric pairs and then exchanges pairs while that brings the first
 and second moments of every source along both axes closer to the array's.
-Every source of eight, the reference included, has two units in each column.
+Every source of eight has two units in each column, and the reference four.
 The grid below is printed by ``rove_sense.blocks.dac.assignment()``, top row
 first.
 
 ::
 
-    U4   U5   U1   U2
-    U7   U3   U6   B2
-    REF  U3   U6   REF
-    U5   B1   U2   U1
-    U4   U7   U7   U7
-    U6   REF  REF  U3
-    B0   U4   U4   U1
-    U2   U5   U2   U5
-    U3   B2   U1   U6
-    U6   U1   B2   U3
-    U5   U2   U5   U2
-    U1   U4   U4   --
-    U3   REF  REF  U6
-    U7   U7   U7   U4
-    U1   U2   B1   U5
-    REF  U6   U3   REF
-    B2   U6   U3   U7
-    U2   U1   U5   U4
+    REF   U6    U2    U1
+    U4    U3    U5    REF
+    U3    U7    B2    U7
+    U1    U4    B1    U5
+    U2    REF   REF   REF
+    U6    U6    U5    U4
+    U7    U2    U7    B2
+    U6    REF   REF   REF
+    U2    U4    U3    U3
+    B0    U1    U1    U5
+    U5    U1    U1    --
+    U3    U3    U4    U2
+    REF   REF   REF   U6
+    B2    U7    U2    U7
+    U4    U5    U6    U6
+    REF   REF   REF   U2
+    U5    B1    U4    U1
+    U7    B2    U7    U3
+    REF   U5    U3    U4
+    U1    U2    U6    REF
 
 ``python3 -m rove_sense.figures.gradient`` prints the systematic DNL and INL of the
 placement, in the table below, under a threshold profile along each axis that moves the unit
 current by 1 percent at the array's edge, linear (-1 to +1 percent) or
 quadratic (0 at the centre). Every unit current is divided by the mean of the
-reference's units, as the mirror does. ``tests/cases/test_dac_placement.py``
-bounds each figure at 0.03 LSB and shows that the placement of release 0.2,
-with its reference outside the array, fails the bound.
+reference's units, as the mirror does, so the gain at code 32 is the
+reference's error against that code's. ``tests/cases/test_dac_placement.py``
+bounds the DNL and INL at 0.03 LSB and the gain at 0.1 percent, and shows
+that the placement of release 0.2, with its reference outside the array,
+fails the bounds.
 
 .. list-table::
    :header-rows: 1
@@ -360,8 +446,8 @@ with its reference outside the array, fails the bound.
      - 0.000 %
      - 0.002 / 0.001
    * - linear along y
-     - 0.003
-     - 0.003
+     - 0.001
+     - 0.001
      - 0.000 %
      - 0.002 / 0.001
    * - quadratic along x
@@ -370,9 +456,9 @@ with its reference outside the array, fails the bound.
      - 0.000 %
      - 0.048 / 0.026
    * - quadratic along y
+     - 0.006
      - 0.004
-     - 0.004
-     - -0.003 %
+     - -0.004 %
      - 0.074 / 0.102
 
 The largest term is B0 and B1 against the quadratic profile along x, because
@@ -406,7 +492,7 @@ replica load of every bench is the sensor's own: one sense unit
        ``inl_lsb`` of the sweep, ``dnl_units_lsb`` of the codes rebuilt from
        the single sources by the decoder's truth table, ``dnl_gap_lsb``, the
        largest code-by-code difference of the two DNL lists, and
-       ``gain_error_pct`` at code 32 against 32 IREF/8. At codes 32 and 63
+       ``gain_error_pct`` at code 32 against 32 IREF/16. At codes 32 and 63
        it also records the Vsd of U1's cascode (``d_u1`` less ``c_u1``) and
        of its units (VDD less ``d_u1``), with the vdsat of a copy of one
        cascode finger and of one unit that the bench holds at the same
@@ -433,7 +519,8 @@ replica load of every bench is the sensor's own: one sense unit
        (``vrep_settle_ns``). An output still outside the band at the end of
        the 19 us window reads as 19 us. IREF comes from a source that falls
        to zero below about 50 mV, so the pin can settle with TE low. The
-       bench also prints the IREF pin.
+       bench also prints the IREF pin with TE high at code 63
+       (``iref_pin_mv``).
 
 DNL and INL use the end-point line, whose LSB is the output at code 63 less
 that at code 0, over 63. The recompute, the DNL and INL and the decode count
@@ -444,11 +531,12 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/dac.toml`` on the
-extracted netlists, read from each bench's record at each corner in
-``build/signoff/dac/spec/``. Every bound row is met at the four corners, and
-so are the stretch rows ``gain_aim``, ``cascode_aim`` and ``units_aim``;
-``wake_aim`` and ``output_noise_top_aim`` are missed. Over the samples
-``gain_mc`` is missed at one value (Mismatch).
+extracted netlists of this release, read from
+``build/signoff/dac/spec/values.csv`` and from each bench's record. Every
+bound row is met at the four corners and over the samples, and so are the
+stretch rows ``gain_aim``, ``cascode_aim``, ``units_aim``, ``wake_aim`` and
+``dnl_aim``; ``output_noise_top_aim`` is missed. The run ends SIGNOFF PASS,
+and its faults check catches the doubled unary source by ``spec:dnl``.
 
 .. list-table::
    :header-rows: 1
@@ -472,13 +560,13 @@ so are the stretch rows ``gain_aim``, ``cascode_aim`` and ``units_aim``;
      - 0.0018
      - 0.5 at most
    * - dnl_gap_lsb
-     - 0.0007
+     - 0.0006
      - 0.0015
      - 0.0056
-     - 0.0006
+     - 0.0007
      - 0.1 at most
    * - inl_lsb
-     - 0.0056
+     - 0.0055
      - 0.0324
      - 0.0282
      - 0.0102
@@ -487,7 +575,7 @@ so are the stretch rows ``gain_aim``, ``cascode_aim`` and ``units_aim``;
      - 0.007
      - -0.015
      - -0.278
-     - 0.230
+     - 0.278
      - within 2, own row; aim 1
    * - cascode_margin_mv
      - 275
@@ -508,22 +596,22 @@ so are the stretch rows ``gain_aim``, ``cascode_aim`` and ``units_aim``;
      - 0
      - 0, own row
    * - output_na, code 32
-     - 2.02
-     - 2.19
+     - 2.01
+     - 2.18
      - 1.92
-     - 2.15
+     - 2.14
      - printed
    * - output_top_na, code 63
-     - 2.94
-     - 3.15
-     - 2.84
-     - 3.10
+     - 2.93
+     - 3.14
+     - 2.82
+     - 3.09
      - 4.5 at most, own row; aim 2.25
    * - VDD current, TE high, code 0 / 63 (uA)
-     - 8.88 / 8.87
-     - 8.88 / 8.87
-     - 8.85 / 8.85
-     - 9.04 / 9.01
+     - 9.88 / 9.87
+     - 9.88 / 9.87
+     - 9.85 / 9.85
+     - 10.04 / 10.01
      - printed
    * - VDD current, TE low, code 0 / 63 (nA)
      - 0.25 / 0.24
@@ -531,45 +619,46 @@ so are the stretch rows ``gain_aim``, ``cascode_aim`` and ``units_aim``;
      - 0.10 / 0.10
      - 169 / 141
      - printed
-   * - IREF pin (mV)
-     - 442
-     - 359
-     - 163
-     - 742
-     - printed
+   * - iref_pin_mv
+     - 433
+     - 342
+     - 159
+     - 717
+     - 150 at least, own row
    * - wake_us
-     - 6.60
-     - 7.27
-     - 6.22
-     - 7.15
+     - 3.62
+     - 3.98
+     - 3.42
+     - 3.91
      - 8 at most, own row; aim 4
    * - vrep_settle_ns
      - 70
-     - 182
-     - 77
-     - 80
+     - 179
+     - 76
+     - 79
      - printed
 
-Extraction adds 1.66 pF of wiring to the core (``dac_core.wiring_fF``,
-1.49 pF in release 0.2). The wake-up is 6.2 to 7.3 us, inside the 8 us of
-the interface note but not the aim of 4 us; the cascodes' gates add about
-0.2 us to release 0.2's 6.0 to 7.1 us. A CODE step from 0 to 32 settles
-VREP within 182 ns at slow_hot, which leaves 18 ns of the 200 ns CODE setup
-of the interface note.
+Extraction adds 1.77 pF of wiring to the core (``dac_core.wiring_fF``,
+1.66 pF with the reference of eight units). The wake-up is 3.4 to 4.0 us,
+inside the 8 us of the interface note and the aim of 4 us, where the
+reference of eight units took 6.2 to 7.3 us. A CODE step from 0 to 32
+settles VREP within 179 ns at slow_hot, which leaves 21 ns of the 200 ns
+CODE setup of the interface note.
 
-The cascodes hold the units' drains while OUT rises, so the INL at
-slow_cold, 0.055 LSB in release 0.2 from the on switches leaving saturation
-at the top codes, is 0.028 LSB. The gain error at code 32 is -0.28 to
-+0.23 percent, against 0.004 to 0.549 percent in release 0.2, since the
-reference's units now stand at the drain voltage of the steered ones. With
-TE high the DAC draws its 7.875 uA and the 1 uA of IREF, 8.875 uA, whichever
-way the current is steered. With TE low it draws leakage only, 0.17 uA at
-fast_hot, most of it the decoder's PMOS devices.
+The cascodes hold the units' drains while OUT rises, so the INL stays at
+0.032 LSB or less. The gain error at code 32 is -0.28 to +0.28 percent,
+since the reference's units stand at the drain voltage of the steered ones.
+With TE high the DAC draws its 7.875 uA and the 2 uA of IREF, 9.875 uA,
+whichever way the current is steered, 1 uA more than with the reference of
+eight units. With TE low it draws leakage only, 0.17 uA at fast_hot, most of
+it the decoder's PMOS devices. The IREF pin sits at 159 mV at slow_cold,
+9 mV above the 0.15 V down to which the interface note asks the bias
+generator's sink to hold its current.
 
 The output noise is largest at the top code, where all 63 units and the
-reference mirror's gain of 63/8 add, and stays under the 4.5 nA at the DAC's
-output that the sensor's noise budget allows (18 nA at VGND for the DAC and
-its mirror, over N = 4).
+reference mirror's gain of 63/16 add, and stays under the 4.5 nA at the
+DAC's output that the sensor's noise budget allows (18 nA at VGND for the
+DAC and its mirror, over N = 4).
 
 Mismatch
 --------
@@ -581,8 +670,9 @@ stretch row ``dnl_aim`` holds the sizing's aim of 0.25 LSB there. All of them
 run in CI on the extracted netlists. The figures below come from the run
 named under Results, read from each sample's record. The samples are the
 same draws at every corner, so the worst sample is the same at every corner.
-The cascodes change the extracted netlist's devices and their order, so the
-samples are not comparable one by one with those of release 0.2.
+The reference of 16 units changes the extracted netlist's devices and their
+order, so the samples are not comparable one by one with those of the
+reference of eight units.
 
 .. list-table::
    :header-rows: 1
@@ -595,90 +685,108 @@ samples are not comparable one by one with those of release 0.2.
      - gain error, sigma
      - least cascode / unit margin
    * - typical
-     - 0.134 (sample 14)
-     - 0.135
-     - 0.165
-     - -1.79 / 0.95 %
-     - 0.59 %
-     - 264 / 133 mV
+     - 0.170 (sample 25)
+     - 0.170
+     - 0.162
+     - -0.70 / 1.14 %
+     - 0.43 %
+     - 263 / 132 mV
    * - slow_hot
-     - 0.114 (sample 14)
-     - 0.115
-     - 0.151
-     - -1.56 / 0.80 %
-     - 0.51 %
-     - 65 / 98 mV
+     - 0.147 (sample 25)
+     - 0.145
+     - 0.146
+     - -0.63 / 0.95 %
+     - 0.37 %
+     - 57 / 96 mV
    * - slow_cold
-     - 0.169 (sample 14)
-     - 0.169
+     - 0.216 (sample 25)
      - 0.215
-     - -2.54 / 0.91 %
-     - 0.75 %
-     - 58 / 96 mV
+     - 0.197
+     - -1.17 / 1.15 %
+     - 0.54 %
+     - 58 / 93 mV
    * - fast_hot
-     - 0.107 (sample 14)
-     - 0.108
-     - 0.128
-     - -1.20 / 0.99 %
-     - 0.47 %
-     - 397 / 147 mV
+     - 0.136 (sample 25)
+     - 0.135
+     - 0.125
+     - -0.29 / 1.16 %
+     - 0.34 %
+     - 390 / 146 mV
 
-The worst DNL over the 30 samples and the four corners is 0.169 LSB, at
-code 24 of sample 14 at slow_cold, against the aim of 0.25 LSB and the row's
-0.5. Every sample keeps both margins positive.
+The worst DNL over the 30 samples and the four corners is 0.216 LSB, at
+sample 25 at slow_cold, against the aim of 0.25 LSB and the row's 0.5, and
+the worst gain error -1.17 percent, at slow_cold sample 3, against the row's
+2. Every sample keeps both margins positive. With the reference of eight
+units the same row read -2.54 percent at slow_cold sample 25 of that
+release's draw.
 
-``gain_mc`` is missed by sample 25 at slow_cold, at -2.54 percent against
-the row's 2; the next value there is -1.09 percent. Every unary source of that
-sample reads 2.1 to 2.9 percent under its share, so its reference's eight
-units draw high. The row stays on ``signoff/pending``. The gain's spread is
-the reference's eight units against the 32 units of code 32, a sigma of the
-unit's sigma times sqrt(1/8 + 1/32), 0.40 of it. The studies
-``dac_gain_spread``, ``dac_gain_spread_baseline`` and
-``dac_gain_spread_wider`` in ``benches/studies/`` run 200 samples of the
-core at code 32 on the schematic at the four corners
-(``python3 -m rove_sense.sizing.studies`` on each).
+Samples 31 to 300 were drawn once at slow_cold, outside CI, with
+``signoff sim signoff/dac.toml linearity --samples 300 --corner slow_cold -j 7 --out build/draw300``
+on the extracted netlists (its first 30 samples are those of CI). Over the
+300 samples:
 
 .. list-table::
    :header-rows: 1
 
-   * - core
-     - typical
-     - slow_hot
-     - slow_cold
-     - fast_hot
-   * - cascoded, this release: sigma / least
-     - 0.54 / -1.32 %
-     - 0.46 / -1.16 %
-     - 0.68 / -1.96 %
-     - 0.43 / -0.84 %
-   * - release 0.2, without cascodes
-     - 0.54 / -1.25 %
-     - 0.46 / -1.10 %
-     - 0.68 / -1.73 %
-     - 0.43 / -0.50 %
-   * - cascoded, units of W 1.1 um
-     - 0.54 / -1.32 %
-     - 0.46 / -1.16 %
-     - 0.68 / -1.98 %
-     - 0.43 / -0.80 %
+   * - figure
+     - worst of 300
+     - samples 31 to 300, worst
+     - outside the row
+     - outside the aim
+   * - gain_error_pct
+     - -1.66 % (sample 160)
+     - -1.66 %
+     - none of 300 past 2 %
+     - none past 2 %
+   * - gain sigma, mean
+     - 0.542 %, -0.250 %
+     - 0.542 %, -0.256 %
+     - 
+     - 
+   * - dnl_lsb
+     - 0.265 (sample 226)
+     - 0.265
+     - none of 300 past 0.5
+     - 1 of 300 past 0.25
+   * - dnl_units_lsb
+     - 0.265 (sample 226)
+     - 0.265
+     - none of 300 past 0.5
+     - 
+   * - inl_lsb
+     - 0.239 (sample 231)
+     - 0.239
+     - none of 300 past 1
+     - 
+   * - cascode / unit margin, least
+     - 50 / 92 mV
+     - 
+     - none under 0
+     - 118 of 300 under the units' 100 mV
 
-The three cores spread alike: the cascodes do not move the spread, and
-units 10 percent wider, as much area as the 8 us wake-up leaves, do not
-narrow it, since the unit's gm/Id rises as fast as its threshold's spread
-falls. The unit's gm/Id is held at slow_cold by the IREF pin, which sits at
-0.163 V against the 0.15 V left for the bias generator, and its area by the
-wake-up. With a mean of -0.27 percent and a sigma of 0.68 percent at
-slow_cold, one sample falls under -2 percent with a chance of 0.53 percent
-and over +2 percent with 0.04 percent, so a draw of 30 samples meets the row
-with a chance of about 84 percent. Release 0.2 met it with its own draw.
-The plan's trip budget gives the DAC a sigma of 1.2 percent, which the
-spread meets at every corner.
+The gain's sigma of 0.542 percent agrees with the sizing's 0.541 percent
+(Hand checks) and is 0.73 percent with the reference of eight units in a
+draw made apart from the project. With the mean of -0.25 percent the row's
+-2 percent is 3.2 sigma away, so a draw of 30 samples at slow_cold meets the
+row with a chance of about 98 percent and one of 120 samples over the four
+corners a little less; with eight units it was about 84 percent. The plan's
+trip budget gives the DAC a sigma of 1.2 percent, which the spread meets at
+every corner. One sample of 300 passes the 0.25 LSB aim of the DNL, and
+none comes near the row.
+
+The studies ``dac_gain_spread``, ``dac_gain_spread_baseline`` and
+``dac_gain_spread_wider`` in ``benches/studies/`` hold their own copies of
+the core with the reference of eight units, the three attempts recorded
+while ``gain_mc`` stood on the pending list: the core of release 0.2
+without cascodes, the cascoded core and units 10 percent wider spread by
+0.68 percent at slow_cold over 200 samples alike, since the spread is the
+reference's count, not the core's drawing.
 
 .. figure:: dac_linearity.png
 
    DNL and INL against code at typical and slow_cold without mismatch, and
-   slow_cold sample 14, the worst of the mismatch runs, on the extracted
-   netlists. The dashed lines are the aim of 0.25 LSB. Made by
+   slow_cold sample 25, the worst of the mismatch runs in CI, on the
+   extracted netlists. The dashed lines are the aim of 0.25 LSB. Made by
    ``PYTHONPATH=. python3 doc/plot_dac_linearity.py`` from the
    ``linearity.txt`` records of the run named under Results.
 
@@ -686,9 +794,9 @@ Crossings
 ---------
 
 The crossings ran once on the extracted netlists, outside CI, with
-``signoff sim signoff/dac.toml linearity decode supply noise --corner fast_hot --at vdd=1.08 --samples 0 -j 4``
+``signoff sim signoff/dac.toml linearity decode supply noise --corner fast_hot --at vdd=1.08 --samples 0 -j 2 --out build/cross_ff``
 and the same with ``--corner slow_cold --at vdd=1.32``. Every bound row
-holds at both; the stretch rows ``wake_aim`` and ``output_noise_top_aim`` are
+holds at both, and of the stretch rows only ``output_noise_top_aim`` is
 missed, as at the corners.
 
 .. list-table::
@@ -698,7 +806,7 @@ missed, as at the corners.
      - ff, 125 C, 1.08 V
      - ss, -40 C, 1.32 V
    * - dnl_lsb
-     - 0.0027
+     - 0.0028
      - 0.0021
    * - dnl_gap_lsb
      - 0.0011
@@ -707,7 +815,7 @@ missed, as at the corners.
      - 0.022
      - 0.002
    * - gain_error_pct
-     - 0.14
+     - 0.19
      - -0.10
    * - cascode_margin_mv
      - 141
@@ -719,33 +827,45 @@ missed, as at the corners.
      - 0
      - 0
    * - output_na, code 32 / 63
-     - 2.15 / 3.09
-     - 1.94 / 2.85
+     - 2.14 / 3.08
+     - 1.93 / 2.83
    * - output at code 63
      - 384 mV
      - 210 mV
+   * - iref_pin_mv
+     - 486
+     - 397
    * - wake_us
-     - 7.16
-     - 6.12
+     - 3.91
+     - 3.36
    * - vrep_settle_ns
-     - 122
-     - 43
+     - 121
+     - 42
 
 Hand checks
 -----------
 
 **Planted fault.** With U3 doubled, the step at code 24 is nine unit
 currents, and the end-point LSB is the full scale of 71 units over 63 codes,
-so the DNL there is 9 x 63 / 71 - 1 = 6.99 LSB. The fault run of
-``signoff run signoff/dac.toml`` reads 6.94 to 6.96 LSB at the four corners.
+so the DNL there is 9 x 63 / 71 - 1 = 6.99 LSB, whatever the reference's
+count. The fault run of ``signoff run signoff/dac.toml`` reads 6.94 to
+6.96 LSB at the four corners.
 A DNL with the step's sign swapped would read -10.0 LSB, and an LSB off by a
 factor of two 3.0 or 15.0.
 
-**Output noise at the top code.** The sums of the code-32 check below, taken
-for 63 units direct and for the reference mirror's noise scaled by
-(63/8) squared times 8, give 3.030, 3.236, 2.947 and 3.190 nA at typical,
-slow_hot, slow_cold and fast_hot, against 3.035, 3.225, 2.907 and 3.189 nA
-from the noise bench on the schematic (``output_top_na``).
+**Output noise with the reference of 16 units.** The unit figures of the
+code-32 check below, at typical, give 1.958 nA for the 32 units on OUT. The
+reference's 16 units reach OUT with a current gain of 2, so 64 times the
+unit's noise, through the pole of the unit gates (79 x 82.6 fF = 6.53 pF)
+and the reference's gm (16 x 0.814 uS), at 317.7 kHz, which adds 0.613 nA,
+for 2.052 nA at code 32. At code 63 the 63 units give 2.748 nA and the
+reference, scaled by (63/16) squared times 16, 1.207 nA, for 3.001 nA. The
+noise bench on the schematic reads 2.006 and 2.944 nA (``signoff sim
+signoff/dac.toml noise --schematic --samples 0 --out build/noise_sch``).
+The direct terms agree, and the reference's share in the bench is about
+0.44 nA at code 32 against the sum's 0.61 nA; that difference was not run
+down. A mirror gain taken as 32/8, the reference of the last release, would
+give 2.063 nA.
 
 **Cascode and unit margins.** The bench reads vdsat from copies of a cascode
 finger and of a unit held at the voltages of ``d_u1``, ``c_u1`` and ``pb``.
@@ -757,14 +877,18 @@ on the extracted DAC. A margin taken from the wrong node, such as VDD less
 ``c_u1`` for the units, would read the cascode's Vsd more, 0.12 V at slow_cold.
 
 **Gain spread.** The unit's current spreads by 1.39, 1.19, 1.77 and 1.11
-percent at the four corners (``dac_unit_mismatch``, below). Times
-sqrt(1/8 + 1/32) = 0.395 that is 0.55, 0.47, 0.70 and 0.44 percent, against
-the 0.54, 0.46, 0.68 and 0.43 percent of the 200-sample study
-``dac_gain_spread``. A spread with the reference's share left out would read
-half as much, and one of 32 units against one unit 2.5 times as much.
+percent at the four corners (``dac_unit_mismatch``, below, and the sizing's
+third deck). Times sqrt(1/16 + 1/32) = 0.306 that is 0.43, 0.36, 0.54 and
+0.34 percent, against 0.43, 0.37, 0.54 and 0.34 percent over the 30
+samples of CI on the extracted DAC and 0.542 percent over the 300 samples at
+slow_cold (Mismatch). With eight units the same formula, times 0.395, gave
+0.55, 0.47, 0.70 and 0.44 percent against the 0.54, 0.46, 0.68 and
+0.43 percent of the 200-sample study ``dac_gain_spread``. A spread with the
+reference's share left out would read 0.58 times as much, and one that took
+eight units for the reference 1.29 times as much.
 
 The checks below were made on the schematic of release 0.2, with its
-placement.
+placement and its reference of eight units.
 
 **Recomputed DNL.** Slow_cold sample 21 of the mismatch run has its worst
 step at code 24, where U3 replaces B2, B1 and B0. Its record gives
@@ -804,33 +928,36 @@ The 200 units agree with the samples of the bench at every corner (1.39,
 
 **Sizing figures.** At code 63 the linearity bench reads the unit Vsg and the
 switch node ``c_u1``, and the supply bench the IREF pin with the whole DAC.
-At slow_cold the unit Vsg is 914.0 mV and the IREF pin 162.5 mV, against 914
-and 163 mV from the sizing's single devices, and the unit Vsg agrees within
-1 percent at the other corners. The switch node is 656 mV at slow_cold,
-where OUT is 550 mV. The sizing puts the IREF pin up to 42 mV higher at
-fast_hot, because it takes the series switch's drop with the pin at 0.15 V,
-where the switch has more gate drive.
+At slow_cold the unit Vsg is 914.0 mV and the IREF pin 159.0 mV on the
+extracted DAC, against 914 mV from the sizing's single device and 158 mV
+from its fourth deck, and the unit Vsg agrees within 1 percent at the other
+corners. The fourth deck's pin is 433, 342 and 716 mV at typical, slow_hot
+and fast_hot, against 433, 342 and 717 mV from the supply bench, and its
+wake-up 3.32, 3.68, 3.08 and 3.62 us against the bench's 3.62, 3.98, 3.42
+and 3.91 us, about 0.3 us less since the deck has no extracted wiring on pb.
+The switch node is 656 mV at slow_cold, where OUT is 550 mV.
 
 Open items
 ----------
 
-- ``gain_mc`` is missed at slow_cold by one sample of 30, at -2.54 percent
-  against 2, and stays on ``signoff/pending`` with its best figure. The
-  spread is the reference's mismatch, 0.68 percent sigma at slow_cold over
-  200 samples, the same for the cores of this release and of release 0.2
-  and for units 10 percent wider, so a draw of 30 samples meets the row
-  with a chance of about 84 percent (Mismatch). Narrowing it needs more unit
-  area than the 8 us wake-up allows at 1 uA of IREF, or a lower gm/Id than
-  the IREF pin's compliance allows at slow_cold.
-- Over the samples the units' margin falls to 96 mV at slow_cold, under the
-  sizing's aim of 100 mV, which ``units_aim`` holds without mismatch only.
-- The whole DAC is 7,257 um2, against the plan's 4,500 um2, mostly for the
-  dummy ring of the 18 x 4 array; the cascodes take 542 um2 of it.
-- The wake-up is 6.2 to 7.3 us on the extracted DAC, inside the interface
-  note's 8 us, and the aim of 4 us is missed.
-- A CODE step settles VREP within 182 ns at slow_hot, 18 ns inside the
+- With the systematic gain of -0.25 percent at slow_cold taken off, the
+  gain row is 3.2 sigma from the mean there, not the 3.5 that the sizing
+  asks of the spread alone; no reference of up to 24 units reaches 3.5 on
+  that reckoning, since the systematic term does not fall with the count.
+  None of the 300 samples at slow_cold passes 2 percent.
+- Over the samples the units' margin falls to 92 mV at slow_cold (118 of 300
+  samples under 100 mV), under the sizing's aim, which ``units_aim`` holds
+  without mismatch only. One of the 300 samples passes the DNL aim of
+  0.25 LSB, at 0.265 LSB.
+- The output noise at code 32 reads 2.006 nA on the schematic against the
+  hand sum's 2.052 nA, and the reference's share in the bench is the
+  smaller by about a third; the cause was not found.
+- The whole DAC is 7,703 um2, against the plan's 4,500 um2, mostly for the
+  dummy ring of the 20 x 4 array; the cascodes take 542 um2 of it and the
+  reference's eight extra units 446 um2.
+- A CODE step settles VREP within 179 ns at slow_hot, 21 ns inside the
   200 ns CODE setup of the interface note.
 - The gradient test holds linear and quadratic profiles along each axis,
   not a mixed xy profile.
-- The IREF pin sits at 0.16 V at slow_cold. The chip's bias generator must
-  keep its sink saturated there, which no bench of ours can show.
+- The IREF pin sits at 0.159 V at slow_cold. The chip's bias generator must
+  keep its 2.0 uA sink saturated there, which no bench of ours can show.

@@ -25,7 +25,9 @@ DAC's decoder laid out from it (``doc/logic.rst``). The DAC is then laid out
 whole and signed off on its extracted netlists, which answers R18 to R22 of
 the third review below. The reference's switch of release 0.2, unsaturated
 at three corners, is replaced by a cascode in every source and a
-diode-connected one in the reference (``doc/dac.rst``, Circuit).
+diode-connected one in the reference (``doc/dac.rst``, Circuit). The
+reference then grows from eight units at 1.0 uA to 16 at 2.0 uA, so that its
+gain holds over the samples (G1, from the fourth review's minor findings).
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +331,10 @@ With the DAC built at transistor level and its decoder laid out, a third
 review read the DAC for its layout and extraction. R15 and R16 concern the
 sensor, built at transistor level in release 0.3 (``doc/sensor.rst``), and
 R17 the tile, which is answered with it. The findings are below, each with
-the test or run that covers it now.
+the test or run that covers it now. G1 closes the table. It is the gain
+spread of the DAC, which the fourth review of the plan lists among its minor
+findings without a number, and which the DAC's reference of 16 units
+answers.
 
 .. list-table::
    :header-rows: 1
@@ -391,10 +396,9 @@ the test or run that covers it now.
      - The reference's units sit inside the dummy ring, placed like a unary
        source, two in each column and in mirrored pairs of rows.
      - ``gain`` on the extracted DAC, and the gain figure of the gradient
-       test, at most 0.003 percent. ``gain_mc`` (30 samples at every corner)
-       misses at one sample at slow_cold, -2.54 percent against 2, from the
-       reference's random mismatch, and stays on ``signoff/pending``
-       (``doc/dac.rst``, Mismatch).
+       test, at most 0.004 percent against the test's bound of 0.1.
+       ``gain_mc`` (30 samples at every corner) met, -1.17 percent at worst
+       with the reference of 16 units (G1 below).
    * - R20
      - The placement cancels linear gradients only
      - serious
@@ -402,8 +406,8 @@ the test or run that covers it now.
        1 percent at the outer rows gives 0.074 LSB of DNL and 0.10 LSB of
        INL.
      - Every source spread over rows and columns, balanced in its first and
-       second moments along both axes. The array is 18 rows of 4, so the
-       whole DAC is 1.62 times as wide as it is tall.
+       second moments along both axes. The array is 20 rows of 4, so the
+       whole DAC is 1.52 times as wide as it is tall.
      - ``tests/cases/test_dac_placement.py``: DNL and INL under 0.03 LSB for
        the linear and quadratic profiles along each axis (at most 0.013
        LSB), and the old placement failing that bound.
@@ -423,4 +427,23 @@ the test or run that covers it now.
        sign-off, since the wake row was stretch.
      - ``wake`` is a bound row of 8 us at every corner, with the aim of half
        as a stretch row.
-     - ``wake`` on the extracted DAC.
+     - ``wake`` on the extracted DAC, 3.4 to 4.0 us with the reference of
+       16 units.
+   * - G1
+     - The gain's spread rests on the 30 samples that the row runs
+     - serious
+     - ``gain_mc`` at slow_cold on the extracted DAC with a reference of
+       eight units at 1.0 uA: -2.54 percent in sample 25 against 2, and a
+       draw of samples 31 to 300 made apart from the project gave a sigma of
+       0.73 percent with 2 of 270 outside, so the row passed only about three
+       draws in four. The spread is the unit sigma times
+       sqrt(1/N + 1/32), and cascodes or wider units do not narrow it.
+     - A reference of 16 units at IREF 2.0 uA, with a cascode of twice the
+       unary fingers, chosen by the sizing as the least count that holds
+       the row by 3.5 sigma of the spread at every corner within the 8 us
+       wake-up and the IREF pin's 0.15 V; the IREF pin's least voltage as
+       a row of its own.
+     - ``gain_mc`` over 30 samples at the four corners on the extracted DAC,
+       -1.17 percent at worst; the draw of 300 samples at slow_cold outside
+       CI, sigma 0.542 percent and none outside 2 percent (``doc/dac.rst``,
+       Mismatch); ``iref_pin``, 159 mV at slow_cold.

@@ -37,7 +37,8 @@ Ports
      - virtual ground of the array; at most 0.9 V with 1 mA of defect current
    * - IREF
      - input
-     - 1.0 uA sunk by the chip's bias generator, the DAC's reference
+     - 2.0 uA sunk by the chip's bias generator, the DAC's reference of 16
+       units; the pin sits at 0.159 V at slow_cold (``doc/sensor_interface.rst``)
    * - D0 to D5
      - input
      - trip setting, D5 the MSB, 0.5 uA a code (16.0 uA at code 32)
@@ -332,9 +333,10 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/sensor.toml`` on the
-schematic of this release, read from ``build/signoff/sensor/spec/values.csv``.
-Every locked row is met on the schematic at every corner it names, and
-``trip_mid`` catches the planted fault of the sense width doubled.
+schematic of this release, with the DAC's reference of 16 units at IREF
+2.0 uA, read from ``build/signoff/sensor/spec/values.csv``. Every locked row
+is met on the schematic at every corner it names, and ``trip_mid`` catches
+the planted fault of the sense width doubled.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +351,7 @@ Every locked row is met on the schematic at every corner it names, and
      - 16.07
      - 16.09
      - 16.02
-     - 15.99
+     - 16.00
      - 13.6 to 18.4
    * - flag time, 0.48 / 0.6 / 0.72 pF (ns)
      - 10.5 / 11.4 / 12.3
@@ -388,16 +390,16 @@ Every locked row is met on the schematic at every corner it names, and
      - 19.8
      - 100 at most; aim 50
    * - supply at code 63, decided (uA)
-     - 34.4
-     - 34.8
-     - 27.1
-     - 49.1
+     - 35.4
+     - 35.8
+     - 28.1
+     - 50.1
      - 60 at most; aim 30
    * - supply near the trip (uA)
-     - 35.3
-     - 35.9
-     - 27.1
-     - 55.7
+     - 36.3
+     - 36.9
+     - 28.1
+     - 56.6
      - 60 at most, own row
    * - supply with TE low (uA)
      - 0.001
@@ -412,8 +414,8 @@ Every locked row is met on the schematic at every corner it names, and
      - 0 / 0
      - 0, own rows
 
-``tran_to_ac`` is 0.990 at typical, its only corner. The trip at code 32 is
--0.1 to +0.6 percent off its setting. The DC trip point is 15.94 to
+``tran_to_ac`` is 0.983 at typical, its only corner. The trip at code 32 is
+-0.02 to +0.56 percent off its setting. The DC trip point is 15.95 to
 16.03 uA at the four corners (study ``sensor_dc_trip``, ``python3 -m
 rove_sense.sizing.studies benches/studies/sensor_dc_trip.sp``), and the rest
 is the ramp's 1.6 uA/us over the 25 to 45 ns that the comparator takes near
@@ -430,27 +432,30 @@ Mismatch
      - trip sigma
      - flag time greatest (ns)
    * - typical
-     - 14.44 / 17.73
-     - 5.7 %
-     - 13.8
+     - 14.46 / 17.78
+     - 5.0 %
+     - 13.1
    * - slow_hot
-     - 15.44 / 17.06
-     - 2.8 %
-     - 21.5
+     - 15.42 / 16.98
+     - 2.5 %
+     - 20.5
    * - slow_cold
-     - 14.74 / 17.41
-     - 4.2 %
-     - 12.0
+     - 14.87 / 17.47
+     - 3.7 %
+     - 11.8
    * - fast_hot
-     - 14.59 / 18.34
-     - 6.9 %
-     - 16.1
+     - 13.75 / 17.92
+     - 6.8 %
+     - 14.9
 
 The worst trip error over the 30 samples and the four corners is
-+14.6 percent, at fast_hot sample 25 (18.34 uA), against the aim of
-7.5 percent, so ``trip_mid_mc_corners`` holds by 0.06 uA. Before the output
-stage's change under Supply the same sample tripped at 18.50 uA and missed
-the row. The spread is the comparator's offset. The study
+-14.0 percent, at fast_hot sample 7 (13.75 uA), against the aim of
+7.5 percent, so ``trip_mid_mc_corners`` holds by 0.15 uA. The DAC's
+reference of 16 units changed the netlist's devices and their order, so
+these are other draws than those of the reference of eight units, whose
+worst was +14.6 percent at fast_hot sample 25 (18.34 uA), 0.06 uA inside
+the row. The spread is the comparator's offset, and the figures of the
+study below were taken with the reference of eight units. The study
 ``benches/studies/sensor_offset_spread.sp`` finds the DC trip of 30 samples
 and the point where the front end alone balances (VSENSE equal to VREP's
 follower output): at typical the trip spreads by 0.78 uA and the
@@ -468,9 +473,11 @@ Flag time
 At slow_hot with 0.72 pF VGND crosses VREP about 12.5 ns after the bypass
 opens, and the follower, the three stages and the latch take about 8 ns
 after it, so ``flag_time_high_c`` misses at 20.42 ns. With 0.6 pF the flag
-time is 18.61 ns, and 7 of the 30 samples at slow_hot pass 20 ns, the latest
-at 21.54 ns (sample 14), so ``flag_time_mc_corners`` misses too. The other
-corners stay under 16.1 ns over the samples. Every lever costs elsewhere:
+time is 18.61 ns, and 2 of the 30 samples at slow_hot pass 20 ns, the latest
+at 20.55 ns (sample 1, and sample 30 at 20.48 ns), so ``flag_time_mc_corners``
+misses too. With the reference of eight units, other draws, 7 of the 30
+passed 20 ns, the latest at 21.54 ns. The other corners stay under 14.9 ns
+over the samples. Every lever costs elsewhere:
 more current in the second stage brings the supply at fast_hot over 60 uA,
 smaller second-stage devices add offset, and a wider bypass adds to VGND's
 capacitance (Virtual ground).
@@ -539,13 +546,15 @@ under Supply).
 Supply
 ------
 
-At code 63 the sensor and the DAC draw 27.1 to 49.1 uA with the comparator
+At code 63 the sensor and the DAC draw 28.1 to 50.1 uA with the comparator
 decided, most at fast_hot with a flag, when the comparator's third stage
 conducts. The row's 60 uA is met and the aim of 30 uA is missed at every
 corner but slow_cold. The bias branches follow the beta multiplier, whose
 1.04 uA at typical rises to 1.46 uA at fast_hot, and at fast_hot the
 comparator's tails take 21.9 uA, its third stage 5.9 uA, the followers
-8.2 uA and the DAC 8.9 uA (study ``sensor_supply_hand``). Meeting the aim
+8.2 uA and the DAC 9.9 uA with its 2.0 uA of IREF (study
+``sensor_supply_hand``), 1 uA more than with the reference of eight units.
+Meeting the aim
 means cutting the comparator's current by half, which the flag time at
 slow_hot does not allow.
 
@@ -557,7 +566,8 @@ clock's kind (NMOS L 0.15 in the inverter, PMOS W 1.26 in the set gate) the
 sweep across the balance read 62.9 uA at fast_hot, over the 60 uA, with
 6.4 uA in the inverter and 7.5 uA in the set gate. The inverter's NMOS is
 now L 1 and the set gate's PMOS W 0.42, which leaves the edges that raise
-FLAG as they were, and the figure is 55.7 uA. The flag time at slow_hot
+FLAG as they were, and the figure was 55.7 uA, 56.6 uA with the DAC's
+2.0 uA of IREF. The flag time at slow_hot
 fell from 18.84 to 18.61 ns with the change. The DC sweep also finds points
 where the latch rests at its own balance, with FLAG near mid-rail, which no
 latch holds; the reader drops them and counts them (``near_trip_dropped``,
@@ -592,7 +602,11 @@ typical,slow_hot,slow_cold,fast_hot``), and at eleven codes over 30 samples
 ``write-mismatch build/sweep_mc`` write ``doc/sensor_trip_sweep.csv`` and
 ``doc/sensor_trip_sweep_mc.csv`` from those runs, ``range`` and
 ``range-mismatch`` give the supported ranges below, and
-``doc/plot_trip_sweep.py`` draws the plot.
+``doc/plot_trip_sweep.py`` draws the plot. The sweep, its tables and the
+plot were made with the DAC's reference of eight units at IREF 1.0 uA and
+were not run again with the reference of 16 units, whose mismatch draws
+differ; the plain trip at code 32 moved by under 0.01 uA with the change
+(Results).
 
 .. figure:: sensor_trip_sweep.png
 
@@ -651,7 +665,9 @@ reads 26 percent low, and at code 0, with no array current, FLAG rises
 Crossings
 ---------
 
-The crossings ran once on the schematic of this release, outside CI, with
+The crossings ran once on the schematic with the DAC's reference of eight
+units at IREF 1.0 uA, outside CI, and were not run again with the reference
+of 16 units; they were run with
 ``signoff sim signoff/sensor.toml trip detect clock clamp burst noise supply code_setup --corner fast_hot --at vdd=1.08 --samples 0 --schematic``
 and the same with ``--corner slow_cold --at vdd=1.32``.
 
@@ -697,11 +713,12 @@ Hand checks
 **Trip current at code 32.** At the balance VGND equals VREP. At typical the
 operating point with 16 uA into VGND gives VGND 150.11 mV through 9.382 kohm
 of sense units and VREP 150.12 mV through 37.53 kohm of replica, with
-4.0003 uA from the DAC (study ``sensor_trip_hand``). The ratio of the two
-resistances is 4.000, so the trip is 4.000 x 4.0003 = 16.00 uA, against the
-DC trip of 16.02 uA and the trip bench's 16.06 uA. The same sums give 16.00,
-15.94 and 16.04 uA at slow_hot, slow_cold and fast_hot, against the DC trip
-of 16.01, 15.97 and 16.07 uA. A replica ratio taken the wrong way would read
+4.0003 uA from the DAC with its reference of 16 units at IREF 2.0 uA (study
+``sensor_trip_hand``). The ratio of the two resistances is 4.000, so the
+trip is 4.000 x 4.0003 = 16.00 uA, against the DC trip of 16.03 uA and the
+trip bench's 16.07 uA. The same sums give 16.00, 15.94 and 16.05 uA at
+slow_hot, slow_cold and fast_hot, against the DC trip of 16.03, 15.97 and
+15.95 uA. A DAC that took IREF over eight units would read twice these. A replica ratio taken the wrong way would read
 1 uA, and the DAC's current without the ratio 4 uA.
 
 **Flag time.** With 32 uA VGND rises as 32 uA x R (1 - exp(-t / R C)), so it
@@ -713,7 +730,8 @@ devices' own on VGND. The comparator and latch then take 6.2 to 6.5 ns,
 for the flag at 10.6, 11.5 and 12.4 ns that the bench prints. A sense
 resistance off by a factor of two would double the slope.
 
-**Input noise.** The study ``sensor_noise_hand`` sums the white terms from
+**Input noise.** This check was made with the DAC's reference of eight
+units. The study ``sensor_noise_hand`` sums the white terms from
 1 kHz to 10 MHz at the operating point of the trip. At typical the sense
 units give sqrt(4kT / 9.38 kohm x 10 MHz) = 4.2 nA. The replica's
 sqrt(4kT x 37.5 kohm) at VREP, over the 10.9 kohm of VGND's incremental
@@ -731,13 +749,13 @@ well inside a factor of two either way.
 **Supply.** The study ``sensor_supply_hand`` takes the bias branch at
 1.04 uA at typical and 1.46 uA at fast_hot and sums the mirrors at their
 width ratios (tails 10 each, the third stage 5, the sinks 2.4 each) with the
-DAC's 8.875 uA: 42.3 and 56.1 uA, against the bench's 34.4 and 49.1 uA with
+DAC's 9.875 uA: 43.3 and 57.1 uA, against the bench's 35.4 and 50.1 uA with
 a flag. The tails carry 6.5 and 6.9 times the branch, not 10
-(``tail_mirror_ratio``), which takes 7.4 and 9.1 uA off the sums, for 34.9
-and 47.0 uA. The leakage that the bench gives with TE low, 0.001 and
-1.2 uA, brings the second to 48.2 uA, within 1.7 percent. The same study
+(``tail_mirror_ratio``), which takes 7.4 and 9.1 uA off the sums, for 35.9
+and 48.0 uA. The leakage that the bench gives with TE low, 0.001 and
+1.2 uA, brings the second to 49.2 uA, within 1.8 percent. The same study
 reads each branch from the operating point, and they add up to within
-0.3 uA of the supply at typical and 1.4 uA at fast_hot.
+0.3 uA of the supply at typical and 1.2 uA at fast_hot.
 
 **VGND rise.** The study ``sensor_burst_hand`` takes the on-resistance of the
 six slices at no drain current, 1 / (6 gds): 16.9, 33.3, 18.3 and 18.4 ohm at
@@ -760,8 +778,8 @@ Open items
   output inverter's long NMOS nor the set gate's narrow PMOS yet.
 - ``flag_time_high_c`` and ``flag_time_mc_corners`` miss on the schematic at
   slow_hot (Flag time). The aims of 7.5 percent over the samples, 10 ns,
-  60 mV of VGND rise and 30 uA of supply are missed at 14.6 percent,
-  20.4 ns, 76.7 mV and 49.1 uA.
+  60 mV of VGND rise and 30 uA of supply are missed at 14.0 percent,
+  20.4 ns, 76.7 mV and 50.1 uA.
 - Over mismatch the supported code range falls short of the aim of codes 8
   to 56 at every corner (Code range).
 - The comparator's offset, 6.9 mV at typical, is over the plan's 3 mV. A

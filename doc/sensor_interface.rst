@@ -4,8 +4,9 @@ Sensor interface rules
 The rules below bind the sensor's design, its benches and its behavioural
 model from release 0.3 on. They come from the plan, from the second review of
 the plan, whose cases and runs are in the design review table, from the DAC
-built in release 0.2 (``doc/dac.rst``) and from the sensor built at
-transistor level in release 0.3 (``doc/sensor.rst``).
+built in release 0.2 with its reference of 16 units (``doc/dac.rst``) and
+from the sensor built at transistor level in release 0.3
+(``doc/sensor.rst``).
 
 Timing
 ------
@@ -19,16 +20,18 @@ Timing
      - source
    * - TE high before the first window opens
      - at least 8 us
-     - the DAC's output settles within 1 percent 5.4 to 6.5 us after TE
-       rises at the four corners and the two crossings on its schematic of release 0.2, and
-       6.2 to 7.3 us on its extracted netlist (supply bench of the DAC,
-       bound row ``wake``), where the plan had 1.5 us (R2)
+     - the DAC's output settles within 1 percent 3.4 to 4.0 us after TE
+       rises at the four corners on its extracted netlist with the
+       reference of 16 units at 2.0 uA (supply bench of the DAC, bound row
+       ``wake``), and took 6.2 to 7.3 us with the reference of eight units
+       at 1.0 uA; the plan had 1.5 us (R2). The rule keeps the margin of
+       the reference of eight units
    * - CODE stable before CLK rises, and until CLK falls
      - at least 200 ns
      - VREP settles within 1 percent 122 ns after a step from code 0 to 32
        at slow_hot with an ideal DAC (``code_settling.sp``), and within 70 to
-       182 ns on the DAC's extracted netlist with 0.25 pF on VREP (supply
-       bench of the DAC), 18 ns inside the rule at slow_hot; the extracted
+       179 ns on the DAC's extracted netlist with 0.25 pF on VREP (supply
+       bench of the DAC), 21 ns inside the rule at slow_hot; the extracted
        decoder's select lines take 17.6 ns of that at slow_cold
        (``doc/logic.rst``). The sensor gives the right FLAG after a change
        200 ns before CLK at the four corners on its schematic (row
@@ -51,6 +54,31 @@ A window opens only on a CLK rising edge that comes after TE is high. The
 behavioural model drives FLAG to X when TE, CODE or CLK breaks a rule of this
 table. The CLK figures are measured on the sensor's schematic and are to be
 measured again on its extracted layout.
+
+Reference current
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - rule
+     - value
+     - source
+   * - IREF, sunk from the IREF pin with TE high
+     - 2.0 uA
+     - the DAC's reference of 16 units of 125 nA (``doc/dac.rst``), chosen
+       by the DAC's sizing for its gain spread and its wake-up
+   * - IREF pin voltage down to which the chip's sink keeps its current
+     - 0.15 V
+     - the pin sits at 159 mV at slow_cold and higher at the other corners
+       on the DAC's extracted netlist (row ``iref_pin`` of the DAC, at least
+       150 mV)
+
+With TE low the series switch cuts the pin off, and the sink must then let
+the pin fall towards VSS rather than force it below. The trip current
+follows IREF in proportion, so the trip accuracy of the datasheet holds
+with IREF at its nominal value.
 
 Code range
 ----------
