@@ -85,7 +85,7 @@ Release 0.2 had no cascode. There the on switch, saturated below the top of
 the output range, served as the cascode, and the reference reached pb
 through a copy of the on switch with its gate at VSS. That copy stood in its
 linear region at every corner but slow_cold, since its drain pb sits above
-its |Vth|, so the reference units saw about 0.4 V less drain voltage than
+its threshold, so the reference units saw about 0.4 V less drain voltage than
 the steered ones, which gave 0.55 percent of gain error at fast_hot. The
 three attempts at that switch are the studies ``ref_switch_gate_on_pb``,
 ``ref_switch_cascode`` and ``ref_switch_cascode_own_well`` in
@@ -737,12 +737,12 @@ on the extracted netlists (its first 30 samples are those of CI). Over the
      - -1.66 % (sample 160)
      - -1.66 %
      - none of 300 past 2 %
-     - none past 2 %
+     - no aim over samples
    * - gain sigma, mean
      - 0.542 %, -0.250 %
      - 0.542 %, -0.256 %
-     - 
-     - 
+     -
+     -
    * - dnl_lsb
      - 0.265 (sample 226)
      - 0.265
@@ -752,15 +752,15 @@ on the extracted netlists (its first 30 samples are those of CI). Over the
      - 0.265 (sample 226)
      - 0.265
      - none of 300 past 0.5
-     - 
+     -
    * - inl_lsb
      - 0.239 (sample 231)
      - 0.239
      - none of 300 past 1
-     - 
+     -
    * - cascode / unit margin, least
      - 50 / 92 mV
-     - 
+     -
      - none under 0
      - 118 of 300 under the units' 100 mV
 
