@@ -202,11 +202,16 @@ def stack_candidates():
             for switch in SWITCH_WIDTHS]
 
 
+def reference_fingers(finger, count):
+    """The reference's cascode for count units: four unary fingers for every eight units."""
+    return [finger] * (CASCODE_FINGERS * count // 8)
+
+
 def cascode_fingers(finger):
     """Finger widths of each source's cascode and of the reference's, for a unary finger width."""
     fingers = {name: [finger] * (CASCODE_FINGERS * units // 8) for name, units in SOURCES.items() if units >= 2}
     fingers["B0"] = [max(MIN_WIDTH, RULES.snap(finger / 2))]
-    fingers["REF"] = [finger] * CASCODE_FINGERS
+    fingers["REF"] = reference_fingers(finger, 8)
     return fingers
 
 
@@ -273,8 +278,8 @@ def reference_deck(sizing):
                   f"xseries{count} pb{count} te pin{count} 0 {nmos} w={sizing.series_switch[0]} l={sizing.series_switch[1]}",
                   f"xpull{count} pb{count} te vdd vdd sky130_fd_pr__{DEVICE} w={sizing.pull_up[0]} l={sizing.pull_up[1]}"]
         lines += [f"xr{count}_{index} ref{count} pb{count} vdd vdd {unit}" for index in range(count)]
-        lines += [f"xrc{count}_{index} pb{count} pb{count} ref{count} vdd {cascode.format(finger)}"
-                  for index in range(CASCODE_FINGERS * count // 8)]
+        lines += [f"xrc{count}_{index} pb{count} pb{count} ref{count} vdd {cascode.format(value)}"
+                  for index, value in enumerate(reference_fingers(finger, count))]
         for name, units in SOURCES.items():
             source = f"{name.lower()}_{count}"
             lines += [f"xu{source}_{index} d{source} pb{count} vdd vdd {unit}" for index in range(units)]
@@ -394,7 +399,7 @@ def choose_reference(sizing, sigma, references):
         if min(value.iref_pin for value in figures.values()) < IREF_COMPLIANCE:
             continue
         fingers = dict(sizing.cascode_fingers)
-        fingers["REF"] = [fingers["U1"][0]] * (CASCODE_FINGERS * count // 8)
+        fingers["REF"] = reference_fingers(fingers["U1"][0], count)
         return replace(sizing, reference_units=count, cascode_fingers=fingers, measured_sigma=sigma,
                        references=references)
     raise SizingError(f"no reference of {', '.join(map(str, REFERENCE_COUNTS))} units holds the gain row by "

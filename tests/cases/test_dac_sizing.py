@@ -76,6 +76,7 @@ def test_decoder_gates_have_the_logic_sizes(sizing):
 
 def test_the_library_constants_and_the_catalogue_follow_the_sizing(sizing):
     assert (dac.UNIT_WIDTH, dac.UNIT_LENGTH) == sizing.unit
+    assert dac.REFERENCE_UNITS == sizing.reference_units
 
 
 def test_the_netlist_has_no_multiplier():
@@ -398,3 +399,5 @@ def test_every_bench_sinks_the_chosen_iref(sizing):
     assert {deck: value for deck, value in found.items() if deck not in history} == \
         {deck: expected for deck in found if deck not in history}
     assert len(found) > 20
+    # the linearity record names the IREF that its reader divides by the reference's units
+    assert f"echo iref {sizing.iref:.0e} > linearity.txt" in Path("benches/dac_linearity.sp").read_text()
