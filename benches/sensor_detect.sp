@@ -14,30 +14,62 @@ vd4 d4 0 0
 vd5 d5 0 {vdd}
 
 * WINDOWS
-* The first window, with no array current, gives the injection; the second, with 32 uA, the flag time.
-* The second is 100 ns long, so that a slow sample still reads a flag time.
-vclk clk 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-iarray 0 vgnd pwl(0 0 70n 0 71n 32u)
+* Two transients, each from the operating point with CLK low, where the comparator's stores have
+* settled: the first, with no array current, gives the injection; the second, with 32 uA flowing
+* through the bypass before the window opens, the flag time. CLK rises at 20 ns and the second
+* window is 60 ns long, three times the row.
+vclk clk 0 pwl(0 0 20n 0 20.1n {vdd} 80n {vdd} 80.1n 0)
+iarray 0 vgnd dc 0
 .param cvgnd=0.6p
 cvgnd vgnd 0 {cvgnd}   $ the array's virtual-ground capacitance
 
 * SENSOR
 xdut vdd 0 vgnd iref d0 d1 d2 d3 d4 d5 te clk flag sensor
 
+* The flag latch starts low, where the operating point could leave it at its balance.
+.ic v(flag)=0
+
 .control
 set num_threads=1
-tran 0.05n 210n
+
+* INJECTION
+tran 0.1n 30n
 let half = v(vdd)/2
 meas tran quiet_open when v(xdut.xbypass.gate)=half fall=1
-meas tran open_at when v(xdut.xbypass.gate)=half fall=2
-meas tran flag_at when v(flag)=half rise=1 from=100n
 let before_at = quiet_open - 0.5n
 let after_at = quiet_open + 2n
 meas tran vgnd_before find v(vgnd) at=before_at
 meas tran vgnd_after find v(vgnd) at=after_at
-echo open $&open_at > detect.txt
+set vgnd_before = "$&vgnd_before"
+set vgnd_after = "$&vgnd_after"
+
+* FLAG TIME
+alter iarray dc = 32u
+* The run stops once FLAG has risen past 0.9 V, above half of VDD at every corner and under its
+* least 1.08 V: nothing after the flag is read.
+stop when v(flag) > 0.9
+tran 0.1n 80n
+let half = v(vdd)/2
+meas tran open_at when v(xdut.xbypass.gate)=half fall=1
+meas tran flag_at when v(flag)=half rise=1 from=20n
+* FLAG's least level between the opening and the flag shows that GAP_N cleared the latch first.
+meas tran flag_low min v(flag) from=$&open_at to=$&flag_at
+* The least and greatest of the first stage's tail and outputs over the run, which the reader
+* holds within 0.3 V of the rails: the resistor model has a false operating point with these
+* nodes tens of volts outside them.
+let tail_low = vecmin(v(xdut.xcomparator.tail1))
+let tail_high = vecmax(v(xdut.xcomparator.tail1))
+let first_p_low = vecmin(v(xdut.xcomparator.first_p))
+let first_p_high = vecmax(v(xdut.xcomparator.first_p))
+let first_m_low = vecmin(v(xdut.xcomparator.first_m))
+let first_m_high = vecmax(v(xdut.xcomparator.first_m))
+let supply = v(vdd)[0]
+echo vdd $&supply > detect.txt
+echo span $&tail_low $&tail_high $&first_p_low $&first_p_high $&first_m_low $&first_m_high >> detect.txt
+echo flag_low $&flag_low >> detect.txt
+echo open $&open_at >> detect.txt
 echo flag $&flag_at >> detect.txt
-echo vgnd_before $&vgnd_before >> detect.txt
-echo vgnd_after $&vgnd_after >> detect.txt
+echo vgnd_before $vgnd_before >> detect.txt
+echo vgnd_after $vgnd_after >> detect.txt
 .endc
 .end

@@ -51,12 +51,13 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        20 um2. The fallback stores all three offsets with the sense
        follower's gate on VREP in PHI1. The generator library of release 0.1
        already refuses an nfet_03v3_nvt with L outside 0.5 to 0.9 um.
-     - ``trip_mid_mc`` in the sensor trip bench (release 0.3): 14.44 to
-       17.73 uA over 30 samples at typical on the schematic, and 14.44 to
-       18.34 uA at the four corners in ``trip_mid_mc_corners``. The study
-       ``sensor_offset_spread`` puts 0.25 uA of the 0.78 uA trip sigma in the
-       front end and the rest in the comparator (``doc/sensor.rst``,
-       Mismatch). The L limit is tested by the unit tests in ``tests/cases/``, and the
+     - ``trip_mid_mc`` in the sensor trip bench (release 0.3): with the
+       fallback built (R23), 15.93 to 16.34 uA over 30 samples at typical on
+       the schematic, and 15.79 to 16.43 uA at the four corners in
+       ``trip_mid_mc_corners``, 0.55 to 0.84 percent sigma
+       (``doc/sensor.rst``, Mismatch). Without it the pair of W 32 L 1 and
+       two followers spread by 2.5 to 6.8 percent sigma. The L limit is
+       tested by the unit tests in ``tests/cases/``, and the
        pairs at the fixed sizes are the cells ``comparator_pair`` and
        ``follower_pair`` (release 0.1).
    * - R2
@@ -110,10 +111,10 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        output with its DC value printed. The trnoise static case uses the
        same point.
      - Built in release 0.3. ``input_noise`` in the sensor noise bench
-       finds the balance at 15.96 to 16.06 uA, where the first stage's
-       outputs differ by under 2 uV, and reads 16.4 to 19.8 nA on the
+       finds the balance where the first stage returns to its stored state,
+       with the stores held by resistors, and reads 30.7 to 48.1 nA on the
        schematic. ``tran_noise_check`` in the trnoise bench uses the same
-       point and gives a ratio of 0.99 at typical (``doc/sensor.rst``,
+       point and gives a ratio of 0.997 at typical (``doc/sensor.rst``,
        Noise).
    * - R6
      - Supply budget left out lvt PMOS leakage at fast_hot
@@ -133,10 +134,10 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        fast_hot (row ``decoder_leakage``, bound 3 uA), and each gate's
        leakage is printed by the logic bench. ``supply_current`` in the sensor
        supply bench takes the larger of the two clock phases, and of the
-       window with and without a flag, at code 63: 27.1 to 49.1 uA on the
-       schematic, most at fast_hot, and 1.2 uA with TE low there. With the
+       window with and without a flag, at code 63: 25.8 to 51.3 uA on the
+       schematic, most at fast_hot, and 1.40 uA with TE low there. With the
        array current swept across the trip the row of our own
-       ``supply_near_trip`` reads 55.7 uA at fast_hot.
+       ``supply_near_trip`` reads 50.4 uA at fast_hot.
    * - R7
      - Clamp holds 0.76 to 0.83 V at 1 mA, not 0.7 V
      - minor
@@ -145,7 +146,7 @@ gain holds over the samples (G1, from the fourth review's minor findings).
      - The bound is 0.9 V, because the cells keep their data with 0.72 V
        across them, and the tile's pattern check repeats after a 1 mA defect
        window at slow_cold.
-     - ``clamp_voltage`` in the sensor clamp bench: 689 to 832 mV on the
+     - ``clamp_voltage`` in the sensor clamp bench: 684 to 829 mV on the
        schematic, most at slow_cold (release 0.3). ``pattern`` in the tile
        pattern bench (release 0.4), not yet built.
    * - R8
@@ -156,8 +157,8 @@ gain holds over the samples (G1, from the fourth review's minor findings).
      - The dummy is sized by simulation and driven from a matched stage, and
        the detect bench prints the residual.
      - The stretch row ``injection`` (``injection_mv``) in the sensor detect
-       bench, -4.5 to 0 mV on the schematic with a dummy of W 15 (release
-       0.3).
+       bench, +0.55 to +1.82 mV on the schematic with a dummy of W 15
+       (release 0.3).
    * - R9
      - Follower sinks leave saturation at slow_cold
      - minor
@@ -165,11 +166,12 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        which doubles the referred offset there.
      - Sinks sized to saturate at 50 mV, and the low-code accuracy stated in
        the datasheet.
-     - The trip-versus-code bench ``trip_sweep`` (release 0.3, outside the
-       CI short form), which gives codes 1 to 63 within 15 percent at every
-       corner without mismatch, and ``trip_low_cold_mc``, which holds code 24
-       at slow_cold over 30 samples (``doc/sensor.rst``, Code range). The
-       datasheet (release 0.4), not yet built.
+     - ``trip_low_cold_mc``, which holds code 24 at slow_cold over 30
+       samples, and the stretch row ``trip_code8_cold_mc`` at code 8, met at
+       -14.33 percent worst (``doc/sensor.rst``, Mismatch). One follower
+       carries both inputs, so the gain it loses no longer moves the trip.
+       The trip-versus-code sweep of this front end comes with the sensor's
+       characterisation, and the datasheet (release 0.4) is not yet built.
    * - R10
      - Passive crossings could not differ from the plain corners
      - minor
@@ -189,7 +191,7 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        VGND rows miss the wiring between the cells and the bypass.
      - ``parasitics = "rc"`` on the sensor and the tile, with VGND probed at
        the cell farthest from the bypass.
-     - ``vgnd_rise`` in the sensor burst bench, 39.5 to 76.7 mV on the
+     - ``vgnd_rise`` in the sensor burst bench, 39.4 to 76.5 mV on the
        schematic (release 0.3), which sees the wiring only once the sensor is
        laid out and extracted with ``parasitics = "rc"``. ``write_vgnd_rise``
        in the tile pattern bench (release 0.4), not yet built.
@@ -216,7 +218,8 @@ gain holds over the samples (G1, from the fourth review's minor findings).
      - ``output_na`` in the dac noise bench (release 0.2): 1.96 to 2.21 nA
        at the DAC's output on the schematic, 7.9 to 8.9 nA at VGND, against
        the 18 nA of the table. ``input_noise`` in the sensor noise bench
-       (release 0.3): 16.4 to 19.8 nA on the schematic.
+       (release 0.3): 30.7 to 48.1 nA on the schematic with sense units of
+       L 3, against the 35 nA typical of the corrected table.
    * - R14
      - CI time was not budgeted
      - minor
@@ -224,8 +227,8 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        cores only with both busy.
      - Every transient bench sets its length and maximum step, and a full
        two-core run is timed before the tile lands.
-     - A timed full CI run on two cores before the tile (release 0.4), not
-       yet run.
+     - Timed runs of ``.ci/run`` on two cores by the issues that add
+       benches (R27).
 
 The design review of the architecture also recomputed the bypass drop (76 to
 77 mV at 2 mA at slow_hot, and 30 mV for a real 8-cell read at fast_hot), the
@@ -270,13 +273,14 @@ that follow from them are in the sensor interface note
        so comparator offset referred to VGND grows at low codes. The outputs
        stay above 50 mV from code 18, because the starved sink drops to
        1.9 uA rather than letting the output reach 0 V.
-     - Built in release 0.3 with the followers of the first sizing and sinks
-       of W 12 L 2, chosen by the sizing code for the follower's pole. The
-       sinks stay saturated at slow_cold only from code 24, so code 24 is
-       the lowest supported code there, and the aim of code 8 is missed.
-     - ``trip_low_cold_mc`` at code 24 over 30 samples at slow_cold, and the
-       stretch row ``trip_code8_cold_mc`` at code 8 (``doc/sensor.rst``,
-       Code range).
+     - Built in release 0.3 with one follower of the first sizing's size,
+       whose gate carries VREP in PHI1 and VGND in the window, and a sink of
+       W 12 L 2. The sink is out of saturation at slow_cold at every code,
+       but the follower's gain is the same in both phases, so it costs gain
+       and noise, not trip accuracy.
+     - ``trip_low_cold_mc`` at code 24 over 30 samples at slow_cold, -2.42
+       to +2.07 percent, and the stretch row ``trip_code8_cold_mc`` at
+       code 8, -14.33 to +6.82 percent (``doc/sensor.rst``, Mismatch).
    * - S2
      - Window and access rules are timed from PHI1, which the user cannot see
      - serious
@@ -289,7 +293,8 @@ that follow from them are in the sensor interface note
      - Built in release 0.3: the bypass is driven from the clock's PHI1_N,
        and CLK-to-bypass delays are rows of the sensor over the corners.
      - ``clk_to_bypass_open`` (0 to 5 ns) and ``clk_to_bypass_close``
-       (10 ns at most) on the schematic: 1.8 to 3.6 ns and 3.1 to 6.4 ns.
+       (10 ns at most) on the schematic: 2.41 to 4.80 ns and 3.34 to
+       7.24 ns.
    * - S3
      - No settling time is set for a CODE change
      - serious
@@ -306,9 +311,10 @@ that follow from them are in the sensor interface note
        and within 70 to 182 ns on the extracted DAC with its cascodes.
        ``code_setup`` in the sensor's CODE-setup bench (release 0.3): the
        case above and a step from code 63 to 32 with 18 uA give the right
-       FLAG at the four corners on the schematic, with the change 200 ns
-       before CLK and, in the stretch row ``code_setup_short``, 100, 50 and
-       20 ns before it. The schematic's VREP carries only the devices' own
+       FLAG at the four corners on the schematic with the change 200 ns
+       before CLK. With the offset stored against VREP in PHI1, the stretch
+       row ``code_setup_short`` at 20 ns gives 1 wrong flag at slow_hot and
+       2 at fast_hot. The schematic's VREP carries only the devices' own
        capacitance, so the row is the extracted sensor's to judge. The test
        of the X on FLAG (release 0.4), not yet built.
 
@@ -358,21 +364,24 @@ answers.
        second stage and a third that switches at the second's balance. PHI1
        shorts the first stage's outputs and holds the second's low, and
        every tail stays on.
-     - ``flag_time`` and ``flag_time_mc`` on the schematic: 10.6 to 18.8 ns
-       at the four corners. ``flag_time_high_c`` at 0.72 pF misses at
-       slow_hot by 0.6 ns and stays on ``signoff/pending``.
+     - ``flag_time`` and ``flag_time_mc`` on the schematic: 10.3 to 15.8 ns
+       at the four corners and 9.7 to 12.3 ns over 30 samples at typical.
+       With the front end of R23 and R24 the resistor loads stay and
+       ``flag_time_high_c`` is met, 16.9 ns at slow_hot.
    * - R16
      - The comparator's input common-mode range at VDD 1.08 V is too low
      - serious
      - The W 16 L 2 pair on a W 4 L 4 tail keeps 95 percent of its tail
        only up to 0.20 V at slow_hot and 0.06 V at slow_cold.
-     - A pair of W 32 L 1 near weak inversion, its n-well on its common
-       source, on a tail of W 20 L 1. The sizing code reads the highest
+     - A pair near weak inversion, its n-well on its common source, on a
+       tail of W 20 L 1: W 32 L 1 as first built, W 8 L 1 once the offset is
+       stored (R23). The sizing code reads the highest
        common mode that leaves the tail saturated at every corner against
        VREF at code 56.
-     - ``python3 -m rove_sense.sizing.sensor``: the range reaches VREF at
-       code 56 with 45 mV to spare at slow_cold and more elsewhere. The
-       trip-versus-code sweep comes with the next issue.
+     - ``python3 -m rove_sense.sizing.sensor``: with the offset stored the
+       pair is W 8 L 1, the least whose range reaches VSENSE at code 56,
+       with 150 mV to spare at slow_cold and more elsewhere. The
+       trip-versus-code sweep comes with the sensor's characterisation.
    * - R18
      - The unit array's dummies sit on the unit gate net
      - serious
@@ -447,3 +456,117 @@ answers.
        -1.17 percent at worst; the draw of 300 samples at slow_cold outside
        CI, sigma 0.542 percent and none outside 2 percent (``doc/dac.rst``,
        Mismatch); ``iref_pin``, 159 mV at slow_cold.
+
+Fifth review
+------------
+
+With the sensor built at transistor level on its schematic, a fifth review
+read the plan for the sensor's layout and the tile against the sensor as
+built (R23 to R27), and a review of a study's netlist of the redesigned
+front end at the four corners added R28 to R30. The redesign of release 0.3
+answers all eight; the figures are from the run named in ``doc/sensor.rst``,
+Results, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 7 24 24 24
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R23
+     - The trip accuracy rests on the 30 samples that the rows run
+     - serious
+     - Samples 31 to 300 of the first sensor put 12 of 270 trips at code 32
+       outside 15 percent at fast_hot; the comparator's offset, 6.9 mV at
+       VGND, held codes 32 to 40 at every corner and code 16 at none.
+     - One follower, its gate on VREP in PHI1 and on VGND in the window; the
+       offsets of both stages stored on HOLD by a loop through the second
+       stage and a level shift; a third stage held at its threshold behind
+       a coupling capacitor.
+     - ``trip_mid_mc_corners``, 15.79 to 16.43 uA over 30 samples at the
+       four corners, 0.55 to 0.84 percent sigma, and the aim of 7.5 percent
+       met (+2.67 percent worst); ``trip_code16_mc_corners``, -5.32 to
+       +4.55 percent. The draw of 300 samples comes with the sensor's
+       characterisation.
+   * - R24
+     - The flag at slow_hot misses 20 ns over mismatch and at the high
+       capacitance
+     - serious
+     - The first sensor flagged at 20.42 ns at slow_hot with 0.72 pF, and 24
+       of samples 31 to 300 passed 20 ns with 0.6 pF.
+     - Sense units of L 3, chosen by the sizing code as the longest whose
+       VGND passes VREP within 6 ns at 0.72 pF at every corner, with the
+       stored offset of R23; the output stage held low in PHI1 and the
+       third stage pulled high in the gap, so that the latch arms at the
+       window's start.
+     - ``flag_time_high_c``, 16.89 ns at slow_hot, and
+       ``flag_time_mc_corners``, 18.18 ns at worst (slow_cold sample 2).
+   * - R25
+     - The schematic had no junction capacitance
+     - serious
+     - The kit's models take no junction area unless the instance gives one,
+       and the first netlist gave none.
+     - The usual diffusion estimate on every MOS of the sensor, halved on
+       the inner nodes of a stack.
+     - ``tests/cases/test_sensor_netlist.py``, with cases just past the
+       estimate and with a missing perimeter; every sensor row on the
+       schematic.
+   * - R26
+     - The comparator held a resistor outside the device list
+     - serious
+     - The first-stage loads were res_xhigh_po_0p35, which the resistor
+       generator refuses.
+     - Loads of res_high_po_0p35 L 70; hold and coupling capacitors as MOS
+       capacitors of the listed devices.
+     - ``tests/cases/test_sensor_netlist.py`` holds every device of the
+       netlist to the four listed devices; the sensor rows.
+   * - R27
+     - The CI time did not fit the sensor's extracted rows
+     - serious
+     - One trip run cost 7.75 s and one detect run 9.84 s of a core, and the
+       whole CI already took 25 min 56 s pinned to two cores.
+     - The trip bench's step bounded at 5 ns with the slow rate kept from
+       the comparator's measured delay (65 to 76 ns, 0.65 to 0.76 percent
+       of the setting at 1.6 uA/us); the detect bench from two operating
+       points in place of two windows 240 ns apart; both stop once FLAG
+       has risen. No sample or corner was dropped.
+     - The two-core time of a clean ``.ci/run`` in the issue's closing
+       note.
+   * - R28
+     - The third stage's coupling node drifted in a long window at fast_hot
+     - serious
+     - On the study's netlist the trip at code 32 at fast_hot read -10.1 and
+       -18.9 percent 10.7 and 30 us into the window.
+     - A T-switch whose middle is held at the threshold of a copy of the
+       third stage in the window; the longest window of 10 us in the
+       interface note.
+     - ``trip_long_window``, +0.12 percent 8 us into the window at
+       fast_hot.
+   * - R29
+     - At slow_cold the loop held the second stage's output below its
+       mirror's saturation
+     - serious
+     - On the study's netlist the second stage's output stood at 39 to
+       103 mV at codes 8 to 56 at slow_cold, and code 8 tripped +33.6
+       percent high.
+     - A level shift of res_high_po_0p35 L 70 fed by two PMOS sources of
+       the sinks' current, with first-stage loads of L 70 and a mirror of
+       W 6, so the mirror keeps 60 mV of saturation margin at code 8 at
+       slow_cold and the second stage's pair 47 mV at code 56 at fast_hot.
+       A source follower in the resistor's place made the loop oscillate at
+       slow_cold (``doc/sensor.rst``, Circuit).
+     - ``trip_code16_mc_corners``, -5.32 percent worst at slow_cold;
+       ``trip_low_cold_mc`` and the stretch row ``trip_code8_cold_mc``,
+       -14.33 percent worst.
+   * - R30
+     - A window after a flagged window and a short CLK low tripped high
+     - serious
+     - On the study's netlist a window 50 ns after a window of 1 mA tripped
+       +18.7 percent high at fast_hot.
+     - At least 200 ns of CLK low between windows in the interface note.
+     - ``trip_after_defect``, +0.81 to +1.31 percent at the four corners
+       after a window of 1 mA and 200 ns of CLK low.

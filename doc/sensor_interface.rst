@@ -35,24 +35,39 @@ Timing
        decoder's select lines take 17.6 ns of that at slow_cold
        (``doc/logic.rst``). The sensor gives the right FLAG after a change
        200 ns before CLK at the four corners on its schematic (row
-       ``code_setup``), and after one 20 ns before it as well (stretch row
-       ``code_setup_short``)
+       ``code_setup``); after one 20 ns before it the windows at slow_hot
+       and fast_hot give 3 wrong flags (stretch row ``code_setup_short``),
+       since the offset is stored against a VREP that has not settled
    * - array accesses end before CLK rises
      - 0 ns
-     - the bypass opens 1.8 to 3.6 ns after CLK rises at the four corners
+     - the bypass opens 2.41 to 4.80 ns after CLK rises at the four corners
        (row ``clk_to_bypass_open`` of the sensor, on its schematic)
    * - first array access after CLK falls
      - at least 10 ns
-     - the bypass closes 3.1 to 6.4 ns after CLK falls at the four corners
+     - the bypass closes 3.34 to 7.24 ns after CLK falls at the four corners
        (row ``clk_to_bypass_close``, bounded at 10 ns)
    * - CLK high for the flag-time row and for trip accuracy
      - 25 ns and 205 ns
      - 20 ns and 200 ns from the bypass opening (the plan), with up to 5 ns
        for the opening
+   * - CLK low between two windows
+     - at least 200 ns
+     - PHI1 resettles the comparator's stored offset on HOLD and its third
+       stage's threshold after a window; a trip read in a window that
+       follows a window of 1 mA after 200 ns of CLK low stays within
+       15 percent at the four corners (row ``trip_after_defect``, +0.81 to
+       +1.31 percent, within 0.5 percent of the plain trip). After
+       50 ns the trip read up to 18.7 percent high in the plan's study (R30)
+   * - CLK high, longest window
+     - 10 us
+     - HOLD and the coupling node of the third stage droop through their off
+       switches, most at fast_hot; the trip read 8 us into a window stays
+       within 15 percent there (row ``trip_long_window``, +0.12 percent)
 
 A window opens only on a CLK rising edge that comes after TE is high. The
-behavioural model drives FLAG to X when TE, CODE or CLK breaks a rule of this
-table. The CLK figures are measured on the sensor's schematic and are to be
+behavioural model of release 0.4 is to drive FLAG to X when TE, CODE or CLK
+breaks a rule of this table, a window longer than 10 us or a CLK low shorter
+than 200 ns included. The CLK figures are measured on the sensor's schematic and are to be
 measured again on its extracted layout.
 
 Reference current
@@ -83,10 +98,18 @@ with IREF at its nominal value.
 Code range
 ----------
 
-The follower sinks must stay saturated at the lowest supported code at
-slow_cold. With the followers of the first sizing and the sinks that the
-sizing code chooses they do so from code 24 (``python3 -m
-rove_sense.sizing.sensor``), so code 24 is the lowest supported code at
-slow_cold in release 0.3, against the aim of code 8. The datasheet states the
-lowest supported code at each corner, and a mismatch run of the trip current
-at that code at slow_cold backs it (row ``trip_low_cold_mc``).
+One follower carries VREP in PHI1 and VGND in the window, so the trip does
+not rest on the follower's sink being saturated. At slow_cold the follower's
+output stands within a few mV of its gate, and no sink of the bias current
+saturates there below the highest codes (``python3 -m
+rove_sense.sizing.sensor``); the follower then gains less, which slows the
+flag and raises the noise, but does not move the trip. The supported code
+range at each corner is the range over which the trip holds 15 percent over
+30 samples. Code 16, where the tile's rows run, is held at the four corners
+by the row ``trip_code16_mc_corners``, code 24 at slow_cold by
+``trip_low_cold_mc``, and code 8 at slow_cold by the stretch row
+``trip_code8_cold_mc``, at -14.33 percent worst, 0.67 percent inside the
+band (``doc/sensor.rst``, Mismatch). The sweep over codes 8 to 56 at every
+corner follows with the sensor's characterisation, and until it has run
+the supported range stated here is codes 16 to 32 at every corner and code
+8 at slow_cold.

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 .option gminsteps=0
 iref iref 0 2u
 vte te 0 {vdd}
-vclk clk 0 {vdd}
+vclk clk 0 0
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -17,10 +17,29 @@ vd4 d4 0 0
 vd5 d5 0 {vdd}
 iarray 0 vgnd 16u
 xsensor vdd 0 vgnd iref d0 d1 d2 d3 d4 d5 te clk flag sensor
+
+* STORES
+* HOLD and the third stage's coupling node float in the window; they are read with CLK low and
+* held there through ideal switches.
+vpin pin 0 0
+vhold_pin hold_pin 0 0
+vcoupled_pin coupled_pin 0 0
+shold xsensor.xcomparator.hold hold_pin pin 0 pin
+scoupled xsensor.xcomparator.coupled coupled_pin pin 0 pin
+.model pin sw vt=0.5 ron=1 roff=1e15
 bcelsius celsius 0 v = temper
 
 .control
 set num_threads=1
+
+* STORE
+op
+let hold_stored = v(xsensor.xcomparator.hold)
+let coupled_stored = v(xsensor.xcomparator.coupled)
+alter vhold_pin dc = $&hold_stored
+alter vcoupled_pin dc = $&coupled_stored
+alter vpin dc = 1
+alter vclk dc = $&v(vdd)
 
 * OPERATING POINT AND INCREMENTAL RESISTANCE OF VGND
 * One sweep gives both, since a second analysis at slow_cold finds its operating point only by
@@ -30,9 +49,9 @@ save @m.xsensor.xtransducer.xsense1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xsensor.xtransducer.xreplica.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xsensor.xcomparator.xin_p.msky130_fd_pr__pfet_01v8_lvt[gm]
 save @m.xsensor.xcomparator.xin_m.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xsensor.xfollowers.xfollow_sense.msky130_fd_pr__nfet_03v3_nvt[gm]
-save @m.xsensor.xfollowers.xfollow_sense.msky130_fd_pr__nfet_03v3_nvt[gmbs]
-save @m.xsensor.xfollowers.xsink_sense.msky130_fd_pr__nfet_01v8_lvt[gm]
+save @m.xsensor.xfollower.xfollow.msky130_fd_pr__nfet_03v3_nvt[gm]
+save @m.xsensor.xfollower.xfollow.msky130_fd_pr__nfet_03v3_nvt[gmbs]
+save @m.xsensor.xfollower.xsink.msky130_fd_pr__nfet_01v8_lvt[gm]
 dc iarray 15.9u 16.1u 0.1u
 let r_inc = (v(vgnd)[2] - v(vgnd)[0])/0.2u
 let kt4 = 4*1.380649e-23*(273.15 + v(celsius)[1])
@@ -40,9 +59,9 @@ let r_sense = v(vgnd)[1]/(4*@m.xsensor.xtransducer.xsense1.msky130_fd_pr__nfet_0
 let r_replica = v(xsensor.vrep)[1]/@m.xsensor.xtransducer.xreplica.msky130_fd_pr__nfet_01v8_lvt[id][1]
 let gm_pair = @m.xsensor.xcomparator.xin_p.msky130_fd_pr__pfet_01v8_lvt[gm][1]
 let r_load = v(xsensor.xcomparator.first_p)[1]/@m.xsensor.xcomparator.xin_m.msky130_fd_pr__pfet_01v8_lvt[id][1]
-let gm_follower = @m.xsensor.xfollowers.xfollow_sense.msky130_fd_pr__nfet_03v3_nvt[gm][1]
-let gmb_follower = @m.xsensor.xfollowers.xfollow_sense.msky130_fd_pr__nfet_03v3_nvt[gmbs][1]
-let gm_sink = @m.xsensor.xfollowers.xsink_sense.msky130_fd_pr__nfet_01v8_lvt[gm][1]
+let gm_follower = @m.xsensor.xfollower.xfollow.msky130_fd_pr__nfet_03v3_nvt[gm][1]
+let gmb_follower = @m.xsensor.xfollower.xfollow.msky130_fd_pr__nfet_03v3_nvt[gmbs][1]
+let gm_sink = @m.xsensor.xfollower.xsink.msky130_fd_pr__nfet_01v8_lvt[gm][1]
 
 * WHITE TERMS FROM 1 KHZ TO 10 MHZ, REFERRED TO VGND
 * Saturated devices take gamma = 2/3. The replica's noise voltage and the DAC's current in the

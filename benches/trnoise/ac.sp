@@ -14,30 +14,56 @@ vd4 d4 0 0
 vd5 d5 0 {vdd}
 
 * WINDOW
-vclk clk 0 {vdd}
+vclk clk 0 0
 iarray 0 vgnd dc 16u ac 1
 cvgnd vgnd 0 0.6p
 
 * SENSOR
 xdut vdd 0 vgnd iref d0 d1 d2 d3 d4 d5 te clk flag sensor
 
+* STORED STATE
+* In the window HOLD and the third stage's coupling node keep what PHI1 left on them, which a DC
+* solution cannot know, since both float. The bench reads them with CLK low and then holds them at
+* those values through resistors of 1 ohm, switched in from 1e15 ohm by alter. ngspice's
+* voltage-controlled switch would not do: its AC and noise analyses leave it open, whatever its
+* state in the operating point.
+vhold_pin hold_pin 0 0
+vcoupled_pin coupled_pin 0 0
+rhold_pin xdut.xcomparator.hold hold_pin 1e15
+rcoupled_pin xdut.xcomparator.coupled coupled_pin 1e15
+
 .control
 set num_threads=1
 
+* STORE
+op
+let hold_stored = v(xdut.xcomparator.hold)
+let coupled_stored = v(xdut.xcomparator.coupled)
+let first_stored = v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m)
+set first_stored = "$&first_stored"
+echo hold $&hold_stored > balance.txt
+echo coupled $&coupled_stored >> balance.txt
+alter vhold_pin dc = $&hold_stored
+alter vcoupled_pin dc = $&coupled_stored
+alter rhold_pin = 1
+alter rcoupled_pin = 1
+alter vclk dc = $&v(vdd)
+
 * BALANCE
 dc iarray 12u 20u 0.1u
-let first_mv = 1000*(v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m))
+let first_mv = 1000*(v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m) - $first_stored)
 meas dc balance_a when first_mv=0 cross=1
-echo balance $&balance_a > balance.txt
+echo balance $&balance_a >> balance.txt
 alter iarray dc = $&balance_a
 op
-let first_at_balance = v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m)
+let first_at_balance = v(xdut.xcomparator.first_p) - v(xdut.xcomparator.first_m) - $first_stored
 echo first $&first_at_balance >> balance.txt
 
 * DENSITIES
-* The last argument keeps every device's own density in the noise1 plot.
+* The last argument keeps every device's own density in the spectra plot, the one before the
+* integrated noise.
 noise v(xdut.xcomparator.first_p, xdut.xcomparator.first_m) iarray dec 20 1k 10meg 1
-setplot noise1
+setplot previous
 set filetype=ascii
 write spectra.raw
 .endc

@@ -26,6 +26,14 @@ cvgnd vgnd 0 0.6p
 * SENSOR
 xdut vdd 0 vgnd iref d0 d1 d2 d3 d4 d5 te clk flag sensor
 
+* STORED STATE
+* HOLD and the third stage's coupling node float in the window, so they are held through resistors
+* of 1 ohm at the values that the .noise deck read with CLK low.
+vhold_pin hold_pin 0 {hold_v}
+vcoupled_pin coupled_pin 0 {coupled_v}
+rhold_pin xdut.xcomparator.hold hold_pin 1
+rcoupled_pin xdut.xcomparator.coupled coupled_pin 1
+
 .control
 set num_threads=1
 tran $&step $&stop

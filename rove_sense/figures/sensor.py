@@ -7,8 +7,8 @@ from pathlib import Path
 from .dac import RecordError, number, read_lines
 
 ITEMS = {
-    "trip": ("setting", "ramp", "open", "flag"),
-    "detect": ("open", "flag", "vgnd_before", "vgnd_after"),
+    "trip": ("vdd", "setting", "span", "ramp", "open", "flag"),
+    "detect": ("vdd", "span", "flag_low", "open", "flag", "vgnd_before", "vgnd_after"),
     "clock": ("clk_rise", "bypass_open", "clk_fall", "bypass_close"),
     "supply": ("vdd", "phi1", "window", "flagged", "te_low"),
     "code_setup": ("vdd", "low_window", "high_window"),
@@ -28,6 +28,8 @@ def read_record(path, bench):
         values = [number(word, where) for word in words[1:]]
         if words[0] == "ramp":
             record["ramp"] = breakpoints(values, where)
+        elif words[0] == "span":
+            record["span"] = node_span(values, where)
         elif len(values) == 1:
             record[words[0]] = values[0]
         else:
@@ -46,6 +48,30 @@ def breakpoints(values, where):
     if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
         raise RecordError(f"{where}: the ramp's times do not rise")
     return points
+
+
+RAIL_MARGIN = 0.3  # V, how far outside the rails a node of the first stage may swing in a run
+
+
+def node_span(values, where):
+    """The least and greatest of the nodes' (least, greatest) pairs."""
+    if len(values) < 2 or len(values) % 2:
+        raise RecordError(f"{where}: a span needs pairs of least and greatest")
+    pairs = list(zip(values[0::2], values[1::2]))
+    if any(low > high for low, high in pairs):
+        raise RecordError(f"{where}: a node's least stands above its greatest")
+    return min(low for low, _ in pairs), max(high for _, high in pairs)
+
+
+def within_rails(record):
+    """A run whose first stage left the rails by more than RAIL_MARGIN stands at the resistor
+    model's false operating point, and its figures mean nothing."""
+    if record["vdd"] <= 0:
+        raise RecordError(f"a supply of {record['vdd']:g} V")
+    least, greatest = record["span"]
+    if least < -RAIL_MARGIN or greatest > record["vdd"] + RAIL_MARGIN:
+        raise RecordError(f"the first stage swung from {least:g} to {greatest:g} V, more than "
+                          f"{RAIL_MARGIN:g} V outside the rails of 0 and {record['vdd']:g} V")
 
 
 def in_order(record, earlier, later, same=True):
@@ -70,6 +96,7 @@ def slowest_rate(points):
 
 # TRIP
 def trip_figures(record):
+    within_rails(record)
     if record["setting"] <= 0:
         raise RecordError(f"a trip setting of {record['setting']:g} A")
     in_order(record, "open", "flag")
@@ -82,8 +109,17 @@ def trip_figures(record):
 
 
 # DETECT
+CLEARED = 0.1  # of VDD, the most that FLAG may stand at between the opening and its rise
+
+
 def detect_figures(record):
+    """The flag time from the bypass opening, which counts only if GAP_N cleared FLAG between the
+    two: a flag left high, or at the latch's balance, from before the window is no detection."""
     in_order(record, "open", "flag")
+    within_rails(record)
+    if record["flag_low"] > CLEARED * record["vdd"]:
+        raise RecordError(f"FLAG stood at {record['flag_low']:g} V or more between the opening and its rise, "
+                          f"never cleared below {CLEARED * record['vdd']:g} V")
     return {
         "flag_ns": (record["flag"] - record["open"]) * 1e9,
         "injection_mv": (record["vgnd_after"] - record["vgnd_before"]) * 1e3,

@@ -14,7 +14,7 @@ from ..sizing.studies import FIGURE, TROUBLE
 from .dac import RecordError, number, read_lines
 
 DECKS = Path("benches/trnoise")
-GROUPS = (".xdut.xcomparator.", ".xdut.xfollowers.")
+GROUPS = (".xdut.xcomparator.", ".xdut.xfollower.")
 BAND = (20e3, 10e6)  # the 100 us transient resolves 10 kHz; its lowest two bins are left out
 
 # a device's own total; its parts end in a mechanism (.id, .1overf, _thermal and the like)
@@ -163,15 +163,19 @@ def run(deck, folder, header, netlist, minutes=30):
         raise NoiseError(f"{deck}: {trouble[0].strip() if trouble else f'exit {result.returncode}'}")
 
 
+BALANCE_ITEMS = ("hold", "coupled", "balance", "first")
+
+
 def read_balance(path):
+    """The stores that PHI1 left, the balance current and the first stage's output there."""
     record = {}
     for number_of_line, line in enumerate(read_lines(path), 1):
         words = line.split()
-        if len(words) != 2 or words[0] not in ("balance", "first") or words[0] in record:
+        if len(words) != 2 or words[0] not in BALANCE_ITEMS or words[0] in record:
             raise RecordError(f"{path} line {number_of_line}: can't read '{line}' as a new item")
         record[words[0]] = number(words[1], f"{path} line {number_of_line}")
-    if set(record) != {"balance", "first"}:
-        raise RecordError(f"{path} lacks the balance or the first stage's output")
+    if set(record) != set(BALANCE_ITEMS):
+        raise RecordError(f"{path} lacks {', '.join(item for item in BALANCE_ITEMS if item not in record)}")
     if record["balance"] <= 0:
         raise RecordError(f"a balance current of {record['balance']:g} A")
     return record
@@ -187,6 +191,7 @@ def check(folder, header, netlist):
     white_a, flicker_a = sizing.trnoise_source(white, flicker)
     (folder / "sources.spice").write_text(
         f".param balance_a={balance['balance']:.6e} white_a={white_a:.6e} flicker_a={flicker_a:.6e}\n"
+        f".param hold_v={balance['hold']:.6e} coupled_v={balance['coupled']:.6e}\n"
         f".param step_s={sizing.STEP_S:g} stop_s={sizing.STOP_S:g}\n")
     run("tran.sp", folder, header, netlist)
     times, values = read_wave(folder / "first.txt")

@@ -318,7 +318,7 @@ def parse_figures(output):
     return figures
 
 
-def run_deck(text, stem, limits, pdk_root, folder):
+def run_deck(text, stem, limits, pdk_root, folder, init=()):
     """Run a deck at every locked corner and return its figures by corner."""
     table = studies.corners(limits)
     with tempfile.TemporaryDirectory() as scratch:
@@ -328,7 +328,8 @@ def run_deck(text, stem, limits, pdk_root, folder):
         deck.write_text(text)
         # one ngspice process a corner, each in its own folder
         with ThreadPoolExecutor(max_workers=max(1, min(len(table), os.cpu_count() or 1))) as pool:
-            runs = {name: pool.submit(studies.run, deck, name, root / stem / name, limits, pdk_root) for name in table}
+            runs = {name: pool.submit(studies.run, deck, name, root / stem / name, limits, pdk_root, 10, init)
+                    for name in table}
             result = {}
             for name, run in runs.items():
                 try:

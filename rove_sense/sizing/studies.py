@@ -42,9 +42,10 @@ def corner_file(corner, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, corner_name, folder, limits=LIMITS, pdk_root=None, minutes=10):
+def run(deck, corner_name, folder, limits=LIMITS, pdk_root=None, minutes=10, init=()):
     """Run one deck at one corner in its own folder, and return its output. A deck that ngspice
-    rejects, a failed measure or a missing deck raises StudyError."""
+    rejects, a failed measure or a missing deck raises StudyError. Lines in init go to the folder's
+    .spiceinit, which ngspice reads before the deck."""
     deck = Path(deck)
     if not deck.is_file():
         raise StudyError(f"no deck {deck}")
@@ -55,6 +56,8 @@ def run(deck, corner_name, folder, limits=LIMITS, pdk_root=None, minutes=10):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_file(table[corner_name], pdk_root))
+    if init:
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     shutil.copy(deck, folder / deck.name)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
@@ -75,6 +78,8 @@ def main(argv=None):
     parser.add_argument("decks", nargs="*", type=Path)
     parser.add_argument("--corner", action="append", help="one corner (repeatable); all four by default")
     parser.add_argument("--out", type=Path, default=Path("build/studies"))
+    parser.add_argument("--init", action="append", default=[],
+                        help="a line for the runs' .spiceinit (repeatable), such as 'set ngbehavior=hsa' as signoff sets")
     options = parser.parse_args(argv)
     decks = options.decks or sorted(Path("benches/studies").glob("*.sp"))
     try:
@@ -89,7 +94,7 @@ def main(argv=None):
     for deck in decks:
         for corner in names:
             try:
-                output = run(deck, corner, options.out / deck.stem / corner)
+                output = run(deck, corner, options.out / deck.stem / corner, init=options.init)
             except StudyError as problem:
                 print(f"FAIL {problem}")
                 failed += 1

@@ -6,9 +6,10 @@ from rove_sense.figures import sensor
 from rove_sense.figures.dac import RecordError
 
 RAMP = "ramp 0 8e-06 1e-06 1.28e-05 5e-06 1.92e-05 5.5e-06 4.8e-05"
+SPAN = "span 0.6 0.75 0.2 0.3 0.2 0.31"  # least and greatest of the tail and the two outputs
 RECORDS = {
-    "trip": f"setting 1.6e-05\n{RAMP}\nopen 5e-07\nflag 3e-06\n",
-    "detect": "open 2e-06\nflag 2.0125e-06\nvgnd_before 0.0315\nvgnd_after 0.0297\n",
+    "trip": f"vdd 1.2\nsetting 1.6e-05\n{SPAN}\n{RAMP}\nopen 5e-07\nflag 3e-06\n",
+    "detect": f"vdd 1.2\n{SPAN}\nflag_low 0.0\nopen 2e-06\nflag 2.0125e-06\nvgnd_before 0.0315\nvgnd_after 0.0297\n",
     "clock": "clk_rise 1e-06\nbypass_open 1.00042e-06\nclk_fall 3e-06\nbypass_close 3.00031e-06\n",
     "supply": "vdd 1.2\nphi1 3.1e-05\nwindow 3.0e-05\nflagged 3.4e-05\nte_low 2e-07\n",
 }
@@ -50,6 +51,27 @@ def test_detect_gives_the_flag_delay_and_the_signed_injection(tmp_path):
     result = figures(tmp_path, "detect", RECORDS["detect"])
     assert result["flag_ns"] == pytest.approx(12.5)
     assert result["injection_mv"] == pytest.approx(-1.8)
+
+
+def test_detect_takes_a_flag_cleared_just_below_the_bound(tmp_path):
+    result = figures(tmp_path, "detect", RECORDS["detect"].replace("flag_low 0.0", "flag_low 0.1199"))
+    assert result["flag_ns"] == pytest.approx(12.5)
+
+
+# THE RAILS
+@pytest.mark.parametrize("bench", ["trip", "detect"])
+@pytest.mark.parametrize("span, passes", [
+    ("span 0.6 0.75 0.2 1.4999 0.2 0.31", True), ("span 0.6 0.75 0.2 1.5001 0.2 0.31", False),
+    ("span 0.6 0.75 0.2 0.3 -0.2999 0.31", True), ("span 0.6 0.75 0.2 0.3 -0.3001 0.31", False),
+    ("span 0.6 28.0 0.2 0.3 0.2 0.31", False), ("span 0.6 0.75 0.2 0.3 0.2 28.0", False),
+    ("span -31.0 0.75 0.2 0.3 0.2 0.31", False), ("span 0.6 0.75 0.2 0.3 -31.0 0.31", False)])
+def test_a_first_stage_outside_the_rails_fails(tmp_path, bench, span, passes):
+    text = RECORDS[bench].replace(SPAN, span)
+    if passes:
+        figures(tmp_path, bench, text)
+    else:
+        with pytest.raises(RecordError):
+            figures(tmp_path, bench, text)
 
 
 def test_clock_gives_both_delays(tmp_path):
@@ -134,7 +156,7 @@ def test_a_supply_current_that_vdd_does_not_source_fails(tmp_path, current, pass
 @pytest.mark.parametrize("ramp", ["ramp 0 0 1e-06 3e-06 2e-06 4e-06", "ramp 0 0 1e-06 1e-06 2e-06 4e-06",
                                   "ramp 0 4e-06 1e-06 3e-06 2e-06 0"])
 def test_the_slow_rate_is_the_least_slope_in_either_order(tmp_path, ramp):
-    text = f"setting 1e-06\n{ramp}\nopen 0\nflag 1e-06\n"
+    text = f"vdd 1.2\nsetting 1e-06\n{SPAN}\n{ramp}\nopen 0\nflag 1e-06\n"
     assert figures(tmp_path, "trip", text)["slow_rate_ua_per_us"] == pytest.approx(1.0)
 
 
@@ -143,7 +165,7 @@ def test_the_slow_rate_is_the_least_slope_in_either_order(tmp_path, ramp):
 @pytest.mark.parametrize("flag, passes", [(4.99999e-07, False), (5e-07, True)])
 def test_a_flag_before_the_open_fails(tmp_path, bench, flag, passes):
     text = RECORDS[bench].replace("open 2e-06", "open 5e-07")
-    text = "\n".join(line for line in text.splitlines() if not line.startswith("flag")) + f"\nflag {flag}\n"
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("flag ")) + f"\nflag {flag}\n"
     if passes:
         figures(tmp_path, bench, text)
     else:
@@ -196,6 +218,15 @@ BAD = {
     "unknown": ("trip", lambda text: text + "vgnd 0.03\n"),
     "two numbers": ("clock", lambda text: text.replace("clk_rise 1e-06", "clk_rise 1e-06 2e-06")),
     "no number": ("detect", lambda text: text.replace("open 2e-06", "open")),
+    "flag never cleared": ("detect", lambda text: text.replace("flag_low 0.0", "flag_low 0.5")),
+    "flag just above clear": ("detect", lambda text: text.replace("flag_low 0.0", "flag_low 0.1201")),
+    "detect vdd missing": ("detect", lambda text: text.replace("vdd 1.2\n", "")),
+    "detect zero vdd": ("detect", lambda text: text.replace("vdd 1.2", "vdd 0")),
+    "trip vdd missing": ("trip", lambda text: text.replace("vdd 1.2\n", "")),
+    "span missing": ("trip", lambda text: text.replace(SPAN + "\n", "")),
+    "span odd": ("detect", lambda text: text.replace(SPAN, "span 0.6 0.75 0.2")),
+    "span upside down": ("trip", lambda text: text.replace(SPAN, "span 0.75 0.6 0.2 0.3 0.2 0.31")),
+    "span garbled": ("detect", lambda text: text.replace(SPAN, "span 0.6 0.75 0.2 0.3 0.2 x")),
     "odd ramp": ("trip", lambda text: text.replace(RAMP, RAMP + " 6e-06")),
     "one breakpoint": ("trip", lambda text: text.replace(RAMP, "ramp 0 8e-06")),
     "ramp time repeated": ("trip", lambda text: text.replace("5.5e-06 4.8e-05", "5e-06 4.8e-05")),

@@ -42,6 +42,15 @@ def test_a_plain_deck_runs(tmp_path):
     assert "half = 6.600000e-01" in output
 
 
+def test_init_lines_reach_the_run(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    studies.run(deck, "fast_hot", tmp_path / "run", LIMITS, init=("set ngbehavior=hsa",))
+    assert (tmp_path / "run" / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+    studies.run(deck, "fast_hot", tmp_path / "plain", LIMITS)
+    assert not (tmp_path / "plain" / ".spiceinit").exists()
+
+
 def test_a_figure_named_error_is_no_trouble(tmp_path):
     deck = tmp_path / "divider.sp"
     deck.write_text(DIVIDER.replace("half", "half_error_pct"))

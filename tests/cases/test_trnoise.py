@@ -136,7 +136,7 @@ def raw_text(names, rows, flags="real"):
 
 
 COMPARATOR = "onoise.m.xdut.xcomparator.xin_p.msky130_fd_pr__pfet_01v8_lvt"
-FOLLOWER = "onoise.m.xdut.xfollowers.xfollow_sense.msky130_fd_pr__nfet_03v3_nvt"
+FOLLOWER = "onoise.m.xdut.xfollower.xfollow.msky130_fd_pr__nfet_03v3_nvt"
 LOAD = "onoise_r.xdut.xcomparator.xload_p.x0.rend1"
 SENSE = "onoise.m.xdut.xtransducer.xsense1.msky130_fd_pr__nfet_01v8_lvt"
 NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum", COMPARATOR, COMPARATOR + ".id", FOLLOWER, LOAD,
@@ -207,12 +207,16 @@ def test_a_missing_raw_file_fails(tmp_path):
 # RECORDS
 def test_the_balance_record_reads(tmp_path):
     path = tmp_path / "balance.txt"
-    path.write_text("balance 1.6e-05\nfirst -2e-07\n")
-    assert trnoise.read_balance(path) == {"balance": 1.6e-05, "first": -2e-07}
+    path.write_text("hold 0.12\ncoupled 0.64\nbalance 1.6e-05\nfirst -2e-07\n")
+    assert trnoise.read_balance(path) == {"hold": 0.12, "coupled": 0.64, "balance": 1.6e-05, "first": -2e-07}
 
 
-@pytest.mark.parametrize("text", ["balance 1.6e-05\n", "balance 0\nfirst 0\n", "balance 1.6e-05\nfirst x\n",
-                                  "balance 1.6e-05\nfirst 0\nfirst 0\n", "balance 1.6e-05 2\nfirst 0\n", ""])
+STORES = "hold 0.12\ncoupled 0.64\n"
+
+
+@pytest.mark.parametrize("text", [STORES + "balance 1.6e-05\n", STORES + "balance 0\nfirst 0\n",
+                                  STORES + "balance 1.6e-05\nfirst x\n", STORES + "balance 1.6e-05\nfirst 0\nfirst 0\n",
+                                  STORES + "balance 1.6e-05 2\nfirst 0\n", "balance 1.6e-05\nfirst 0\n", ""])
 def test_a_bad_balance_record_fails(tmp_path, text):
     path = tmp_path / "balance.txt"
     path.write_text(text)

@@ -6,7 +6,7 @@ Release 0.1 holds the device generators (mosfet, resistor, guard ring) and the m
 
 Release 0.2 adds the 6-bit reference DAC with a reference of 16 units at IREF 2.0 uA: its sizing code (`python3 -m rove_sense.sizing.dac`), which also chooses the reference's count, its netlist netlist/dac.spice, a generator of static CMOS gates, routing helpers, and the DAC laid out whole from the generators: the decoder, the core with its unit array, cascodes and steering pairs, and the two as one cell. Its linearity, noise, decode, supply and logic benches run on the extracted netlists. doc/dac.rst and doc/logic.rst describe them.
 
-Release 0.3 adds the sensor at transistor level: its netlist netlist/sensor.spice with the DAC as it is, the sizing code of its comparator pair and follower sinks (`python3 -m rove_sense.sizing.sensor`), and its trip, detect, clock, clamp, burst, noise, trnoise, supply and CODE-setup benches on the schematic at four corners and over 30 samples, with the trip-versus-code sweep for the datasheet (`doc/plot_trip_sweep.py`). doc/sensor.rst describes them.
+Release 0.3 adds the sensor at transistor level: its netlist netlist/sensor.spice with the DAC as it is, one follower and a comparator whose offset is stored on a hold capacitor in every bypass phase, the sizing code of its sense length, comparator pair, follower sink and hold capacitor (`python3 -m rove_sense.sizing.sensor`), and its trip, detect, clock, clamp, burst, noise, trnoise, supply and CODE-setup benches on the schematic at four corners and over 30 samples, with the trip-versus-code bench for the datasheet. doc/sensor.rst describes them.
 
 ## Commands
 
@@ -25,7 +25,7 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 | --- | --- | --- |
 | signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, sink_mirror, tail_mirror, sense_replica, comparator_pair, follower_pair, dac_array, six limit_ cells, eight logic_ gates and the abutment row logic_row | drc, lvs, pex, the mirror and logic benches and four planted faults |
 | signoff/dac.toml | dac_decoder, dac_core and dac | drc, lvs and pex of the three, every row on the extracted netlists at four corners and over 30 samples where it carries them, and the planted fault of one unary source doubled; SIGNOFF PASS |
-| signoff/sensor.toml | sensor (schematic only) | every row on the schematic at four corners and over 30 samples where it carries them, and the planted fault of the sense width doubled; the layout and the two flag-time rows of our own that miss at slow_hot are on the pending list |
+| signoff/sensor.toml | sensor (schematic only) | every row on the schematic at four corners and over 30 samples where it carries them, and the planted fault of the sense width doubled; every row is met on the schematic and waits on the pending list for the layout |
 | tile | | not built yet |
 
 ## Studies
