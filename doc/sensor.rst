@@ -703,8 +703,48 @@ not this design's figures.
 Crossings
 ---------
 
-The crossings (ff at 125 C and 1.08 V, ss at -40 C and 1.32 V) follow with
-the sensor's characterisation; they have not been run on this front end.
+The crossings ran once on the schematic, outside CI, with
+``signoff sim signoff/sensor.toml trip detect clock clamp burst noise supply code_setup --corner fast_hot --at vdd=1.08 --samples 0 --schematic``
+and the same with ``--corner slow_cold --at vdd=1.32``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 125 C, 1.08 V
+     - ss, -40 C, 1.32 V
+   * - trip at code 32
+     - 16.23 uA
+     - 15.70 uA
+   * - trip 8 us into the window / after a 1 mA window
+     - +0.87 / +1.48 %
+     - -1.87 / -1.86 %
+   * - flag time, 0.48 / 0.6 / 0.72 pF
+     - 11.1 / 12.1 / 13.0 ns
+     - 10.8 / 11.3 / 11.7 ns
+   * - injection
+     - +0.48 mV
+     - +1.06 mV
+   * - CLK to bypass open / close
+     - 3.36 / 4.79 ns
+     - 2.61 / 4.02 ns
+   * - VGND with 1 mA / burst rise
+     - 688 / 58.2 mV
+     - 823 / 28.9 mV
+   * - input noise
+     - 32.2 nA
+     - 70.9 nA
+   * - supply decided / near the trip / TE low
+     - 46.8 / 46.6 / 4.07 uA
+     - 29.4 / 29.2 / 0.94 uA
+   * - wrong flags at 200 / 20 ns of CODE setup
+     - 0 / 2
+     - 0 / 1
+
+Every bound row holds at both crossings. The input noise at the ss crossing,
+70.9 nA, is the highest of any run and misses the aim of 50 nA, and the
+leakage with TE low at the ff crossing, 4.07 uA, is almost three times
+fast_hot's; neither has been looked into.
 
 Hand checks
 -----------
@@ -771,8 +811,10 @@ Open items
   are missed at 16.9 ns, 76.5 mV and 51.3 uA, and ``code_setup_short`` at
   2 wrong flags.
 - The draws of samples 31 to 300, the sweep of the code range over
-  mismatch, the crossings and the flag time against the array's
-  capacitance follow with the sensor's characterisation.
+  mismatch and the flag time against the array's capacitance follow with
+  the sensor's characterisation. The input noise at the ss crossing and
+  the leakage with TE low at the ff crossing have not been looked into
+  (Crossings).
 - The bypass opens 4.80 ns after CLK at slow_hot, 0.20 ns inside its row.
 - With TE low the comparator's third-stage node is left floating, so the
   leakage with TE low depends on where it rests.
