@@ -67,7 +67,10 @@ end
 tran 5n $&stop_at
 let half = v(vdd)/2
 meas tran open_at when v(xdut.xbypass.gate)=half fall=1 from=$&open_s
-* The flag is read from the ramp's start, after the window's gap has cleared it.
+* The flag is read from the ramp's start, after the window's gap has cleared it. A FLAG that
+* never rises, as at code 0 whose setting is 0 A, leaves the preset -1, and the record then says
+* 'flag never', which the reader fails by name, in place of an ngspice error.
+let flag_at = -1
 meas tran flag_at when v(flag)=half rise=1 from=$&ramp_at_s
 let start = 0.5*setting_a
 let low = 0.8*setting_a
@@ -92,6 +95,10 @@ let t_high = ramp_at_s + 200n + slow_s
 let t_top = ramp_at_s + 400n + slow_s
 echo ramp $&t_start $&start $&t_low $&low $&t_high $&high $&t_top $&top >> trip.txt
 echo open $&open_at >> trip.txt
-echo flag $&flag_at >> trip.txt
+if flag_at < 0
+  echo flag never >> trip.txt
+else
+  echo flag $&flag_at >> trip.txt
+end
 .endc
 .end

@@ -430,7 +430,8 @@ Benches
        where the right FLAG is low, and code 63 to 32 with 18 uA, where it is
        high. ``wrong_flags`` counts the windows whose FLAG is wrong.
    * - trip_sweep
-     - The trip deck for every code. No row uses it; the sweep of the code
+     - The trip deck itself, run at every code; at code 0, whose setting is
+       0 A, the reader refuses the run. No row uses it; the sweep of the code
        range follows with the sensor's characterisation.
 
 The trip and detect decks also record the least and greatest of the first

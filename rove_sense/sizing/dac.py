@@ -328,7 +328,7 @@ def run_deck(text, stem, limits, pdk_root, folder, init=()):
         deck.write_text(text)
         # one ngspice process a corner, each in its own folder
         with ThreadPoolExecutor(max_workers=max(1, min(len(table), os.cpu_count() or 1))) as pool:
-            runs = {name: pool.submit(studies.run, deck, name, root / stem / name, limits, pdk_root, 10, init)
+            runs = {name: pool.submit(studies.run, deck, name, root / stem / name, limits, pdk_root, init=init)
                     for name in table}
             result = {}
             for name, run in runs.items():

@@ -32,6 +32,14 @@ def figures(tmp_path, bench, text, sweeps=SWEEPS):
     return sensor.bench_figures(bench, path)
 
 
+def judged(tmp_path, bench, text, passes):
+    """The record's figures if it should pass; else the check that it fails."""
+    if passes:
+        return figures(tmp_path, bench, text)
+    with pytest.raises(RecordError):
+        figures(tmp_path, bench, text)
+
+
 # GOOD RECORDS
 def test_trip_reads_the_ramp_at_the_flag(tmp_path):
     # the flag at 3 us sits halfway along the slow segment, 12.8 to 19.2 uA over 4 us
@@ -66,12 +74,7 @@ def test_detect_takes_a_flag_cleared_just_below_the_bound(tmp_path):
     ("span 0.6 28.0 0.2 0.3 0.2 0.31", False), ("span 0.6 0.75 0.2 0.3 0.2 28.0", False),
     ("span -31.0 0.75 0.2 0.3 0.2 0.31", False), ("span 0.6 0.75 0.2 0.3 -31.0 0.31", False)])
 def test_a_first_stage_outside_the_rails_fails(tmp_path, bench, span, passes):
-    text = RECORDS[bench].replace(SPAN, span)
-    if passes:
-        figures(tmp_path, bench, text)
-    else:
-        with pytest.raises(RecordError):
-            figures(tmp_path, bench, text)
+    judged(tmp_path, bench, RECORDS[bench].replace(SPAN, span), passes)
 
 
 def test_clock_gives_both_delays(tmp_path):
@@ -144,12 +147,7 @@ def test_a_bad_sweep_fails(tmp_path, case):
 
 @pytest.mark.parametrize("current, passes", [(0.0, False), (1e-12, True), (-1e-07, False)])
 def test_a_supply_current_that_vdd_does_not_source_fails(tmp_path, current, passes):
-    text = RECORDS["supply"].replace("te_low 2e-07", f"te_low {current}")
-    if passes:
-        figures(tmp_path, "supply", text)
-    else:
-        with pytest.raises(RecordError):
-            figures(tmp_path, "supply", text)
+    judged(tmp_path, "supply", RECORDS["supply"].replace("te_low 2e-07", f"te_low {current}"), passes)
 
 
 # SLOW RATE
@@ -166,11 +164,7 @@ def test_the_slow_rate_is_the_least_slope_in_either_order(tmp_path, ramp):
 def test_a_flag_before_the_open_fails(tmp_path, bench, flag, passes):
     text = RECORDS[bench].replace("open 2e-06", "open 5e-07")
     text = "\n".join(line for line in text.splitlines() if not line.startswith("flag ")) + f"\nflag {flag}\n"
-    if passes:
-        figures(tmp_path, bench, text)
-    else:
-        with pytest.raises(RecordError):
-            figures(tmp_path, bench, text)
+    judged(tmp_path, bench, text, passes)
 
 
 @pytest.mark.parametrize("flag, passes", [(5.5e-06, True), (5.50001e-06, False)])
@@ -197,12 +191,7 @@ def test_a_clock_edge_must_follow_its_cause(tmp_path, item, edge, past, passes):
     lines = [line for line in RECORDS["clock"].splitlines() if not line.startswith(item)]
     if item == "clk_fall":
         lines = [f"bypass_close {time + 1e-9}" if line.startswith("bypass_close") else line for line in lines]
-    text = "\n".join(lines) + f"\n{item} {time!r}\n"
-    if passes:
-        figures(tmp_path, "clock", text)
-    else:
-        with pytest.raises(RecordError):
-            figures(tmp_path, "clock", text)
+    judged(tmp_path, "clock", "\n".join(lines) + f"\n{item} {time!r}\n", passes)
 
 
 # RECORDS THAT MUST FAIL
