@@ -86,8 +86,8 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        code 0 in ``may_fail``.
      - The planted fault (sense NMOS width doubled) against ``trip_mid``, which
        catches it with the 300 percent ramp of the sensor trip bench, and the
-       all-codes bench ``trip_sweep`` with code 0 written as never flagged
-       (release 0.3).
+       all-codes bench ``trip_sweep``, whose reader refuses code 0 and its
+       0 A setting (release 0.3).
    * - R4
      - Bridge bench never put the bridged node high
      - serious
@@ -206,7 +206,8 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        code range at each corner.
      - ``flag_time`` in the sensor detect bench at slow_hot and the
        trip-versus-code bench ``trip_sweep`` (release 0.3), on the
-       schematic.
+       schematic: over 30 samples the swept codes 8 to 63 hold 15 percent
+       at every corner (``doc/sensor.rst``, Code range).
    * - R13
      - Noise table was low
      - minor
@@ -275,12 +276,15 @@ that follow from them are in the sensor interface note
        1.9 uA rather than letting the output reach 0 V.
      - Built in release 0.3 with one follower of the first sizing's size,
        whose gate carries VREP in PHI1 and VGND in the window, and a sink of
-       W 12 L 2. The sink is out of saturation at slow_cold at every code,
-       but the follower's gain is the same in both phases, so it costs gain
-       and noise, not trip accuracy.
+       W 12 L 2. The sink is out of saturation at slow_cold at every code.
+       The follower's offset is stored, but its gain, 0.42 at code 8 at
+       slow_cold, divides what the loop does not store, so the low codes
+       spread most there.
      - ``trip_low_cold_mc`` at code 24 over 30 samples at slow_cold, -2.42
        to +2.07 percent, and the stretch row ``trip_code8_cold_mc`` at
-       code 8, -14.33 to +6.82 percent (``doc/sensor.rst``, Mismatch).
+       code 8, -14.33 to +6.82 percent. Over 300 samples at slow_cold code
+       12 holds (-11.12 to +6.42 percent) and code 8 does not, 7 of 300
+       past -15 percent (``doc/sensor.rst``, Draws of 300 samples).
    * - S2
      - Window and access rules are timed from PHI1, which the user cannot see
      - serious
@@ -490,8 +494,9 @@ Results, on the schematic.
      - ``trip_mid_mc_corners``, 15.79 to 16.43 uA over 30 samples at the
        four corners, 0.55 to 0.84 percent sigma, and the aim of 7.5 percent
        met (+2.67 percent worst); ``trip_code16_mc_corners``, -5.32 to
-       +4.55 percent. The draw of 300 samples comes with the sensor's
-       characterisation.
+       +4.55 percent. Samples 31 to 300 at fast_hot: -1.59 to +3.22 percent
+       at code 32, none past 7.5 percent; at slow_cold code 16 -7.31 to
+       +4.79 percent (``doc/sensor.rst``, Draws of 300 samples).
    * - R24
      - The flag at slow_hot misses 20 ns over mismatch and at the high
        capacitance
@@ -505,6 +510,10 @@ Results, on the schematic.
        window's start.
      - ``flag_time_high_c``, 16.89 ns at slow_hot, and
        ``flag_time_mc_corners``, 18.18 ns at worst (slow_cold sample 2).
+       Samples 31 to 300 at slow_hot with 0.72 pF: 1 of 270 over 20 ns
+       (20.44 ns, sample 235). The largest capacitance for 20 ns at code 32
+       is 1.10 pF at slow_hot, 0.89 pF over its 30 samples
+       (``doc/sensor.rst``, Flag time against capacitance).
    * - R25
      - The schematic had no junction capacitance
      - serious
@@ -570,3 +579,53 @@ Results, on the schematic.
      - At least 200 ns of CLK low between windows in the interface note.
      - ``trip_after_defect``, +0.81 to +1.31 percent at the four corners
        after a window of 1 mA and 200 ns of CLK low.
+
+Findings of the characterisation
+--------------------------------
+
+The sensor's characterisation on its schematic (the draws of 300 samples,
+the code-range sweep over mismatch, the flag time against capacitance and
+the crossings, ``doc/sensor.rst``) found three things that no row judges.
+None is mended in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 7 24 24 24
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R31
+     - Code 8 at slow_cold holds over the rows' 30 samples but not over 300
+     - minor
+     - Samples 31 to 300 put 7 of 270 trips at code 8 more than 15 percent
+       low at slow_cold, -19.23 percent at worst (sample 116), 5.1 percent
+       sigma.
+     - Open. The datasheet states the code range over 30 samples, as the
+       plan's aim does, and gives code 12 as the lowest that holds over 300
+       samples at slow_cold. HOLD's residual (R32) and the follower's gain
+       of 0.42 there (S1) set the spread.
+     - The draws of codes 8 and 12 at slow_cold (``doc/sensor.rst``, Draws
+       of 300 samples).
+   * - R32
+     - HOLD's residual is not what the sizing code estimates
+     - minor
+     - When FLAG rises at code 32, HOLD stands 0.06 to 0.52 mV below its
+       stored value at the four corners, where the sizing code estimates
+       -0.00 to +0.11 mV from the sampling switch's charge. The residual is
+       the largest fixed error at the low codes.
+     - Open. The layout's bench of the stored offset on the comparator and
+       follower, with its own hand check, takes the estimate's place.
+     - Replays of the trip deck's runs with HOLD measured
+       (``doc/sensor.rst``, Code range and Hand checks).
+   * - R33
+     - The supply bench's operating point with TE low can leave the
+       latch's arming pair at its balance
+     - minor
+     - At the ff crossing at 1.08 V the pair sits at 0.54 V and the bench
+       prints 4.07 uA with TE low, against 1.40 uA at fast_hot.
+     - Open; the figure has no row and is printed only.
+     - The crossing run (``doc/sensor.rst``, Crossings).

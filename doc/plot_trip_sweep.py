@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 from rove_sense.figures import trip_sweep
 from rove_sense.figures.dac import RecordError
 
-ERROR_SPAN = (-60, 100)  # percent; a bar past either end is cut there and marked by a triangle
+ERROR_SPAN = (-45, 20)  # percent; a bar past either end is cut there and marked by a triangle
 SIDE_STEP = 0.5  # codes between the corners' bars at one code
 
 

@@ -256,8 +256,8 @@ offsets part of the multiplier's rise with temperature.
 the hold switches close a loop onto HOLD. The resistor of the level shift,
 driving HOLD's capacitance, puts a zero in the loop; with CLK held low the
 second stage's output stood still from 200 to 300 ns at every corner, in
-transients on copies of the netlist. A wide NMOS source follower in the resistor's place,
-tried during this issue on copies of the netlist, gave the shift a better
+transients on copies of the netlist. A wide NMOS source follower in the
+resistor's place, tried in the redesign on copies of the netlist, gave the shift a better
 temperature behaviour but isolated HOLD from the second stage's output, and
 the loop then oscillated at about 60 MHz at slow_cold. The resistor's shift
 rests on the sinks' current, which falls at slow_cold, where HOLD stands 36
@@ -341,10 +341,12 @@ The choices are sense units of L 3 (L 4 crosses at 6.90 ns at slow_hot), a
 pair of W 8 L 1, a sink of W 12 L 2 and a hold of W 10 L 10. The sink's
 margin above vdsat is 22 to 169 mV at codes 8 to 32 at three corners and
 -34 to -6 mV at slow_cold, where the follower's output stands within a few
-mV of its gate; with one follower carrying both inputs that costs gain and
-noise, not trip accuracy (S1). The first-stage load, the level shift, the
-mirror, the third and output stages and the latch were sized by the runs of
-this issue, not by the sizing code.
+mV of its gate. With one follower carrying both inputs its own offset is
+stored, but its gain there, 0.42 at code 8, divides what the loop does not
+store, and that sets the low end of the code range (S1, Code range). The
+first-stage load, the level shift, the mirror, the third and output stages
+and the latch were sized by the runs of the redesign, not by the sizing
+code.
 
 Benches
 -------
@@ -371,17 +373,18 @@ Benches
        ``mid_ua``, the ramp's current at the flag, ``trip_error_pct`` and
        ``slow_rate_ua_per_us``.
    * - detect
-     - Two transients at code 32 with 0.6 pF on VGND (``cvgnd``), each from
-       the operating point with CLK low, where the stores have settled, and
-       with CLK rising at 20 ns. The first has no array current and gives
-       ``injection_mv``, VGND 2 ns after the bypass opens less VGND 0.5 ns
-       before. The second has 32 uA through the bypass before the window
-       opens and gives ``flag_ns`` from the bypass opening to FLAG; its
-       window lasts 60 ns, three times the row, and the run stops once FLAG
-       passes 0.9 V. FLAG starts low by ``.ic``,
-       and the reader refuses a flag whose FLAG never fell under a tenth of
-       VDD between the opening and its rise, a flag that GAP_N did not
-       clear.
+     - Two transients at code 32 (``code``) with 0.6 pF on VGND
+       (``cvgnd``), each from the operating point with CLK low, where the
+       stores have settled, and with CLK rising at 20 ns. The first has no
+       array current and gives ``injection_mv``, VGND 2 ns after the bypass
+       opens less VGND 0.5 ns before. The second has twice the setting
+       (``ratio``), 32 uA, through the bypass before the window opens and
+       gives ``flag_ns`` from the bypass opening to FLAG; its window lasts
+       60 ns (``window``), three times the row, and the run stops once FLAG
+       passes 0.9 V. FLAG starts low by ``.ic``, and the reader refuses a
+       flag whose FLAG never fell under a tenth of VDD between the opening
+       and its rise, a flag that GAP_N did not clear. A FLAG that never
+       rises in the window is written 'flag never' and refused by name.
    * - clock
      - One window, and the CLK-to-bypass delays ``open_ns`` and
        ``close_ns``, from CLK crossing half of VDD to the bypass gate
@@ -430,9 +433,14 @@ Benches
        where the right FLAG is low, and code 63 to 32 with 18 uA, where it is
        high. ``wrong_flags`` counts the windows whose FLAG is wrong.
    * - trip_sweep
-     - The trip deck itself, run at every code; at code 0, whose setting is
-       0 A, the reader refuses the run. No row uses it; the sweep of the code
-       range follows with the sensor's characterisation.
+     - The trip deck itself, run at every code and over mismatch at eleven
+       codes (Code range); at code 0, whose setting is 0 A, the reader
+       refuses the run. No row uses it.
+   * - flag_cap
+     - The detect deck swept over ``cvgnd`` and ``code`` with a window of
+       200 ns, for the flag time against the array's capacitance (Flag time
+       against capacitance). A run whose FLAG never rises in the window is
+       kept in the table as 'never'. No row uses it.
 
 The trip and detect decks also record the least and greatest of the first
 stage's tail and outputs over the run, and their reader fails a run in which
@@ -560,6 +568,63 @@ comparator's delay (Benches). With CODE changed only 20 ns before CLK the
 window at fast_hot gives 2 wrong flags and the one at slow_hot 1, so the
 stretch row ``code_setup_short`` misses; the interface's rule is 200 ns.
 
+Datasheet
+---------
+
+.. list-table:: Trip error, supported codes and load by corner, on the schematic
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - trip error at code 32
+     - +0.85 %
+     - +1.22 %
+     - +0.43 %
+     - +0.74 %
+   * - trip error at code 32, 30 samples
+     - -0.44 to +2.11 %
+     - -0.19 to +2.40 %
+     - -1.32 to +2.23 %
+     - -0.58 to +2.67 %
+   * - trip error, codes 8 to 56
+     - -2.24 to +0.94 %
+     - +0.85 to +1.59 %
+     - -5.89 to +0.78 %
+     - -0.97 to +0.81 %
+   * - trip error, codes 8 to 56, 30 samples
+     - -5.22 to +2.13 %
+     - -0.99 to +2.94 %
+     - -14.33 to +6.82 %
+     - -5.40 to +7.75 %
+   * - codes within 15 %
+     - 3 to 63
+     - 1 to 63
+     - 4 to 63
+     - 1 to 63
+   * - swept codes within 15 %, 30 samples
+     - 8 to 63
+     - 4 to 63
+     - 8 to 63
+     - 4 to 63
+   * - largest VGND capacitance for 20 ns, code 32
+     - 2.58 pF
+     - 1.10 pF (0.89 pF over 30 samples)
+     - 1.91 pF
+     - 2.47 pF
+
+The trip error includes the trip bench's ramp rate times the comparator's
+delay, 0.65 to 0.76 percent high (Benches). Over 300 samples the trip at
+code 32 stays within -1.59 and +3.22 percent at fast_hot, code 16 within
+-7.31 and +4.79 percent at slow_cold, and at slow_cold code 12 holds
+15 percent while code 8 does not (Draws of 300 samples). The capacitance is
+beside the sensor's own on VGND; the 8x8 array's estimate is 0.25 pF and
+the benches' load 0.6 pF (Flag time against capacitance). The figures come
+from the runs named under Results, Code range, Draws of 300 samples and
+Flag time against capacitance.
+
 Mismatch
 --------
 
@@ -603,6 +668,77 @@ spare). The previous front end, with a reference follower and no stored
 offset, spread by 2.5 to 6.8 percent sigma at code 32 and held code 16 at no
 corner.
 
+Draws of 300 samples
+--------------------
+
+The rows run samples 1 to 30. Samples 1 to 300 were drawn once outside CI
+where each figure has least margin, each with ``signoff sim
+signoff/sensor.toml BENCH --schematic --samples 300 --corner CORNER --at
+SETTING -j 7 --out build/DRAW``, and ``python3 -m rove_sense.figures.draws
+build/DRAW ROW --first 31`` read samples 31 to 300 from the values that
+signoff sim wrote and counted them against the row's bounds. Over samples
+1 to 300 its least, greatest and sigma agree with signoff's own summary of
+each run. Every sample of every draw gave a figure. Samples 1 to 30 are the
+rows' own.
+
+.. list-table:: Samples 31 to 300
+   :header-rows: 1
+
+   * - figure
+     - bench, corner, setting
+     - least / greatest
+     - sigma
+     - outside
+   * - trip error at code 32 (``trip_aim``)
+     - trip, fast_hot, ``code=32``
+     - -1.59 % (sample 250) / +3.22 % (sample 269)
+     - 0.85 %
+     - 0 of 270 past 7.5 %
+   * - trip error at code 16 (``trip_code16_mc_corners``)
+     - trip, slow_cold, ``code=16``
+     - -7.31 % (sample 72) / +4.79 % (sample 238)
+     - 2.18 %
+     - 0 of 270 past 15 %
+   * - flag time at 0.72 pF (``flag_time_mc_corners``)
+     - detect, slow_hot, ``cvgnd=0.72p``
+     - 15.19 ns (sample 138) / 20.44 ns (sample 235)
+     - 0.88 ns
+     - 1 of 270 over 20 ns
+   * - trip error at code 12 (``trip_low_cold_mc``)
+     - trip, slow_cold, ``code=12``
+     - -11.12 % (sample 72) / +6.42 % (sample 238)
+     - 3.03 %
+     - 0 of 270 past 15 %
+   * - trip error at code 8 (``trip_code8_cold_mc``)
+     - trip, slow_cold, ``code=8``
+     - -19.23 % (sample 116) / +11.12 % (sample 238)
+     - 5.11 %
+     - 7 of 270 past 15 %
+
+The draws took 154, 183, 149, 160 and 188 s on seven cores (folders
+``build/draw_trip32_fh``, ``draw_trip16_sc``, ``draw_flag_sh``,
+``draw_trip12_sc`` and ``draw_trip8_sc``). The first design put 13 of 270
+trips at code 32 outside 15 percent at fast_hot, and 24 of 270 flags over
+20 ns at slow_hot; this one puts none of 270 outside 7.5 percent at code 32,
+and one flag over 20 ns with the capacitance 20 percent above the bench's.
+
+The trip at code 32 holds the aim of 7.5 percent over all 300 samples at
+fast_hot, where the rows' samples gave the worst error, and code 16 holds
+15 percent over 300 samples at slow_cold. Code 8 at slow_cold
+does not: 7 of 300 samples (72, 85, 108, 116, 139, 156 and 250) read more
+than 15 percent low, although the rows' 30 samples all hold and the stretch
+row ``trip_code8_cold_mc`` is met. Code 12 holds there over all 300, so at
+slow_cold the lowest swept code that holds over 300 samples is 12. The low
+codes spread for the reasons given under Code range.
+
+Sample 235 at slow_hot flags at 20.44 ns with 0.72 pF. Its VGND passes VREP
+5.29 ns after the bypass opens, as without mismatch (5.36 ns), but its
+comparator takes 14.1 ns from that crossing to its decision against
+10.6 ns: the third stage crosses its threshold 2.1 ns later, and the
+output stage switches 3.45 ns after the third stage against 2.17 ns (the
+detect deck of that run with measures of the crossing and of the stages
+added, replayed outside signoff).
+
 Flag time
 ---------
 
@@ -618,7 +754,7 @@ Most of that time is the comparator's recovery: VGND starts the window at
 slew back through their stored points. The aim of 10 ns is missed at every
 corner but fast_hot.
 
-Two faults of the arming were found and mended during this issue. With the
+Two faults of the arming were found and mended in the redesign. With the
 latch armed only by the comparator's first low decision, mismatch between
 the third stage and its copy in the output stage left the output stage
 anywhere between the rails after PHI1; at slow_cold 8 of 30 samples decided
@@ -627,10 +763,196 @@ to 27.7 ns. The output stage is now held low in PHI1 and the third stage is
 pulled high in the gap, so every window starts low, and in replays of the
 detect bench's samples at slow_cold and slow_hot and its corners the latch
 armed within 2.3 to 6.9 ns of the opening. Second, the detect bench's
-operating
-point could leave the latch at its own balance, with FLAG at half of VDD,
-and one sample at slow_cold read a flag at 0.42 ns; the bench now starts
-FLAG low, and its reader refuses a flag that GAP_N did not clear.
+operating point could leave the latch at its own balance, with FLAG at
+half of VDD, and one sample at slow_cold read a flag at 0.42 ns; the bench
+now starts FLAG low, and its reader refuses a flag that GAP_N did not
+clear.
+
+Flag time against capacitance
+-----------------------------
+
+The bench ``flag_cap`` swept the capacitance on VGND beside the sensor's
+own from 0.3 to 3 pF, with twice the setting at codes 8, 16, 32 and 56 at
+the four corners, and at code 32 over the rows' 30 samples at slow_hot,
+outside CI:
+
+- ``signoff sim signoff/sensor.toml flag_cap --schematic --samples 0
+  --corner typical,slow_hot,slow_cold,fast_hot --at code=8,16,32,56 --at
+  cvgnd=0.3p,0.4p,0.5p,0.6p,0.75p,0.9p,1.1p,1.3p,1.6p,2p,2.5p,3p --at
+  window=200n -j 7 --out build/flagcap_nom`` (192 runs, 106 s on seven
+  cores);
+- ``signoff sim signoff/sensor.toml flag_cap --schematic --samples 30
+  --corner slow_hot --at code=32 --at cvgnd=...`` with the same list and
+  window, ``--out build/flagcap_mc`` (360 runs, 211 s).
+
+``python3 -m rove_sense.figures.flag_cap write build/flagcap_nom
+build/flagcap_mc`` wrote ``doc/sensor_flag_cap.csv``, ``largest`` gave the
+capacitances below, and ``PYTHONPATH=. python3 doc/plot_flag_cap.py`` drew
+the plot. The largest capacitance is the one below which every swept point
+flags within 20 ns, interpolated between the last swept point that does and
+the first that does not. Every run flagged within its window.
+
+.. figure:: sensor_flag_cap.png
+
+   Flag time against the capacitance on VGND at code 32 at the four
+   corners, with the spread of the 30 samples at slow_hot, and the largest
+   capacitance for 20 ns against code.
+
+.. list-table:: Largest capacitance on VGND for a flag within 20 ns at twice the setting
+   :header-rows: 1
+
+   * - code
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - 8
+     - 1.81 pF
+     - 0.80 pF
+     - 0.65 pF
+     - 1.68 pF
+   * - 16
+     - 2.26 pF
+     - 1.01 pF
+     - 1.49 pF
+     - 2.13 pF
+   * - 32
+     - 2.58 pF
+     - 1.10 pF
+     - 1.91 pF
+     - 2.47 pF
+   * - 56
+     - 2.68 pF
+     - 0.99 pF
+     - 1.87 pF
+     - 2.61 pF
+
+Over the 30 samples at slow_hot the largest capacitance at code 32 runs from
+0.89 pF (sample 2) to 1.30 pF (sample 10), against 1.10 pF without
+mismatch, and no sample falls under the bench's 0.6 pF. Slow_hot sets the
+limit at codes 16 to 56, because its sense units have 1.6 to 2 times the
+resistance of the other corners (8.43 kohm at code 32, against 4.31 to
+5.16 kohm). At code 8 slow_cold sets it: VGND ends a quarter as far past
+VREP as at code 32, the follower passes 0.42 of that (Code range), and the
+flag takes 18.3 ns already at 0.3 pF.
+
+**Array size.** The plan estimates 0.25 pF on VGND for the 8x8 array, about
+3.9 fF a cell, and the rows' benches load VGND with 0.6 pF, 2.4 times that. At that rate the 0.89 pF of the worst of the
+30 samples at slow_hot at code 32 is about 228 cells, and 1.10 pF without
+mismatch about 281 cells, beside the sensor's own capacitance, which the
+bench's figures already hold. One sensor may therefore watch about 220
+cells, three 8x8 arrays, at code 32; somewhat fewer at codes 16 and 56,
+whose largest capacitance at slow_hot without mismatch is 0.1 pF under
+code 32's (the samples ran at code 32 only); and about 160 cells where code
+8 is used at slow_cold (0.65 pF without mismatch). The tile's array of 64
+cells leaves 0.64 pF of the worst sample's 0.89 pF for the layout's wiring and
+extraction. The array's leakage also grows with its size and eats into the
+setting, which this sweep does not weigh.
+
+Flag time near the trip
+-----------------------
+
+The same bench with a steady current a little above or below the setting
+gives the window that a current near the trip needs, with 0.6 pF and a
+window of 2 us: ``signoff sim signoff/sensor.toml flag_cap --schematic
+--samples 0 --corner typical,slow_hot,slow_cold,fast_hot --at code=8,32
+--at ratio=0.9,0.95,0.97,1.03,1.05,1.1,1.25,1.5 --at window=2u -j 7 --out
+build/flag_ratio`` (64 runs, 187 s on seven cores), each figure read from
+its run's post (``flag_ns``, or FLAG never rising).
+
+.. list-table:: Flag time in ns from the bypass opening with a steady current, by the current over the setting; none where FLAG never rose in 2 us
+   :header-rows: 1
+
+   * - code, corner
+     - 0.9
+     - 0.95
+     - 0.97
+     - 1.03
+     - 1.05
+     - 1.1
+     - 1.25
+     - 1.5
+   * - 32, typical
+     - none
+     - none
+     - none
+     - 40.2
+     - 32.5
+     - 25.2
+     - 18.2
+     - 14.1
+   * - 32, slow_hot
+     - none
+     - none
+     - none
+     - 62.5
+     - 49.9
+     - 37.7
+     - 26.5
+     - 20.5
+   * - 32, slow_cold
+     - none
+     - none
+     - none
+     - 40.6
+     - 35.4
+     - 28.8
+     - 21.3
+     - 17.0
+   * - 32, fast_hot
+     - none
+     - none
+     - none
+     - 67.1
+     - 41.0
+     - 26.4
+     - 18.1
+     - 13.7
+   * - 8, typical
+     - none
+     - none
+     - 315.8
+     - 77.5
+     - 36.6
+     - 28.8
+     - 21.8
+     - 17.4
+   * - 8, slow_hot
+     - none
+     - none
+     - none
+     - 176.1
+     - 93.6
+     - 45.9
+     - 30.9
+     - 23.6
+   * - 8, slow_cold
+     - none
+     - 147.1
+     - 58.6
+     - 43.7
+     - 41.4
+     - 37.1
+     - 30.2
+     - 24.7
+   * - 8, fast_hot
+     - none
+     - none
+     - none
+     - 139.0
+     - 103.5
+     - 60.2
+     - 24.9
+     - 17.4
+
+At code 32 a current 3 percent over the setting flags within 68 ns at every
+corner and one 3 percent under does not flag in 2 us, so a window of 100 ns
+separates them. At code 8 a current 3 percent over the setting needs up to
+176 ns, and at slow_cold and typical currents 3 to 5 percent under the
+setting flag, as the trip errors of -5.89 and -2.24 percent at code 8
+(Code range) say they should. A window must be long enough for the
+smallest excess over the setting that is to be caught: 200 ns holds 3
+percent at code 8 and 5 percent is caught within 104 ns.
 
 Virtual ground
 --------------
@@ -652,8 +974,8 @@ length have half the resistance, which raises their thermal current noise
 by root two and doubles the comparator's voltage noise referred to the
 array current; no split by block was run on this front end. The trnoise
 bench's transient agrees with the .noise run within
-0.3 percent at typical. The noise and trnoise benches of the first runs of
-this issue held the stores with ngspice's switches, which the AC and noise
+0.3 percent at typical. The noise and trnoise benches of the redesign's
+first runs held the stores with ngspice's switches, which the AC and noise
 analyses leave open: the .noise run then saw HOLD floating, the follower's
 gain fell from 0.81 to 0.37 above 300 kHz, and ``tran_to_ac`` read 2.2 to
 2.5. A sine of 1 MHz in the transient gave the follower's gain of 0.81,
@@ -663,7 +985,7 @@ The trnoise source's sequence is not the same from one run to the next.
 TRNOISE draws from ngspice's Wallace generator, which in this build none of
 ``set rndseed`` in ``.spiceinit``, ``.option seed`` and ``setseed`` fixed,
 each tried on a deck of one source into a resistor, so ``tran_to_ac`` read
-0.944 to 1.007 over five runs during this issue, against its band of 0.8 to
+0.944 to 1.007 over five runs during the redesign, against its band of 0.8 to
 1.25. A sequence of our own with a fixed seed, written as a PWL source, would
 make the bench repeat exactly; it is not built.
 
@@ -690,23 +1012,119 @@ that has not settled.
 Code range
 ----------
 
-Rows hold code 32 and code 16 over 30 samples at the four corners, code 24
-at slow_cold over its 30 samples, and code 8 at slow_cold as a stretch row
-(Mismatch). Runs at codes 8, 16, 32 and 56 at the four corners without
-mismatch, on copies of this netlist during the issue, read -6.3 to +1.5
-percent, worst at code 8 at slow_cold. The trip-versus-code sweep over
-every code, and over mismatch at the swept codes, follows with the sensor's
-characterisation. ``doc/sensor_trip_sweep.csv``, ``sensor_trip_sweep_mc.csv``
-and ``sensor_trip_sweep.png`` still hold the sweep of the previous front
-end, which supported codes 32 to 40 over mismatch at every corner; they are
-not this design's figures.
+The trip-versus-code sweep ran the trip deck at every code at the four
+corners without mismatch, and at eleven codes over the 30 samples of the
+rows, outside CI:
+
+- ``signoff sim signoff/sensor.toml trip_sweep --schematic --samples 0
+  --corner typical,slow_hot,slow_cold,fast_hot --at code=0,1,...,63 -j 7
+  --out build/sweep`` (256 runs, 125 s on seven cores);
+- the same with ``--samples 30 --at code=4,8,12,16,20,24,32,40,48,56,63
+  --out build/sweep_mc`` (1,320 runs, 679 s).
+
+``python3 -m rove_sense.figures.trip_sweep write build/sweep`` and
+``write-mismatch build/sweep_mc`` wrote ``doc/sensor_trip_sweep.csv`` and
+``doc/sensor_trip_sweep_mc.csv`` from those runs, ``range`` and
+``range-mismatch`` gave the ranges below, and ``PYTHONPATH=. python3
+doc/plot_trip_sweep.py`` (with the ``plot`` extra) drew the plot. At code 0
+the setting is 0 A and the reader refuses the run, as it should.
+
+.. figure:: sensor_trip_sweep.png
+
+   Trip current against code at the four corners with the 15 percent band,
+   and the trip error with the least and greatest of the 30 samples at the
+   swept codes.
+
+.. list-table:: Supported code range, every code within 15 percent of its setting
+   :header-rows: 1
+
+   * - corner
+     - without mismatch
+     - error, codes 8 to 56
+     - over 30 samples, swept codes
+     - error over the samples, codes 8 to 56
+   * - typical
+     - 3 to 63
+     - -2.24 to +0.94 %
+     - 8 to 63
+     - -5.22 to +2.13 %
+   * - slow_hot
+     - 1 to 63
+     - +0.85 to +1.59 %
+     - 4 to 63
+     - -0.99 to +2.94 %
+   * - slow_cold
+     - 4 to 63
+     - -5.89 to +0.78 %
+     - 8 to 63
+     - -14.33 to +6.82 %
+   * - fast_hot
+     - 1 to 63
+     - -0.97 to +0.81 %
+     - 4 to 63
+     - -5.40 to +7.75 %
+
+Over the 30 samples the swept codes 8 to 63 hold at every corner, which
+covers the aim of codes 8 to 56. Codes between swept codes were not run
+over mismatch. Without mismatch every code from 4 up holds at every corner.
+The error is negative at the low codes and grows as the code falls:
+-19.37 percent at code 1 at typical and -40.08 percent at slow_cold, where
+FLAG rose on the ramp's fast segment, so that figure is a bound.
+
+Two things set the low end, and both were read from the trip deck's runs
+with measures of HOLD, VSENSE and VREP added (replays of the sweep's runs
+outside signoff):
+
+- HOLD does not keep exactly what the loop stored. When FLAG rises it
+  stands between 0.63 mV below and 0.09 mV above its value before CLK rose
+  (codes 4, 8, 16, 32 and 56 at the four corners, nearest at slow_hot). At
+  typical code 32 it fell 1.9 mV in the window's first 5 ns, as SAMPLE fell
+  and the first stage's tail moved 19 mV with VSENSE starting below HOLD,
+  and came back to 0.31 mV below as VSENSE neared HOLD over 2 us. The
+  residual is about the same voltage at every code, so it is a larger part
+  of VREP at low codes: 0.31 mV at code 32 and 0.52 mV at code 4 at typical
+  are 0.4 and 6.2 percent of VREP (70.8 and 8.4 mV).
+- The follower's gain falls at low codes, where its sink leaves
+  saturation (Sizing). Over the slow ramp it is 0.81 at code 32 at
+  typical, 0.68 at code 32 and 0.42 at code 8 at slow_cold. Whatever the
+  loop does not store, HOLD's residual and the spread between samples
+  alike, reaches VGND divided by that gain.
+
+At slow_cold code 8 VREP is 16.3 mV and the follower's gain 0.42, so HOLD's
+0.57 mV is about 1.3 mV at VGND, and VGND stood 0.94 mV below VREP when
+FLAG rose: -5.89 percent. Over the samples the same code spreads from
+-14.33 percent (sample 10, VGND 2.56 mV below VREP at the flag, HOLD
+0.77 mV low) to +6.82 percent (sample 26, 1.23 mV above), while the
+samples' VREP stays within 2.2 percent of its nominal 16.26 mV. Samples 10 and 26 are the least
+and greatest at the low codes of every corner. At code 4, the only swept
+code that misses, 13 of the 30 samples fall outside 15 percent at
+slow_cold (-40.30 percent, sample 10, to +15.53 percent, sample 26) and
+1 at typical (-16.47 percent, sample 10).
+
+The node between the two hold switches falls 20 to 190 mV under VSS as
+SAMPLE falls, before the middle switch ties it to VSENSE. Driving the middle
+switch from SAMPLE_N in place of PHI1_N, so that it closes as SAMPLE falls,
+was tried on a copy of the netlist at codes 8 and 32: the dip went at
+fast_hot and stayed at 92 to 179 mV at typical and slow_cold, and HOLD's
+residual at the flag moved by at most 0.014 mV, so the dip is not its
+cause. The residual is larger than the sizing code's
+estimate of the sampling switch's charge and of the opposite sign (Hand
+checks).
 
 Crossings
 ---------
 
-The crossings ran once on the schematic, outside CI, with
-``signoff sim signoff/sensor.toml trip detect clock clamp burst noise supply code_setup --corner fast_hot --at vdd=1.08 --samples 0 --schematic``
-and the same with ``--corner slow_cold --at vdd=1.32``.
+The crossings ran once on the schematic, outside CI, at five corners that
+``signoff/sensor_crossings.toml`` adds to the sensor's configuration: ff at
+125 C and 1.08 V, ss at -40 C and 1.32 V, and, since the comparator's loads,
+the level shift and the bias hold res_high_po, ss with low passives at 125
+and -40 C and ff with high passives. The command was ``signoff sim
+signoff/sensor_crossings.toml trip detect clock clamp burst noise supply
+code_setup --schematic --samples 0 --corner
+fast_hot_low_vdd,slow_cold_high_vdd,slow_hot_low_passives,slow_cold_low_passives,fast_hot_high_passives
+-j 7 --out build/crossings`` (136 s on seven cores). No CI target names
+that file. The supply crossings read exactly what the runs of the previous
+release with ``--at vdd`` read.
 
 .. list-table::
    :header-rows: 1
@@ -714,38 +1132,77 @@ and the same with ``--corner slow_cold --at vdd=1.32``.
    * - figure
      - ff, 125 C, 1.08 V
      - ss, -40 C, 1.32 V
-   * - trip at code 32
-     - 16.23 uA
-     - 15.70 uA
-   * - trip 8 us into the window / after a 1 mA window
-     - +0.87 / +1.48 %
-     - -1.87 / -1.86 %
-   * - flag time, 0.48 / 0.6 / 0.72 pF
-     - 11.1 / 12.1 / 13.0 ns
-     - 10.8 / 11.3 / 11.7 ns
-   * - injection
-     - +0.48 mV
-     - +1.06 mV
-   * - CLK to bypass open / close
-     - 3.36 / 4.79 ns
-     - 2.61 / 4.02 ns
-   * - VGND with 1 mA / burst rise
-     - 688 / 58.2 mV
-     - 823 / 28.9 mV
-   * - input noise
-     - 32.2 nA
-     - 70.9 nA
-   * - supply decided / near the trip / TE low
-     - 46.8 / 46.6 / 4.07 uA
-     - 29.4 / 29.2 / 0.94 uA
+     - ss, 125 C, low passives
+     - ss, -40 C, low passives
+     - ff, 125 C, high passives
+   * - trip at code 32 (uA)
+     - 16.23
+     - 15.70
+     - 16.17
+     - 15.98
+     - 16.14
+   * - trip 8 us into the window / after a 1 mA window (%)
+     - +0.87 / +1.48
+     - -1.87 / -1.86
+     - +0.77 / +1.14
+     - -0.12 / -0.02
+     - -0.08 / +0.98
+   * - flag time, 0.48 / 0.6 / 0.72 pF (ns)
+     - 11.1 / 12.1 / 13.0
+     - 10.8 / 11.3 / 11.7
+     - 13.2 / 14.3 / 15.3
+     - 11.8 / 12.3 / 12.8
+     - 10.6 / 11.4 / 12.3
+   * - injection (mV)
+     - +0.48
+     - +1.06
+     - +0.50
+     - +1.66
+     - +1.85
+   * - CLK to bypass open / close (ns)
+     - 3.36 / 4.79
+     - 2.61 / 4.02
+     - 4.80 / 6.95
+     - 4.43 / 7.24
+     - 2.41 / 3.34
+   * - VGND with 1 mA / burst rise (mV)
+     - 688 / 58.2
+     - 823 / 28.9
+     - 804 / 76.5
+     - 829 / 43.6
+     - 684 / 42.2
+   * - input noise (nA)
+     - 32.2
+     - 70.9
+     - 28.7
+     - 46.3
+     - 46.1
+   * - supply decided / near the trip / TE low (uA)
+     - 46.8 / 46.6 / 4.07
+     - 29.4 / 29.2 / 0.94
+     - 45.2 / 45.5 / 0.05
+     - 31.7 / 31.7 / 0.08
+     - 40.8 / 40.1 / 1.40
    * - wrong flags at 200 / 20 ns of CODE setup
      - 0 / 2
      - 0 / 1
+     - 0 / 1
+     - 0 / 0
+     - 0 / 2
 
-Every bound row holds at both crossings. The input noise at the ss crossing,
-70.9 nA, is the highest of any run and misses the aim of 50 nA, and the
-leakage with TE low at the ff crossing, 4.07 uA, is almost three times
-fast_hot's; neither has been looked into.
+Every bound row holds at all five. The passives move the sensor little:
+with low passives slow_hot flags 1.4 to 1.6 ns sooner than with its own
+high ones, and the trip moves by under 0.1 uA at every corner. Of the stretch rows the flag,
+VGND-rise, supply and short CODE-setup aims miss as at the corners, and the
+input noise misses its aim of 50 nA at the ss crossing with 70.9 nA. There
+the sense units' gates are at 1.32 V, so R_sense falls to 3.00 kohm
+(VGND 47.9 mV at the balance, against 69.2 mV at slow_cold), and the same
+voltage noise at VGND is 1.45 times the current: 48.1 nA at slow_cold
+times 1.45 is 69.5 nA. With TE low at the ff crossing the bench's
+operating point leaves the latch's arming pair at its balance (READY and
+its complement at 0.54 V of 1.08 V), so its 4.07 uA is that pair's
+crossover current, a state that a transient would leave; at fast_hot,
+where the supply with TE low is 1.40 uA, both sit at the rails.
 
 Hand checks
 -----------
@@ -762,33 +1219,47 @@ the comparator's delay measured under Benches. A DAC that took IREF over
 eight units would read twice these; a replica ratio taken the wrong way
 would read 1 uA.
 
-**Flag time.** With 32 uA VGND rises as 32 uA x R (1 - exp(-t / R C)), so it
-passes the 16 uA trip at ln 2 R C if R stays linear. At typical the
-crossings of 1.92, 2.33 and 2.73 ns at 0.48, 0.6 and 0.72 pF (Flag time)
-give 3.37 ns a pF, which is ln 2 times 4.86 kohm, against the 4.42 kohm of
+**Flag time.** With twice the setting VGND rises as 2 I R (1 - exp(-t / R
+C)), so it passes VREP at ln 2 R C if R stays linear, and the comparator
+then takes its own delay. The sweep's runs at code 32 (Flag time against
+capacitance), replayed with a measure of the crossing added, put the
+crossing at typical at 1.29, 2.33, 4.61 and 9.98 ns with 0.3, 0.6, 1.3 and
+3 pF: 3.22 ns a pF, which is ln 2 times 4.64 kohm, against the 4.42 kohm of
 the operating point at 16 uA (the units' resistance rises with VGND as the
-current doubles), and 0.09 pF of the devices' own on VGND. A sense
-resistance off by a factor of two would double the slope.
+current doubles). At slow_hot the slope is 6.02 ns a pF, ln 2 times
+8.69 kohm against 8.43 kohm. A sense resistance off by a factor of two
+would double the slope. The comparator's part, FLAG less the crossing, is
+8.5 ns at 0.6 pF at typical and 11.2 ns at slow_hot. Held at that, the
+sum reaches 20 ns at 3.44 pF at typical and 1.30 pF at slow_hot, against
+the sweep's 2.58 and 1.10 pF. The difference is the comparator slowing as
+VGND passes VREP more slowly: its part grows from 7.7 to 11.7 ns between
+0.3 and 3 pF at typical, and from 9.8 to 14.7 ns at slow_hot.
 
-**Stored offset's residual.** What HOLD keeps of the offset differs from the
-offset by the sampling switch's charge left over the dummy's and by its
-droop. The sizing code puts the first at -0.00 to +0.11 mV and the second
-at 5 to 180 uV over 10 us; the trip bench reads the trip about 4 us into
-the window, where the droop is under 72 uV if it grows evenly. Through the
-follower's gain of about 0.8 the two give 0.053, 0.17, 0.14 and 0.087 mV at
-VGND at typical, slow_hot, slow_cold and fast_hot, 0.07, 0.12, 0.20 and
-0.11 percent of VREP's 70.8, 134.9, 68.7 and 82.7 mV at code 32
-(``sensor_trip_hand``). The kT/C of 112 to 150 uV rms is not in the
-samples, which run without noise; referred the same way it is 0.23 percent
-rms at typical. The spread of the 30 samples is 0.55 to 0.84 percent sigma,
-so the storage leaves under a quarter of it; the rest is
+**Stored offset's residual.** The sizing code estimates what HOLD keeps of
+the offset from the sampling switch's charge, half its channel less the
+dummy's, over HOLD's capacitance: -0.00 to +0.11 mV, with a droop of 5 to
+180 uV over 10 us. The trip deck's runs, replayed with HOLD measured (Code
+range), put HOLD 0.06 to 0.52 mV below its value before CLK rose when FLAG
+rises at code 32 at the four corners, of the other sign and several times
+larger everywhere but slow_hot. At typical HOLD rises 0.8 mV as CLK rises, while the
+loop is still closed and VSENSE moves 1.3 mV with the clock's edges, falls
+2 mV as SAMPLE falls, and then follows the first stage's tail through the
+window. The estimate holds neither the loop's state at the SAMPLE edge nor
+the tail's coupling, so it does not check the residual, and the layout's
+bench of the stored offset on the comparator and follower is to replace it.
+Through the follower's gain of 0.81 the 0.31 mV at typical is 0.38 mV at
+VGND, 0.54 percent of VREP at code 32. The kT/C of 112 to 150 uV rms is not
+in the samples, which run without noise; referred the same way it is
+0.23 percent rms at typical. The spread of the 30 samples at code 32 is
+0.55 to 0.84 percent sigma, and over 300 at fast_hot 0.85 percent; it is
 what the loop does not store, the DAC's mismatch (its gain spread is 0.54
 percent sigma at slow_cold, ``doc/dac.rst``) and that of the sense units
-against the replica. The trip after a 1 mA window and 200 ns of CLK low
-moves by under 0.5 percent from the plain trip at every corner. The trip
-read 8 us into the window at fast_hot moves by -0.63 percent, against the
-0.21 percent that HOLD's droop alone would give over those 8 us; the rest
-is the coupling node's leak, which the sizing code does not estimate.
+against the replica, with the samples' own residual. The trip after a 1 mA
+window and 200 ns of CLK low moves by under 0.5 percent from the plain trip
+at every corner. The trip read 8 us into the window at fast_hot moves by
+-0.63 percent, against the 0.21 percent that HOLD's droop alone would give
+over those 8 us; the rest is the coupling node's leak, which the sizing
+code does not estimate.
 
 **Supply.** The study ``sensor_supply_hand`` takes the bias branch at
 1.04 uA at typical and 1.46 uA at fast_hot and sums the mirrors at their
@@ -811,11 +1282,18 @@ Open items
 - The aims of 10 ns of flag time, 60 mV of VGND rise and 30 uA of supply
   are missed at 16.9 ns, 76.5 mV and 51.3 uA, and ``code_setup_short`` at
   2 wrong flags.
-- The draws of samples 31 to 300, the sweep of the code range over
-  mismatch and the flag time against the array's capacitance follow with
-  the sensor's characterisation. The input noise at the ss crossing and
-  the leakage with TE low at the ff crossing have not been looked into
-  (Crossings).
+- Code 8 at slow_cold holds over the rows' 30 samples but puts 7 of 300
+  samples past -15 percent; code 12 holds over 300 (Draws of 300 samples,
+  review R31).
+- HOLD keeps the stored offset to within 0.06 to 0.52 mV at code 32, of the
+  other sign and larger than the sizing code's estimate, and the residual
+  sets the low codes' error; no hand check of it stands yet (Hand checks,
+  R32).
+- The supply bench's operating point with TE low left the latch's arming
+  pair at its balance at the ff crossing, so its 4.07 uA there is not the
+  sensor's leakage (Crossings, R33).
+- The code range over mismatch was run at eleven swept codes only, and the
+  flag time against capacitance over mismatch at code 32 at slow_hot only.
 - The bypass opens 4.80 ns after CLK at slow_hot, 0.20 ns inside its row.
 - With TE low the comparator's third-stage node is left floating, so the
   leakage with TE low depends on where it rests.

@@ -103,13 +103,29 @@ not rest on the follower's sink being saturated. At slow_cold the follower's
 output stands within a few mV of its gate, and no sink of the bias current
 saturates there below the highest codes (``python3 -m
 rove_sense.sizing.sensor``); the follower then gains less, which slows the
-flag and raises the noise, but does not move the trip. The supported code
-range at each corner is the range over which the trip holds 15 percent over
-30 samples. Code 16, where the tile's rows run, is held at the four corners
-by the row ``trip_code16_mc_corners``, code 24 at slow_cold by
-``trip_low_cold_mc``, and code 8 at slow_cold by the stretch row
-``trip_code8_cold_mc``, at -14.33 percent worst, 0.67 percent inside the
-band (``doc/sensor.rst``, Mismatch). The sweep over codes 8 to 56 at every
-corner follows with the sensor's characterisation, and until it has run
-the supported range stated here is codes 16 to 32 at every corner and code
-8 at slow_cold.
+flag and raises the noise, and it divides what the loop does not store, so
+the lowest codes spread most at slow_cold. The supported code range is the
+range over which the trip holds 15 percent over 30 samples: the swept codes
+8 to 63 at typical and slow_cold, and 4 to 63 at slow_hot and fast_hot,
+which covers the aim of codes 8 to 56 at every corner (``doc/sensor.rst``,
+Code range). Codes
+between the swept ones were run without mismatch only. Over 300 samples
+code 16, where the tile's rows run, holds at slow_cold, as do code 32 at
+fast_hot and code 12 at slow_cold, but code 8 at slow_cold puts 7 of 300
+samples more than 15 percent low, so a threshold that must hold beyond 30
+samples at slow_cold should use code 12 or above (``doc/sensor.rst``, Draws
+of 300 samples).
+
+Array load
+----------
+
+The flag row's 20 ns is met with 0.6 pF on VGND beside the sensor's own,
+2.4 times the 8x8 array's estimated 0.25 pF. At twice the setting at code
+32 the flag holds 20 ns up to 1.10 pF at slow_hot, and to 0.89 pF for the
+worst of its 30 samples; at code 8 slow_cold allows only 0.65 pF, and code
+8 was not run over mismatch (``doc/sensor.rst``, Flag time against
+capacitance). At about 3.9 fF a cell, one sensor may watch about 220
+cells, three 8x8 arrays, at code 32, somewhat fewer at codes 16 and 56,
+whose largest capacitance without mismatch is 0.1 pF under code 32's, and
+about 160 at code 8. An array that puts more on VGND must allow a longer
+window before FLAG is read.

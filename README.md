@@ -6,7 +6,7 @@ Release 0.1 holds the device generators (mosfet, resistor, guard ring) and the m
 
 Release 0.2 adds the 6-bit reference DAC with a reference of 16 units at IREF 2.0 uA: its sizing code (`python3 -m rove_sense.sizing.dac`), which also chooses the reference's count, its netlist netlist/dac.spice, a generator of static CMOS gates, routing helpers, and the DAC laid out whole from the generators: the decoder, the core with its unit array, cascodes and steering pairs, and the two as one cell. Its linearity, noise, decode, supply and logic benches run on the extracted netlists. doc/dac.rst and doc/logic.rst describe them.
 
-Release 0.3 adds the sensor at transistor level: its netlist netlist/sensor.spice with the DAC as it is, one follower and a comparator whose offset is stored on a hold capacitor in every bypass phase, the sizing code of its sense length, comparator pair, follower sink and hold capacitor (`python3 -m rove_sense.sizing.sensor`), and its trip, detect, clock, clamp, burst, noise, trnoise, supply and CODE-setup benches on the schematic at four corners and over 30 samples, with the trip-versus-code bench for the datasheet. doc/sensor.rst describes them.
+Release 0.3 adds the sensor at transistor level: its netlist netlist/sensor.spice with the DAC as it is, one follower and a comparator whose offset is stored on a hold capacitor in every bypass phase, the sizing code of its sense length, comparator pair, follower sink and hold capacitor (`python3 -m rove_sense.sizing.sensor`), and its trip, detect, clock, clamp, burst, noise, trnoise, supply and CODE-setup benches on the schematic at four corners and over 30 samples. Its characterisation runs outside CI with the same benches: the trip against code over mismatch, the flag time against the capacitance on VGND (bench `flag_cap`), draws of 300 samples, and the crossings of signoff/sensor_crossings.toml, with the readers `python3 -m rove_sense.figures.trip_sweep`, `flag_cap` and `draws`. doc/sensor.rst describes them and holds the datasheet's table.
 
 ## Commands
 
