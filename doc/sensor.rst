@@ -664,7 +664,7 @@ the worst is -5.32 percent at slow_cold sample 16, against the row's
 15 percent (``trip_code16_mc_corners``). At slow_cold code 24 spreads from
 -2.42 to +2.07 percent (``trip_low_cold_mc``, S1) and code 8 from -14.33 to
 +6.82 percent (stretch row ``trip_code8_cold_mc``, met with 0.67 percent to
-spare). The previous front end, with a reference follower and no stored
+spare, though not over 300 samples). The previous front end, with a reference follower and no stored
 offset, spread by 2.5 to 6.8 percent sigma at code 32 and held code 16 at no
 corner.
 
@@ -1091,25 +1091,26 @@ outside signoff):
   alike, reaches VGND divided by that gain.
 
 At slow_cold code 8 VREP is 16.3 mV and the follower's gain 0.42, so HOLD's
-0.57 mV is about 1.3 mV at VGND, and VGND stood 0.94 mV below VREP when
-FLAG rose: -5.89 percent. Over the samples the same code spreads from
--14.33 percent (sample 10, VGND 2.56 mV below VREP at the flag, HOLD
-0.77 mV low) to +6.82 percent (sample 26, 1.23 mV above), while the
-samples' VREP stays within 2.2 percent of its nominal 16.26 mV. Samples 10 and 26 are the least
-and greatest at the low codes of every corner. At code 4, the only swept
-code that misses, 13 of the 30 samples fall outside 15 percent at
-slow_cold (-40.30 percent, sample 10, to +15.53 percent, sample 26) and
-1 at typical (-16.47 percent, sample 10).
+0.57 mV is about 1.3 mV at VGND, against the 0.94 mV by which VGND stood
+below VREP when FLAG rose (-5.89 percent). Over the samples the same code
+spreads from -14.33 percent (sample 10, VGND 2.56 mV below VREP at the
+flag, HOLD 0.77 mV low) to +6.82 percent (sample 26, 1.23 mV above), while
+the samples' VREP stays within 2.2 percent of its nominal 16.26 mV.
+Samples 10 and 26 give the least and greatest at codes 4 and 8 at
+slow_cold, and at code 4 at typical. At code 4, the only swept code that
+misses, 13 of the 30 samples fall outside 15 percent at slow_cold
+(-40.30 percent, sample 10, to +15.53 percent, sample 26) and 1 at typical
+(-16.47 percent, sample 10).
 
 The node between the two hold switches falls 20 to 190 mV under VSS as
 SAMPLE falls, before the middle switch ties it to VSENSE. Driving the middle
 switch from SAMPLE_N in place of PHI1_N, so that it closes as SAMPLE falls,
 was tried on a copy of the netlist at codes 8 and 32: the dip went at
-fast_hot and stayed at 92 to 179 mV at typical and slow_cold, and HOLD's
+fast_hot, shrank to 20 mV at most at slow_hot and stayed at 92 to 179 mV
+at typical and slow_cold, and HOLD's
 residual at the flag moved by at most 0.014 mV, so the dip is not its
-cause. The residual is larger than the sizing code's
-estimate of the sampling switch's charge and of the opposite sign (Hand
-checks).
+cause. The residual is larger than the sizing code's estimate of the
+sampling switch's charge and of the opposite sign (Hand checks).
 
 Crossings
 ---------
@@ -1209,13 +1210,16 @@ Hand checks
 
 **Trip current at code 32.** At the balance VGND equals VREP. With 16 uA
 into VGND in the window the study ``sensor_trip_hand`` (``python3 -m
-rove_sense.sizing.studies benches/studies/sensor_trip_hand.sp``) reads at
+rove_sense.sizing.studies benches/studies/sensor_trip_hand.sp``, run again
+for this note with the same figures) reads at
 typical 4.42 kohm of sense units, 17.70 kohm of replica and 4.0004 uA from
 the DAC; the ratio of the two resistances is 4.000, so the trip is 4.000 x
 4.0004 = 16.00 uA. The same sums give 16.00, 15.95 and 16.05 uA at
 slow_hot, slow_cold and fast_hot. The trip bench reads 16.14, 16.19, 16.07
-and 16.12 uA, 0.44 to 1.22 percent higher, which is the ramp's rate times
-the comparator's delay measured under Benches. A DAC that took IREF over
+and 16.12 uA, 0.44 to 1.22 percent higher. Of that, 0.65 to 0.76 percent
+is the ramp's rate times the comparator's delay measured under Benches, and
+the rest, -0.23 to +0.46 percent, is what the comparator does not store, of
+which HOLD's share is measured under Code range. A DAC that took IREF over
 eight units would read twice these; a replica ratio taken the wrong way
 would read 1 uA.
 
@@ -1241,10 +1245,10 @@ dummy's, over HOLD's capacitance: -0.00 to +0.11 mV, with a droop of 5 to
 180 uV over 10 us. The trip deck's runs, replayed with HOLD measured (Code
 range), put HOLD 0.06 to 0.52 mV below its value before CLK rose when FLAG
 rises at code 32 at the four corners, of the other sign and several times
-larger everywhere but slow_hot. At typical HOLD rises 0.8 mV as CLK rises, while the
-loop is still closed and VSENSE moves 1.3 mV with the clock's edges, falls
-2 mV as SAMPLE falls, and then follows the first stage's tail through the
-window. The estimate holds neither the loop's state at the SAMPLE edge nor
+larger everywhere but slow_hot. At typical HOLD rises 0.8 mV as CLK rises,
+while the loop is still closed and VSENSE moves 1.3 mV with the clock's
+edges, falls 2 mV as SAMPLE falls, and then follows the first stage's tail
+through the window. The estimate holds neither the loop's state at the SAMPLE edge nor
 the tail's coupling, so it does not check the residual, and the layout's
 bench of the stored offset on the comparator and follower is to replace it.
 Through the follower's gain of 0.81 the 0.31 mV at typical is 0.38 mV at
