@@ -6,9 +6,10 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
+from ..blocks.dac import CODES
 from .dac import RecordError, number, read_lines
+from .trip_sweep import CORNERS, count_of, post_figures
 
-CORNERS = ("typical", "slow_hot", "slow_cold", "fast_hot")
 LIMIT_NS = 20  # the flag row's bound
 COLUMNS = ("corner", "code", "sample", "cvgnd_pf", "window_ns", "flag_ns")
 NEVER = "never"  # FLAG did not rise within the window
@@ -31,15 +32,7 @@ def flag_of(folder):
     lines = read_lines(folder / "post.log")
     if len(lines) == 1 and NEVER_FLAGGED.fullmatch(lines[0]):
         return NEVER
-    figures = {}
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            raise RecordError(f"{folder}: the post printed '{line}'")
-        figures[name] = number(value, f"{folder} {name}")
-    if "flag_ns" not in figures:
-        raise RecordError(f"{folder}: the post printed no flag_ns")
-    return figures["flag_ns"]
+    return post_figures(folder, ("flag_ns",))["flag_ns"]
 
 
 def table_from_runs(runs):
@@ -110,7 +103,8 @@ def read_table(path):
         where = f"{path} line {number_of_line}"
         if len(fields) != len(COLUMNS) or fields[0] not in CORNERS:
             raise RecordError(f"{where}: can't read '{','.join(fields)}' as a run's row")
-        code, sample = (whole(field, where) for field in fields[1:3])
+        code = count_of(fields[1], where, range(CODES), "a code")
+        sample = whole(fields[2], where)
         pf, window = (number(field, where) for field in fields[3:5])
         if pf <= 0 or window <= 0:
             raise RecordError(f"{where}: a capacitance of {pf:g} pF or a window of {window:g} ns")

@@ -29,15 +29,15 @@ Spread = namedtuple("Spread", "setting least least_sample greatest greatest_samp
 
 
 # TABLE FROM THE RUN
-def post_figures(folder):
-    """mid_ua and trip_error_pct that the post printed in a run's folder."""
+def post_figures(folder, names=("mid_ua", "trip_error_pct")):
+    """The figures that the post printed in a run's folder, NAMES among them."""
     figures = {}
     for line in read_lines(folder / "post.log"):
         name, equals, value = line.partition(" = ")
         if not equals:
             raise RecordError(f"{folder}: the post printed '{line}'")
         figures[name] = number(value, f"{folder} {name}")
-    missing = [name for name in ("mid_ua", "trip_error_pct") if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise RecordError(f"{folder}: the post printed no {', '.join(missing)}")
     return figures

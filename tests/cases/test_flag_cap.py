@@ -92,6 +92,7 @@ def test_a_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("good, bad", [("typical,32,0,0.3", "nokit,32,0,0.3"), (",0.3,200,10", ",0.3,200,ten"),
                                        (",0.3,200,10", ",0.3,200,250"), (",0.3,200,10", ",0,200,10"),
                                        ("typical,32,0", "typical,32,-1"), ("typical,32", "typical,3.5"),
+                                       ("typical,32,0", "typical,64,0"),
                                        (",0.3,200,10", ",0.3,200,10,1")])
 def test_a_garbled_field_fails(tmp_path, good, bad):
     table = text((10, 18, 22, 30))
