@@ -113,7 +113,11 @@ gain holds over the samples (G1, from the fourth review's minor findings).
      - Built in release 0.3. ``input_noise`` in the sensor noise bench
        finds the balance where the first stage returns to its stored state,
        with the stores held by resistors, and reads 30.7 to 48.1 nA on the
-       schematic. ``tran_noise_check`` in the trnoise bench uses the same
+       schematic at code 32. The figure is referred from the first stage's
+       output, so the later stages' noise and the sample that HOLD keeps
+       from PHI1 are not in it. With the second stage's noise in it the row
+       fails at code 8 at the ss, -40 C, 1.32 V crossing (R34).
+       ``tran_noise_check`` in the trnoise bench uses the same
        point and gives a ratio of 0.997 at typical (``doc/sensor.rst``,
        Noise).
    * - R6
@@ -220,7 +224,10 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        at the DAC's output on the schematic, 7.9 to 8.9 nA at VGND, against
        the 18 nA of the table. ``input_noise`` in the sensor noise bench
        (release 0.3): 30.7 to 48.1 nA on the schematic with sense units of
-       L 3, against the 35 nA typical of the corrected table.
+       L 3, against the 35 nA typical of the corrected table, referred from
+       the first stage's output without the later stages' noise. With the
+       second stage's noise in it the row fails at code 8 at the ss, -40 C,
+       1.32 V crossing (R5).
    * - R14
      - CI time was not budgeted
      - minor
@@ -585,8 +592,9 @@ Findings of the characterisation
 
 The sensor's characterisation on its schematic (the draws of 300 samples,
 the code-range sweep over mismatch, the flag time against capacitance and
-the crossings, ``doc/sensor.rst``) found three things that no row judges.
-None is mended in this release.
+the crossings, ``doc/sensor.rst``) found three things that no row judges
+(R31 to R33). R34 names binding rows that the schematic fails. None is
+mended in this release.
 
 .. list-table::
    :header-rows: 1
@@ -629,3 +637,11 @@ None is mended in this release.
        prints 4.07 uA with TE low, against 1.40 uA at fast_hot.
      - Open; the figure has no row and is printed only.
      - The crossing run (``doc/sensor.rst``, Crossings).
+   * - R34
+     - Binding rows fail on the schematic
+     - serious
+     - Over mismatch, supply at fast_hot and flag time at code 8 at
+       slow_cold and code 4 at slow_hot. Noise at code 8 at ss, -40 C,
+       1.32 V.
+     - Open.
+     - ``doc/sensor.rst``, Open items.

@@ -403,7 +403,9 @@ Benches
        CLK high at code 32 a .dc sweep of the array current finds where the
        first stage returns to its stored balance, and .noise from the array
        current to the first stage's differential output gives ``input_na``
-       from 1 kHz to 10 MHz: the window's noise, not PHI1's sampled noise.
+       from 1 kHz to 10 MHz. Since it is referred from the first stage's
+       output, the later stages' noise and the sample that HOLD keeps from
+       PHI1 are not in it.
        ngspice's voltage-controlled switch would not do, since its AC and
        noise analyses leave it open whatever its state in the operating
        point.
@@ -475,10 +477,13 @@ Results
 
 The figures below come from ``signoff run signoff/sensor.toml`` on the
 schematic of this release, read from ``build/signoff/sensor/spec/values.csv``
-(SIGNOFF OPEN: every row waits on ``signoff/pending`` for the layout). Every
-locked row and every row of our own that is not a stretch row is met on the
-schematic at every corner it names, and ``trip_mid`` catches the planted
-fault of the sense width doubled.
+(SIGNOFF OPEN: every row waits on ``signoff/pending`` for the layout). On
+the schematic every row that is not a stretch row is met at every corner it
+names, every row but the supply over mismatch, the flag time at code 8 at
+slow_cold and code 4 at slow_hot, and the noise at code 8 at the ss, -40 C,
+1.32 V crossing, which fail there. The supply row over mismatch has no
+figure at typical sample 6 (Supply). ``trip_mid`` catches the planted fault
+of the sense width doubled.
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +524,7 @@ fault of the sense width doubled.
      - 43.6
      - 42.2
      - 120 at most; aim 60
-   * - input noise, 1 kHz to 10 MHz (nA)
+   * - input noise, 1 kHz to 10 MHz, from the first stage's output (nA)
      - 46.5
      - 30.7
      - 48.1
@@ -843,8 +848,7 @@ mismatch about 281 cells, beside the sensor's own capacitance, which the
 bench's figures already hold. One sensor may therefore watch about 220
 cells, three 8x8 arrays, at code 32; somewhat fewer at codes 16 and 56,
 whose largest capacitance at slow_hot without mismatch is 0.1 pF under
-code 32's (the samples ran at code 32 only); and about 160 cells where code
-8 is used at slow_cold (0.65 pF without mismatch). The tile's array of 64
+code 32's (the samples ran at code 32 only). The tile's array of 64
 cells leaves 0.64 pF of the worst sample's 0.89 pF for the layout's wiring and
 extraction. The array's leakage also grows with its size and eats into the
 setting, which this sweep does not weigh.
@@ -967,19 +971,23 @@ trial but cost flag time at slow_hot.
 Noise
 -----
 
-The noise bench reads 30.7 to 48.1 nA of input noise from 1 kHz to 10 MHz,
-under the row's 100 nA and the aim of 50 nA. It is about twice the previous
-front end's 16.4 to 19.8 nA. The sense units and the replica of half the
-length have half the resistance, which raises their thermal current noise
-by root two and doubles the comparator's voltage noise referred to the
-array current; no split by block was run on this front end. The trnoise
-bench's transient agrees with the .noise run within
-0.3 percent at typical. The noise and trnoise benches of the redesign's
-first runs held the stores with ngspice's switches, which the AC and noise
-analyses leave open: the .noise run then saw HOLD floating, the follower's
-gain fell from 0.81 to 0.37 above 300 kHz, and ``tran_to_ac`` read 2.2 to
-2.5. A sine of 1 MHz in the transient gave the follower's gain of 0.81,
-which showed the .noise run to be the wrong one.
+The noise bench reads 30.7 to 48.1 nA of input noise from 1 kHz to 10 MHz
+at code 32, under the row's 100 nA and the aim of 50 nA. The figure is
+referred from the first stage's output, so the later stages' noise and the
+sample that HOLD keeps from PHI1 are not in it. With the second stage's
+noise in it the row fails at code 8 at the ss, -40 C, 1.32 V crossing.
+
+The figure is about twice the previous front end's 16.4 to 19.8 nA. The
+sense units and the replica of half the length have half the resistance,
+which raises their thermal current noise by root two and doubles the
+comparator's voltage noise referred to the array current. No split by
+block was run on this front end. The trnoise bench's transient agrees with
+the .noise run within 0.3 percent at typical. The noise and trnoise benches
+of the redesign's first runs held the stores with ngspice's switches, which
+the AC and noise analyses leave open: the .noise run then saw HOLD
+floating, the follower's gain fell from 0.81 to 0.37 above 300 kHz, and
+``tran_to_ac`` read 2.2 to 2.5. A sine of 1 MHz in the transient gave the
+follower's gain of 0.81, which showed the .noise run to be the wrong one.
 
 The trnoise source's sequence is not the same from one run to the next.
 TRNOISE draws from ngspice's Wallace generator, which in this build none of
@@ -994,10 +1002,18 @@ Supply
 
 At code 63 the sensor and the DAC draw 25.8 to 51.3 uA with the comparator
 decided, most at fast_hot, and 50.4 uA at most near the trip. The row's
-60 uA is met and the aim of 30 uA is missed at every corner but slow_cold.
-The bias branches follow the beta multiplier, whose 1.04 uA at typical
-rises to 1.46 uA at fast_hot. With TE low the sensor draws leakage only,
-1.40 uA at fast_hot.
+60 uA is met without mismatch and fails over mismatch at fast_hot, because
+every branch follows the beta multiplier's current. The multiplier's branch
+carries 1.04 uA at typical and 1.46 uA at fast_hot. The aim of 30 uA is
+missed at every corner but slow_cold. With TE low the sensor draws leakage
+only, 1.40 uA at fast_hot.
+
+The locked row over mismatch, ``supply_current_mc``, runs at typical. In
+``signoff run signoff/sensor.toml`` with that row locked, each sample's
+figure read from its post's output, 29 of the 30 samples read 29.5 to
+43.0 uA. At sample 6 the bench's operating points leave the latch at its
+own balance, with FLAG at 0.60 V at every point of both sweeps near the
+trip, so the reader refuses the run and the row has no figure there.
 
 CODE setup
 ----------
@@ -1191,11 +1207,13 @@ release with ``--at vdd`` read.
      - 0 / 0
      - 0 / 2
 
-Every bound row holds at all five. The passives move the sensor little:
-with low passives slow_hot flags 1.4 to 1.6 ns sooner than with its own
-high ones, and the trip moves by under 0.1 uA at every corner. Of the stretch rows the flag,
-VGND-rise, supply and short CODE-setup aims miss as at the corners, and the
-input noise misses its aim of 50 nA at the ss crossing with 70.9 nA. There
+Every bound row holds at all five at the benches' code 32, with the noise
+read from the first stage's output (Noise). The passives move the sensor
+little: with low passives slow_hot flags 1.4 to 1.6 ns sooner than with its
+own high ones, and the trip moves by under 0.1 uA at every corner. Of the
+stretch rows the flag, VGND-rise, supply and short CODE-setup aims miss as
+at the corners, and the input noise misses its aim of 50 nA at the ss
+crossing with 70.9 nA. There
 the sense units' gates are at 1.32 V, so R_sense falls to 3.00 kohm
 (VGND 47.9 mV at the balance, against 69.2 mV at slow_cold), and the same
 voltage noise at VGND is 1.45 times the current: 48.1 nA at slow_cold
@@ -1293,9 +1311,15 @@ Open items
   other sign and larger than the sizing code's estimate, and the residual
   sets the low codes' error; no hand check of it stands yet (Hand checks,
   R32).
-- The supply bench's operating point with TE low left the latch's arming
-  pair at its balance at the ff crossing, so its 4.07 uA there is not the
-  sensor's leakage (Crossings, R33).
+- The schematic fails three binding rows: the supply over mismatch at
+  fast_hot, the flag time over mismatch at code 8 at slow_cold and code 4
+  at slow_hot, and the input noise at code 8 at the ss, -40 C, 1.32 V
+  crossing with the second stage's noise in it (R34).
+- The supply bench's operating points can rest the latch or its arming
+  pair at their balance, a state that the latch leaves in a transient. With
+  TE low at the ff crossing its 4.07 uA is not the sensor's leakage
+  (Crossings, R33), and at typical sample 6 the row over mismatch has no
+  figure (Supply).
 - The code range over mismatch was run at eleven swept codes only, and the
   flag time against capacitance over mismatch at code 32 at slow_hot only.
 - The bypass opens 4.80 ns after CLK at slow_hot, 0.20 ns inside its row.

@@ -119,13 +119,13 @@ of 300 samples).
 Array load
 ----------
 
-The flag row's 20 ns is met with 0.6 pF on VGND beside the sensor's own,
-2.4 times the 8x8 array's estimated 0.25 pF. At twice the setting at code
-32 the flag holds 20 ns up to 1.10 pF at slow_hot, and to 0.89 pF for the
-worst of its 30 samples; at code 8 slow_cold allows only 0.65 pF, and code
-8 was not run over mismatch (``doc/sensor.rst``, Flag time against
-capacitance). At about 3.9 fF a cell, one sensor may watch about 220
-cells, three 8x8 arrays, at code 32, somewhat fewer at codes 16 and 56,
-whose largest capacitance without mismatch is 0.1 pF under code 32's, and
-about 160 at code 8. An array that puts more on VGND must allow a longer
-window before FLAG is read.
+The flag row's 20 ns is met with 0.6 pF on VGND beside the sensor's own
+at code 32, and fails with it over mismatch at code 8 at slow_cold and at
+code 4 at slow_hot. The 0.6 pF is 2.4 times the 8x8 array's estimated
+0.25 pF. At twice the setting at code 32 the flag holds 20 ns up to 1.10 pF
+at slow_hot, and to 0.89 pF for the worst of its 30 samples
+(``doc/sensor.rst``, Flag time against capacitance). At about 3.9 fF a
+cell, one sensor may watch about 220 cells, three 8x8 arrays, at code 32,
+and somewhat fewer at codes 16 and 56, whose largest capacitance without
+mismatch is 0.1 pF under code 32's. An array that puts more on VGND must
+allow a longer window before FLAG is read.

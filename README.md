@@ -25,7 +25,7 @@ The project's sign-off is the `signoff` command, which the project needs and doe
 | --- | --- | --- |
 | signoff/primitives.toml | sense_unit, bypass_slice, follower, comparator_input, dac_unit, bitcell_pull_down, bitcell_pass_gate, bitcell_pull_up, poly_resistor, follower_sink, comparator_tail, sink_mirror, tail_mirror, sense_replica, comparator_pair, follower_pair, dac_array, six limit_ cells, eight logic_ gates and the abutment row logic_row | drc, lvs, pex, the mirror and logic benches and four planted faults |
 | signoff/dac.toml | dac_decoder, dac_core and dac | drc, lvs and pex of the three, every row on the extracted netlists at four corners and over 30 samples where it carries them, and the planted fault of one unary source doubled; SIGNOFF PASS |
-| signoff/sensor.toml | sensor (schematic only) | every row on the schematic at four corners and over 30 samples where it carries them, and the planted fault of the sense width doubled; every row is met on the schematic and waits on the pending list for the layout |
+| signoff/sensor.toml | sensor (schematic only) | every row on the schematic at four corners and over 30 samples where it carries them, and the planted fault of the sense width doubled; every row but the supply over mismatch, the flag time at code 8 at slow_cold and code 4 at slow_hot, and the noise at code 8 at the ss, -40 C, 1.32 V crossing, which fail there, is met on the schematic, and every row waits on the pending list for the layout |
 | tile | | not built yet |
 
 ## Studies
