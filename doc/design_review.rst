@@ -225,9 +225,8 @@ gain holds over the samples (G1, from the fourth review's minor findings).
        the 18 nA of the table. ``input_noise`` in the sensor noise bench
        (release 0.3): 30.7 to 48.1 nA on the schematic with sense units of
        L 3, against the 35 nA typical of the corrected table, referred from
-       the first stage's output without the later stages' noise. With the
-       second stage's noise in it the row fails at code 8 at the ss, -40 C,
-       1.32 V crossing (R5).
+       the first stage's output without the later stages' noise, with which
+       the row fails at code 8 at one crossing (R5).
    * - R14
      - CI time was not budgeted
      - minor

@@ -477,13 +477,13 @@ Results
 
 The figures below come from ``signoff run signoff/sensor.toml`` on the
 schematic of this release, read from ``build/signoff/sensor/spec/values.csv``
-(SIGNOFF OPEN: every row waits on ``signoff/pending`` for the layout). On
-the schematic every row that is not a stretch row is met at every corner it
-names, every row but the supply over mismatch, the flag time at code 8 at
-slow_cold and code 4 at slow_hot, and the noise at code 8 at the ss, -40 C,
-1.32 V crossing, which fail there. The supply row over mismatch has no
-figure at typical sample 6 (Supply). ``trip_mid`` catches the planted fault
-of the sense width doubled.
+(SIGNOFF OPEN: every row waits on ``signoff/pending`` for the layout).
+Stretch rows aside, every row but the supply over mismatch, the flag time at
+code 8 at slow_cold and code 4 at slow_hot, and the noise at code 8 at the
+ss, -40 C, 1.32 V crossing, which fail there, is met on the schematic at
+every corner it names. The supply row over mismatch has no figure at
+typical sample 6 (Supply). ``trip_mid`` catches the planted fault of the
+sense width doubled.
 
 .. list-table::
    :header-rows: 1
@@ -1213,15 +1213,14 @@ little: with low passives slow_hot flags 1.4 to 1.6 ns sooner than with its
 own high ones, and the trip moves by under 0.1 uA at every corner. Of the
 stretch rows the flag, VGND-rise, supply and short CODE-setup aims miss as
 at the corners, and the input noise misses its aim of 50 nA at the ss
-crossing with 70.9 nA. There
-the sense units' gates are at 1.32 V, so R_sense falls to 3.00 kohm
-(VGND 47.9 mV at the balance, against 69.2 mV at slow_cold), and the same
-voltage noise at VGND is 1.45 times the current: 48.1 nA at slow_cold
-times 1.45 is 69.5 nA. With TE low at the ff crossing the bench's
-operating point leaves the latch's arming pair at its balance (READY and
-its complement at 0.54 V of 1.08 V), so its 4.07 uA is that pair's
-crossover current, a state that a transient would leave; at fast_hot,
-where the supply with TE low is 1.40 uA, both sit at the rails.
+crossing with 70.9 nA. There the sense units' gates are at 1.32 V, so
+R_sense falls to 3.00 kohm (VGND 47.9 mV at the balance, against 69.2 mV
+at slow_cold), and the same voltage noise at VGND is 1.45 times the
+current: 48.1 nA at slow_cold times 1.45 is 69.5 nA. With TE low at the
+ff crossing the bench's operating point leaves the latch's arming pair at
+its balance (READY and its complement at 0.54 V of 1.08 V), so its 4.07 uA
+is that pair's crossover current, a state that a transient would leave; at
+fast_hot, where the supply with TE low is 1.40 uA, both sit at the rails.
 
 Hand checks
 -----------
